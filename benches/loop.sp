@@ -1,0 +1,42 @@
+protrack loop gain, broken in the sense wire
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=0.5
+.param iload=1m
+.param cload=0
+
+* drive supply and reference through their source impedances
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* break the loop in the VSNS wire
+* The sense input is a gate, so a series voltage probe sees no loading and keeps the operating point.
+xdut vin 0 vref vout vsns protrack
+vprobe vsns vout dc 0 ac 1
+iload vout 0 {iload}
+cext vout 0 {cload + 1e-18}
+
+* carry cload into the control block as a voltage
+vcload cload_v 0 {cload}
+
+.control
+op
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+let pole_out_hz = @n.xdut.xpass.xmp.nsg13_hv_pmos[gm]/(2*pi*(150p + v(cload_v)))
+print vsg_mv pole_out_hz
+
+* find the loop gain crossing
+ac dec 40 10 1e9
+let t = -v(vout)/v(vsns)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac dc_gain_db find tdb at=10
+meas ac ugf_hz when tdb=0 fall=1
+meas ac phase_ugf find tph when tdb=0 fall=1
+let pm_deg = 180 + phase_ugf
+print pm_deg
+.endc
+.end

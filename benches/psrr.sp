@@ -1,0 +1,25 @@
+protrack supply rejection at 1 mA
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=0.5
+.param iload=1m
+
+* drive supply and reference through their source impedances
+vsup vsup 0 {vdd} ac 1
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* tie the sense input to VOUT at the load
+xdut vin 0 vref vout vout protrack
+iload vout 0 {iload}
+
+.control
+ac dec 20 100 100e6
+let rejection = -db(v(vout)/v(vin))
+meas ac psrr_10k_db find rejection at=10e3
+meas ac psrr_1m_db find rejection at=1e6
+meas ac psrr_min_db min rejection
+.endc
+.end

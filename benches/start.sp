@@ -1,0 +1,35 @@
+protrack start-up from a 10 us supply ramp
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=0.5
+.param loaded=1
+.param cload=0
+
+* ramp the supply over 10 us, reference already present
+vsup vsup 0 pwl(0 0 10u {vdd})
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* load 1 mA at the final output, or nothing
+xdut vin 0 vref vout vout protrack
+rload vout 0 {loaded > 0.5 ? (0.4 + refpos*(vdd-0.8))/1m : 1e12}
+cext vout 0 {cload + 1e-18}
+
+* copy the bias current with one NMOS unit
+vbias vin bias_d 0
+xmbias bias_d xdut.bn 0 0 sg13_hv_nmos w=16u l=2u as=5.4p ad=5.4p ps=32.7u pd=32.7u
+
+.control
+tran 5n 60u
+meas tran bias_a avg i(vbias) from=55u to=60u
+meas tran vfinal avg v(vout) from=55u to=60u
+meas tran vpeak max v(vout) from=0 to=60u
+meas tran vref_end avg v(vref) from=55u to=60u
+let bias_ua = 1e6*bias_a
+let settle_mv = 1000*(vfinal-vref_end)
+let overshoot_mv = 1000*(vpeak-vfinal)
+print bias_ua settle_mv overshoot_mv
+.endc
+.end

@@ -1,0 +1,31 @@
+protrack load step and release
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=0.5
+.param cload=0
+
+* drive supply and reference through their source impedances
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* step the load 0.1 to 5 mA, then release it to 0
+xdut vin 0 vref vout vout protrack
+iload vout 0 pwl(0 0.1m 40u 0.1m 41u 5m 100u 5m 101u 0 200u 0)
+cext vout 0 {cload + 1e-18}
+
+.control
+tran 5n 200u
+meas tran vbefore avg v(vout) from=30u to=40u
+meas tran vlow min v(vout) from=40u to=100u
+meas tran vhigh max v(vout) from=100u to=200u
+meas tran vfinal avg v(vout) from=180u to=200u
+meas tran ripple_pp pp v(vout) from=150u to=200u
+let undershoot_mv = 1000*(vbefore-vlow)
+let release_overshoot_mv = 1000*(vhigh-vfinal)
+let ripple_mv = 1000*ripple_pp
+print undershoot_mv release_overshoot_mv ripple_mv
+.endc
+.end

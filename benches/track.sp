@@ -1,0 +1,24 @@
+protrack tracking error at 1 mA
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=0.5
+.param iload=1m
+
+* drive supply and reference through their source impedances
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* tie the sense input to VOUT at the load
+xdut vin 0 vref vout vout protrack
+iload vout 0 {iload}
+
+.control
+op
+let err_mv = 1000*(v(vout)-v(vrefs))
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print err_mv vsg_mv
+.endc
+.end

@@ -1,0 +1,15 @@
+* protrack minimum load
+.subckt pt_load VIN VSS VOUT BN
+
+* I0 mirror, 24 units
+xmload CAS BN VSS VSS sg13_hv_nmos w=384u l=2u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u $ 24 x 16u/2u units in 8u fingers: 60 uA at tt
+
+* cascode
+* The cascode stops the load rising 19 % from VOUT 0.4 to 3.2 V. Its gate bias is set so that it
+* only drops into triode below VOUT 0.4 V, where it acts as a switch and the mirror stays saturated.
+xmcas VOUT CASG CAS VSS sg13_hv_nmos w=384u l=0.5u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u $ same fingers as the mirror, short L for low on-resistance
+
+* cascode gate bias
+xmcp CASG VSS VIN VIN sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.1 to 0.5 uA over corners, no bias needed
+xmcd CASG CASG VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ CASG 0.84 to 1.14 V, CAS 0.2 to 0.45 V at VOUT 1 V
+.ends pt_load

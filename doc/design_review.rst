@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of protrack was reviewed before any circuit was designed. Each
+finding below is a failing case worked through the plan at its worst corner.
+The plan was changed for each one, and no limit of the specification was
+eased. The last column names the row of ``signoff/protrack.toml`` (or of the
+locked limits it includes) or the bench that shows the case.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 30 uA minimum load into 200 pF puts the 0 mA output pole at 0.71 MHz,
+       below the 1 MHz crossover that 40 dB of PSRR at 10 kHz needs. The
+       phase margin falls to about 40 deg at tt and ss_cold.
+     - blocks the design
+     - 150 pF of MIM, a 60 uA minimum load mirrored from the bias, a crossover
+       of at least 1 MHz at the slowest corner with the output pole above it.
+       The quiescent budget was set to 94 uA.
+     - rows ``phase_margin`` (0 mA, both reference ends), ``psrr_10k``,
+       ``quiescent``; the loop bench prints ``ugf_hz`` and ``pole_out_hz``
+   * - R2
+     - At ss_cold, 2.4 V and VREF 0.4 V the gain stage's diode branch with
+       its resistor drops needs 2.3 to 2.56 V, so its bias current collapses.
+     - blocks the design
+     - Mirrors at gm/ID of at least 20 with g_m R near 1.5 and Ib = 2 I0.
+       Each mirror's gates may get their own bias branch if the stack still
+       does not fit.
+     - rows ``tracking`` and ``function`` at ss_cold; the gm bench at 2.4 V
+       prints the gain stage's branch current
+   * - R3
+     - With VREF at VIN-0.4 V at ff_hot only the n pair works, the p mirror's
+       resistor drops the most and OUT cannot lift the pass gate high enough
+       to hold the pass at the minimum load. VOUT rises above VREF.
+     - misses rows
+     - OUT's top drop and the pass VSG at the minimum load (ff_hot) are
+       budgeted with 0.1 V between them. The pass channel is 0.5 um long for
+       this reason.
+     - rows ``phase_margin`` and ``tracking`` at ff_hot, refpos 1, 0 mA; the
+       loop and track benches print ``vsg_mv``
+   * - R4
+     - While the bias is dead during the supply ramp, the pass gate rides on
+       Cc and Cgs, the pass conducts and VOUT follows VIN.
+     - blocks the design
+     - SUN from the bias holds the gate at VIN until the bias conducts and
+       VIN is high enough for the amplifier to control the gate.
+     - row ``startup_overshoot`` at refpos 0, every corner
+   * - R5
+     - At VREF = VIN-0.4 V the loop leaves dropout near the end of the ramp,
+       and the gate must travel 1.6 V with the class-A current of the gain
+       stage. The overshoot reaches 0.1 to 0.3 V.
+     - blocks the design
+     - A slew boost on the gate that carries current only for a large error.
+     - row ``startup_overshoot`` at refpos 1, every corner
+   * - R6
+     - The undershoot estimate used a mid-load pass gm. At 0.1 mA the pass
+       gm is 3 to 4 mS, giving 0.2 V at tt and 0.29 V at ss_hot.
+     - misses a row
+     - The same boost, acting in both directions. C_out stays at 150 pF.
+     - row ``undershoot`` at both ends, every corner
+   * - R7
+     - Mirror devices as small as a pair device give 13.5 mV of random
+       offset at 3 sigma, and a sigma estimated from 30 samples leaves no
+       margin.
+     - misses a row
+     - Random offset budget of 8 mV at 3 sigma (pairs 6 mV, mirrors 5 mV),
+       mirror devices of 100 to 200 um2 with their gate pole counted in the
+       loop.
+     - row ``tracking`` (30 samples, five reference points, every corner)
+   * - R8
+     - 300 pF of MIM does not fit the area, and a MOS capacitor under the
+       MIM moves by 4x between the reference ends.
+     - margin
+     - MIM only, 150 pF in 0.1 mm2.
+     - row ``phase_margin`` at both reference ends
+   * - R9
+     - At 2.4 V and ss_cold the two input pairs barely overlap in the middle
+       of the common-mode range.
+     - margin
+     - Pair overdrive of 0.15 V, tails of 0.1 V, the p pair's well tied to
+       its common source.
+     - row ``gm_flat`` at 2.4 V, ss_cold; the crossings run (not built yet)
