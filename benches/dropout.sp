@@ -14,6 +14,10 @@ rref vrefs vref 1k
 xdut vin 0 vref vout vout protrack
 iload vout 0 {iload}
 
+* seed the operating point at the running state
+* Without it the bias start-up node defeats gmin and source stepping.
+.nodeset v(xdut.bn)=0.63 v(xdut.bp)={vdd-0.7} v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)=1.6
+
 .control
 * sweep the reference past the supply
 * The row runs at VIN 2.4 V only, so the sweep range is fixed.

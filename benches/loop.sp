@@ -22,6 +22,10 @@ cext vout 0 {cload + 1e-18}
 * carry cload into the control block as a voltage
 vcload cload_v 0 {cload}
 
+* seed the operating point at the running state
+* Without it the bias start-up node defeats gmin and source stepping.
+.nodeset v(xdut.bn)=0.63 v(xdut.bp)={vdd-0.7} v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+
 .control
 op
 let vsg_mv = 1000*(v(vin)-v(xdut.g))

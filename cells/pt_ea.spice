@@ -5,9 +5,9 @@ xcgm VIN VSS INP INN BN BP DN1 DN2 DP1 DP2 pt_cgm
 xgain VIN VSS BN BP SUN DN1 DN2 DP1 DP2 OUT pt_gain
 
 * Miller compensation from the pass gate to VOUT
-* Rz 31 kohm puts the zero near the 1.1 MHz output pole at 0 mA (loop bench, tt)
+* Rz 39 kohm puts the zero near the 0 mA output pole, 0.58 to 1.1 MHz with up to 100 pF outside
 * Cc 2.5 pF: crossover 0.84 to 1.46 MHz over the corners at 0 mA
-xrz OUT MZ VSS rppd w=1u l=120u b=0
+xrz OUT MZ VSS rppd w=1u l=150u b=0
 xcc MZ VOUT cap_cmim w=41u l=41u
 
 * estimated wire loads
