@@ -49,3 +49,92 @@ Load current rose with VOUT
    holds it within 1.2 % (58.1 to 58.8 uA). Its gate first came from a leg on
    BN, which starved at ss_hot, so the gate leg is now a long PMOS from VIN
    into an NMOS diode.
+
+Input stage (pt_cgm)
+--------------------
+
+Selector at three times a pair device
+   With the published ratio of 3, the gm bench gave a span of 24.3 % of the
+   mean at tt, with the rails 20 % above mid-range. At gm/ID 8 to 14 these
+   devices' gm grows as ID^0.62, not as the square root (gm(4I)/gm(I) is 2.3
+   to 2.4 at every L from 2u to 10u). The selector is now twice a pair
+   device, the best ratio by the same scaling (about 2.05).
+
+Flatness limited by the transition bumps
+   n pairs from 6u/3u to 16u/8u, p pairs from 10u to 14u and selector ratios
+   from 1.8 to 2.2 all left the worst corner's deviation from the mean near
+   10 %. The bumps where one pair hands over to the other remain in this
+   topology, so the 8 % stretch row is missed (gm bench, every corner).
+
+Figure of the gm bench
+   The bench first printed the span (max - min) over the mean, which reads
+   twice the deviation that the specification bounds. ``dev_pct`` is now the
+   largest deviation from the mean, and the span is printed as ``span_pct``.
+
+Gain stage (pt_gain)
+--------------------
+
+Diode feeds from BN and BP
+   With the p diode fed by an NMOS sink on BN and the n diode by a PMOS
+   source on BP, the systematic offset was -13 mV at tt and OUT rested at
+   3.13 V. The BN sink at 2.5 V of drain voltage carries about 8 % more than
+   its reference (the hv NMOS at L 2u has an Early voltage near 20 V). Both
+   diode currents now come from BN sinks at nearly equal drain voltage, the
+   n diode's through a local PMOS mirror, so BP is unused in pt_gain. The n
+   diode feed is 92u instead of 96u wide to place OUT's balance point near
+   VIN - 1 V.
+
+Cascode on the BN sink
+   A cascode gated from the n mirror's gate starved the sink (offset +18 to
+   +30 mV) and was dropped.
+
+Self-cascode n mirror
+   It added only 2 to 4 dB of gain, because its devices work in weak
+   inversion, and was dropped.
+
+Loop
+----
+
+Phase margin at 0 mA
+   With Rz at 2.6 kohm the zero sat near 38 MHz and the margin at 0 mA was
+   36 deg at tt (loop bench, schematic), with the output pole at 1.1 MHz and
+   the crossover at 1.0 MHz. Rz of 31 kohm moved the zero near the output
+   pole and gave 55 to 57 deg at 0 mA over the five corners. A longer
+   resistor (41 kohm) raised the crossover at 5 mA to 8 MHz and left 44.7 deg
+   at ff_cold. 39 kohm holds at least 52.8 deg over every load and corner,
+   and 45.9 deg with 100 pF outside (row phase_margin_cload, ff_hot).
+
+Operating point found only by the transient fallback
+   Every deck of the whole regulator needed ngspice's transient operating
+   point, because gmin and source stepping failed on the bias start-up
+   node. A ``.nodeset`` of BN, BP, SUN, the gate, VOUT and the bias
+   start-up nodes at their running values, with ``itl1=1000`` for the
+   first Newton iterations, lets the plain operating point converge. The
+   answer moved by 30 uV or less (track bench at tt, loop bench at ss_cold).
+   Some runs at ss_cold still fall back to the transient operating point,
+   which the sign-off prints as a note.
+
+Start-up overshoot at VREF = VIN - 0.4 V
+----------------------------------------
+
+With VREF near the top of its range the loop sits in dropout, with the gate
+pulled near VSS, until VOUT reaches VREF close to the end of the supply ramp.
+The gate must then rise about 1.6 V at the gain stage's class-A current while
+VIN still rises, and VOUT overshoots. Without a boost the start bench gave
+322 mV at tt, 345 mV at ff_cold and 335 mV at ff_hot with the 1 mA load, and
+386 mV at tt with no load (rows ``startup_overshoot`` and
+``startup_overshoot_noload``, schematic).
+
+Attempt 1, a boost from copies of the mirror outputs
+   Each mirror output device got two 1/16 copies on the same source nodes.
+   Two detectors with dead bands of 18 % and 25 % compared the copies and
+   drove pull-up and pull-down boost mirrors into the gate, so the boost
+   grew with the imbalance and was never switched. Leakage bleeds of I0/16
+   and followers that cut each path near its rail were added after the
+   first version latched the gate at a rail and leaked 50 to 250 nA into
+   it. The overshoot fell to 143 mV at tt and 134 mV at ff_cold, still over
+   the 100 mV limit, while the undershoot rose (176 mV at ss_hot against
+   154 mV) and the crossover at 5 mA moved from 2.6 MHz to 6.8 MHz for a
+   reason not found. The pull-up fired only 0.2 us after VOUT crossed VREF,
+   because the n mirror's output device is in triode while the gate is
+   below 0.3 V and inflates its copy. This attempt was not kept.

@@ -90,3 +90,48 @@ Plan review
      - Pair overdrive of 0.15 V, tails of 0.1 V, the p pair's well tied to
        its common source.
      - row ``gm_flat`` at 2.4 V, ss_cold; the crossings run (not built yet)
+
+Second review of the plan
+-------------------------
+
+Three further cases were found by reading the plan and the specification.
+Each was checked on the whole regulator at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A slew boost that switches a fixed current on outside an error window
+       limit-cycles after the load falls from 5 mA to 0. I_min drags VOUT
+       back through the window, the boost slams the gate down, and the pass
+       overshoots again.
+     - misses a row
+     - The boost current grows smoothly with the error and is never
+       switched.
+     - own row ``release_ripple`` (step bench, both reference ends, every
+       corner)
+   * - S2
+     - Start-up was only shown with a 1 mA resistive load, which hides the
+       overshoot at no load. If SUN releases the gate before the amplifier
+       can control it, the pass charges 150 pF with nothing to drain it.
+     - misses a row
+     - SUN rises only when the bias runs and VIN is above the supply
+       detector's threshold (1.7 V to 1.9 V on the ramp over the corners).
+     - own rows ``startup_settle_noload`` and ``startup_overshoot_noload``
+       (start bench, both reference ends, every corner)
+   * - S3
+     - No load capacitance was defined. 100 pF outside moves the 0 mA output
+       pole from 1.1 MHz to 0.66 MHz at tt and cost the first compensation
+       about 10 deg of margin.
+     - misses a row
+     - The largest load capacitance is 100 pF, stated in the README and
+       later in the datasheet. The zero resistor was sized with and without
+       it.
+     - own rows ``phase_margin_cload``, ``undershoot_cload`` and
+       ``startup_overshoot_cload``
