@@ -5,9 +5,10 @@ protrack dropout at 5 mA
 .param iload=5m
 
 * drive supply and reference through their source impedances
+* The reference ramps slowly past the supply, so the run is quasi-static.
 vsup vsup 0 {vdd}
 rsup vsup vin 1
-vrefs vrefs 0 1.6
+vrefs vrefs 0 pwl(0 {vdd-0.8} 20u {vdd-0.8} 220u {vdd+0.2})
 rref vrefs vref 1k
 
 * tie the sense input to VOUT at the load
@@ -16,16 +17,14 @@ iload vout 0 {iload}
 
 * seed the operating point at the running state
 * Without it the bias start-up node defeats gmin and source stepping.
-.nodeset v(xdut.bn)=0.63 v(xdut.bp)={vdd-0.7} v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)=1.6
+.nodeset v(xdut.bn)=0.63 v(xdut.bp)={vdd-0.7} v(xdut.sun)={vdd} v(xdut.g)={vdd-1.3} v(vout)={vdd-0.8}
 + v(xdut.xbias.start)=0 v(xdut.xbias.det)={vdd} v(xdut.xbias.detb)=0
 
 .control
-* sweep the reference past the supply
-* The row runs at VIN 2.4 V only, so the sweep range is fixed.
-dc vrefs 1.6 2.6 2m
+tran 20n 220u
 let ratio = v(vout)/v(vrefs)
 let drop = v(vin)-v(vout)
-meas dc dropout_v find drop when ratio=0.99 fall=1
+meas tran dropout_v find drop when ratio=0.99 fall=1 from=20u
 let dropout_mv = 1000*dropout_v
 print dropout_mv
 .endc

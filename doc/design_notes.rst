@@ -108,11 +108,14 @@ Operating point found only by the transient fallback
    Every deck of the whole regulator needed ngspice's transient operating
    point, because gmin and source stepping failed on the bias start-up
    node. A ``.nodeset`` of BN, BP, SUN, the gate, VOUT and the bias
-   start-up nodes at their running values, with ``itl1=1000`` for the
-   first Newton iterations, lets the plain operating point converge. The
-   answer moved by 30 uV or less (track bench at tt, loop bench at ss_cold).
-   Some runs at ss_cold still fall back to the transient operating point,
-   which the sign-off prints as a note.
+   start-up nodes at their running values lets the plain operating point
+   converge at tt. The answer moved by 1 uV. Other corners still fall back
+   to the transient operating point, which the sign-off prints as a note.
+   Raising ``itl1`` to 1000 made the plain operating point converge there
+   too, but in one mismatch sample at ss_cold it converged to a false
+   solution with the gate at 5.8 V on a 2.4 V supply and a tracking error
+   of -1.4 V. The option was removed, and the same sample gives -6.6 mV
+   through the transient operating point.
 
 Start-up overshoot at VREF = VIN - 0.4 V
 ----------------------------------------
@@ -138,3 +141,53 @@ Attempt 1, a boost from copies of the mirror outputs
    reason not found. The pull-up fired only 0.2 us after VOUT crossed VREF,
    because the n mirror's output device is in triode while the gate is
    below 0.3 V and inflates its copy. This attempt was not kept.
+
+Attempt 2, a gate drive limit with a supply ramp sense
+   A 1u/0.5u replica of the pass, gated by G, was compared with a 50 uA
+   sink of 20 bias units. Its excess pulled DN1, which the loop reads as a
+   positive error, so in dropout the gate stopped where the pass would
+   carry about 18 mA in saturation at tt. The limit alone left 213 mV of
+   overshoot at tt (290 mV with no load), because the dropout row needs 13
+   to 18 mA of drive at ss and the gate still had more than 1 V to travel.
+   A 25 uA reference gave 152 mV but 294 mV of dropout at ss_cold. A 5 pF
+   capacitor from VIN, mirrored x60 into the limit, then held VOUT low until
+   the ramp ended and brought the overshoot under 3 mV at every corner. A
+   supply rise of 0.6 V in 2 us at 5 mA then pulled VOUT down by 2.6 V at
+   tt, so this attempt was not kept.
+
+Attempt 3, the same limit with an output slew sense
+   The capacitor was moved from VIN to VOUT, so the limit closed whenever
+   VOUT rose faster than about 0.17 V/us, and the start bench gave at most
+   5 mV of overshoot at every corner. The review of this change showed on
+   paper that the slew-sense path has a loop gain near 60 up to 0.75 MHz and
+   crosses unity near 15 MHz, past the gate and mirror poles. The start
+   bench at tt, refpos 1, rerun with 1 ns steps, confirmed it: VOUT
+   oscillated at about 7 MHz with 200 mV peak to peak for the whole soft
+   start, from 5 us to 20 us, which the overshoot figure does not see
+   because the oscillation ends below VREF. This attempt was not kept
+   either, and the row stays open. A slew-sense path would need a dominant
+   pole below about 15 kHz, which is out of reach on chip at these
+   currents. A soft start of the reference that the amplifier sees, or a
+   gate boost that is fast only for a large error, remain to be tried.
+
+Dropout bench
+   With the gate drive limit of attempt 2 the DC sweep of the dropout bench
+   fell back to a transient operating point at every one of its 501 points,
+   and one run at ss_cold took more than 7 minutes. The bench now ramps the
+   reference slowly past the supply in a transient (1 V in 200 us). Without
+   the limit it gives 105.5 mV at tt and 155.2 mV at ss_hot, within 3 mV
+   of the DC sweep.
+
+PSRR at 10 kHz, ss_hot
+----------------------
+
+The psrr bench gives 39.9 dB at ss_hot, refpos 0, against 40 dB. The
+crossover at 1 mA there is the lowest of the five corners.
+
+Attempt 1, a smaller Miller capacitor
+   Cc of 2.28 pF (39u x 39u) raised the rejection at ss_hot to 40.5 dB, but
+   the phase margin with 100 pF outside fell to 42.7 deg at ff_hot and
+   43.3 deg at ff_cold (loop bench). Rz of 43 kohm, which restores the zero,
+   left 44.1 deg at ff_hot with 100 pF and 42.2 deg at ff_cold, 5 mA, with
+   none. The values of Cc 2.5 pF and Rz 39 kohm were kept and the row stays
+   open.

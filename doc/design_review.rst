@@ -135,3 +135,62 @@ Each was checked on the whole regulator at the corner named.
        it.
      - own rows ``phase_margin_cload``, ``undershoot_cload`` and
        ``startup_overshoot_cload``
+
+Review of the start-up change
+-----------------------------
+
+The third attempt at the start-up overshoot added a pass current limit and an
+output slew sense to the gain stage, with a new port. Because this changed
+the architecture, the specification and the changed plan were given to a
+reviewer with no part in the design, who worked the cases below on paper.
+Each was then run where a bench could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - C1
+     - The slew-sense loop has a gain near 60 up to 0.75 MHz and crosses
+       unity near 15 MHz, past the gate and mirror poles, so it oscillates
+       while it acts.
+     - blocks the design
+     - Confirmed. VOUT oscillated at about 7 MHz with 200 mV peak to peak
+       during the soft start at tt. The change was withdrawn.
+     - start bench at tt, refpos 1, rerun with 1 ns steps
+   * - C2
+     - The slew sense is blind for the first 0.7 V to 1.4 V of VOUT rise,
+       until its diode conducts.
+     - a user would be surprised
+     - Applies only to the withdrawn change.
+     - none needed
+   * - C3
+     - The slew sense also limits how fast VOUT follows VREF (0.06 V/us at
+       ss_cold and 5 mA).
+     - a user would be surprised
+     - Applies only to the withdrawn change.
+     - none needed
+   * - C4
+     - Without a boost, the undershoot at ss_hot would be 0.22 V to 0.26 V by
+       the plan's linear estimate.
+     - misses a row
+     - Not confirmed. The step bench gives 157 mV at ss_hot, refpos 1.
+     - row ``undershoot``
+   * - C5
+     - With 100 pF outside, the phase margin at 0 mA would be about 42 deg at
+       tt and ss_cold.
+     - misses a row
+     - Not confirmed. The loop bench gives 45.9 deg worst, at ff_hot.
+     - row ``phase_margin_cload``
+   * - C6
+     - The gain stage's mirror-diode feeds (two BN sinks and a PMOS mirror)
+       carry their current error into the input at full weight, about
+       16 mV at 3 sigma.
+     - misses a row
+     - Open. The tracking row misses by a random part of about 14 mV at
+       3 sigma. The share of these devices has not been measured.
+     - row ``tracking``

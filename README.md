@@ -9,16 +9,18 @@ sg13_hv devices, so the loop's crossover stays fixed over the whole
 reference range.
 
 ```
- VIN ──┬──────────────┬───────────────────────────────────┬──────────
-       │              │                                   │ S
-   ┌───┴────┐  BN,BP  │  pt_ea                            │   pt_pass
-   │pt_bias │────────►│ ┌────────┐  DN1 DN2  ┌─────────┐  │   PMOS
-   │+start  │  SUN    │ │ pt_cgm │  DP1 DP2  │ pt_gain ├──┴─G
-   └───┬────┘────────►│ │        │──────────►│ G hold  │      │ D
-       │        VSNS ─┼►│ INP    │           └─────────┘      ├──── VOUT ──┬── pt_cout
-       │        VREF ─┼►│ INN    │     Rz, Cc  G ──/\/──||── VOUT          └── pt_load
-       │              │ └────────┘                                    
- VSS ──┴──────────────┴───────────────────────────────────────────────────
+VIN ──┬───────────────┬──────────────────────────────────┬────────
+      │               │                                  │
+ ┌────┴────┐  BN, BP  │ pt_ea                            │ source
+ │ pt_bias │─────────►│ ┌────────┐ DN1 DN2  ┌─────────┐  │
+ │ start-up│  SUN     │ │ pt_cgm │ DP1 DP2  │ pt_gain │  G  ┌─────────┐
+ └────┬────┘─────────►│ │        │─────────►│ G hold  ├────►│ pt_pass │
+      │        VSNS ──┼►│ INP    │          └─────────┘  │  └────┬────┘
+      │        VREF ──┼►│ INN    │    G ── Rz ── Cc ── VOUT     │ drain
+      │               │ └────────┘                             ├──── VOUT
+      │               │                            pt_cout ────┤
+      │               │                            pt_load ────┘
+VSS ──┴───────────────┴─────────────────────────────────────────────
 ```
 
 | pin | direction | function |
@@ -32,6 +34,26 @@ reference range.
 VSNS must be tied to VOUT at the load. The regulator works at unity gain
 and holds the voltage at VSNS equal to VREF. The external load capacitance on
 VOUT must not exceed 100 pF. The 150 pF output capacitor is on chip.
+
+The circuit is hand-written SPICE, one block a file in `cells/`, on the
+kit's sg13_hv devices, rppd resistors and MIM capacitors. Devices are sized
+from the gm/ID tables that `tools/gmid/gmid.py` builds from ngspice sweeps.
+
+| cell | function |
+|---|---|
+| `pt_bias` | beta-multiplier reference on rppd, I0 = 2.5 uA at tt, with start-up and the SUN signal, which rises once the bias runs and VIN exceeds about 1.7 V |
+| `pt_cgm` | constant-gm input stage: n and p pairs, four-transistor minimum-current selector at twice a pair device's aspect, 4 I0 tails |
+| `pt_gain` | MOS-R mirror gain stage with rppd source resistors, driving the pass gate; holds the gate at VIN while SUN is low |
+| `pt_ea` | level: input stage, gain stage, Miller compensation (Rz 39 kohm, Cc 2.5 pF) from the gate to VOUT |
+| `pt_pass` | PMOS pass device, 400u/0.5u in 40 fingers |
+| `pt_cout` | 150 pF MIM output capacitor, 0.1 mm2 |
+| `pt_load` | cascoded minimum load of 24 bias units, 58 uA at tt |
+| `protrack` | top level |
+
+The selector is twice, not three times, a pair device's aspect, because the
+kit's hv devices at gm/ID 8 to 14 have a gm that grows as ID^0.62 rather than
+as its square root. The gain stage feeds both mirror diodes from NMOS sinks on
+BN, so it does not use BP.
 
 ## Results
 
