@@ -178,7 +178,8 @@ Each was then run where a bench could show it.
      - Without a boost, the undershoot at ss_hot would be 0.22 V to 0.26 V by
        the plan's linear estimate.
      - misses a row
-     - Not confirmed. The step bench gives 157 mV at ss_hot, refpos 1.
+     - Not confirmed. The step bench gives 148.8 mV at ss_hot, refpos 1,
+       and 157.1 mV with 100 pF outside.
      - row ``undershoot``
    * - C5
      - With 100 pF outside, the phase margin at 0 mA would be about 42 deg at

@@ -57,7 +57,39 @@ BN, so it does not use BP.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with
+junction areas and estimated wire loads, no layout). Each is the worst over
+the five corners of `signoff/protrack.limits.toml`, as printed by
+`signoff run signoff/protrack.toml`, the run that `.ci/run` makes. The bench
+that makes each figure is named in the row's figure (bench.figure).
+
+| row | figure | limit | worst (schematic) | where | status |
+|---|---|---|---|---|---|
+| gm_flat | gm.dev_pct | <= 15 % | 10.0 % | ff_hot, VIN 3.6 V | met |
+| gm_flat_stretch | gm.dev_pct | <= 8 % | 10.0 % | ff_hot, VIN 3.6 V | missed (stretch) |
+| phase_margin | loop.pm_deg | >= 45 deg | 52.8 deg | ff_cold, 5 mA, VREF 0.4 V | met |
+| dropout | dropout.dropout_mv | <= 300 mV | 155.2 mV | ss_hot, VIN 2.4 V | met |
+| tracking | track.err_mv | +-15 mV, 3 sigma of 30 samples | -20.4 mV | ss_hot, VREF 0.4 V | missed, open |
+| quiescent | iq.iq_ua | <= 120 uA | 96.8 uA | tt | met |
+| undershoot | step.undershoot_mv | <= 200 mV | 148.8 mV | ss_hot, VREF VIN-0.4 V | met |
+| psrr_10k | psrr.psrr_10k_db | >= 40 dB | 39.9 dB | ss_hot, VREF 0.4 V | missed, open |
+| psrr_1m_stretch | psrr.psrr_1m_db | >= 25 dB | 5.8 dB | ss_hot, VREF VIN-0.4 V | missed (stretch) |
+| startup_bias | start.bias_ua | >= 0.5 uA | 1.98 uA | ss_cold | met |
+| startup_settle | start.settle_mv | +-15 mV | -5.8 mV | ss_hot, VREF 0.4 V | met |
+| startup_overshoot | start.overshoot_mv | <= 100 mV | 342.4 mV | ff_cold, VREF VIN-0.4 V | missed, open |
+| function_typical | func.err_mv | <= 15 mV | 3.1 mV | tt | met |
+| function | func.err_mv | <= 15 mV | 6.8 mV | ss_hot | met |
+| model_agreement | model.agree_mv | <= 3 mV | not measured | | open, model not built |
+| release_ripple (own) | step.ripple_mv | <= 1 mV | below 1e-8 mV | tt, VREF 0.4 V | met |
+| startup_settle_noload (own) | start.settle_mv | +-15 mV | 7.0 mV | ff_hot, VREF VIN-0.4 V | met |
+| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 389.5 mV | ff_cold, VREF VIN-0.4 V | missed, open |
+| phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 45.9 deg | ff_hot, 0 mA, VREF VIN-0.4 V | met |
+| undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 157.1 mV | ss_hot, VREF VIN-0.4 V | met |
+| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 342.4 mV | ff_cold, VREF VIN-0.4 V | missed, open |
+
+Rows marked "own" belong to the project's configuration, not to the
+specification's locked limits. The open rows are listed with their reasons in
+`signoff/pending`. The design notes record each attempt at them.
 
 ## Running it
 
@@ -65,7 +97,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice
 45, Python 3 with numpy and pytest, and the sign-off command `signoff`.
 The first command builds the gm/ID tables and runs the whole regulator at the
 typical corner, printing its tracking error `err_mv` at five reference
-points. The second runs the tests.
+points (0.4 V, a quarter, half and three quarters of the range, and
+VIN - 0.4 V), without mismatch. The second runs the tests.
 
 ```
 make && make run
@@ -80,8 +113,21 @@ make test
 The project needs the sign-off command `signoff`, installed on the machine.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`, with its best figure and the
-reason. `signoff run signoff/protrack.toml` took SIGNOFF_TIME on 8 cores.
+reason. Its simulations took about 3 minutes on 8 cores (178 s for the spec check
+in the last run), and the whole `.ci/run` takes about 5 minutes.
 
 ## Not built yet
 
-NOT_BUILT
+These parts of the specification are not built yet, and each stands in
+`signoff/pending`:
+
+- the drawn and extracted input stage (gdstk layout of pt_cgm, its DRC, LVS
+  and the simulation of the extracted core inside the regulator),
+- the Python model and its bench, so the row model_agreement is not measured,
+- the three planted faults,
+- the datasheet,
+- the crossings run outside CI.
+
+The start-up overshoot at VREF = VIN - 0.4 V, the tracking error with
+mismatch and the PSRR at 10 kHz at ss_hot miss their limits, as the table
+shows. The slew boost of the plan is not built.
