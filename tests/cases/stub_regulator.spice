@@ -1,0 +1,42 @@
+* deliberate bench stub: an ideal regulator with known figures
+* VOUT = VREF + {stub_offset} + VIN * {stub_supply_gain} - {stub_rout} * load current,
+* clipped at VIN - {stub_drop}. It draws {stub_iq} from VIN. BN carries a unit NMOS
+* gate voltage set by {stub_bias} through one unit diode.
+
+.subckt protrack VIN VSS VREF VOUT VSNS
+* target and clip
+bt T VSS v = min(v(VREF) + stub_offset + stub_supply_gain * v(VIN) + stub_bump_scale * v(BUMP) + v(BUMP2), v(VIN) - stub_drop)
+rt T VSS 1g
+* output through its resistance, sensed at VSNS for the loop stub only
+eo OI VSS T VSS 1
+ro OI VOUT {stub_rout + 1e-6}
+* supply current
+iq VIN VSS {stub_iq}
+* bump waveform for overshoot and ripple cases
+vb BUMP VSS pwl(0 0 20u 0 21u 1 30u 0 150u 0 150.1u 0)
+vr RIP VSS sin(0 1 1meg 150u)
+br BUMP2 VSS v = v(RIP) * stub_ripple
+rbump2 BUMP2 VSS 1g
+* nets that the benches seed and probe
+ibn VIN BN {stub_bias}
+xbn BN BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+rbp BP VSS 1meg
+rsun SUN VSS 1meg
+rg G VSS 1meg
+xbias VSS stub_bias_nodes
+xpass VIN stub_pass
+.ends protrack
+
+.subckt stub_bias_nodes VSS
+r1 start VSS 1meg
+r2 det VSS 1meg
+r3 detb VSS 1meg
+.ends stub_bias_nodes
+
+.subckt stub_pass VIN
+* a pass device on its own supply, so the bench can read its gm
+vs s 0 3
+vg g 0 2
+xmp d g s s sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+vd d 0 0
+.ends stub_pass

@@ -1,0 +1,166 @@
+"""Bench measurement tests: each deck runs on a stub with known figures."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+HEADER = """.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.option method=gear reltol=1e-4
+"""
+
+REGULATOR = {
+    "stub_offset": 0.0,
+    "stub_supply_gain": 0.0,
+    "stub_rout": 0.0,
+    "stub_drop": 0.2,
+    "stub_iq": 50e-6,
+    "stub_bias": 2.5e-6,
+    "stub_bump_scale": 0.0,
+    "stub_ripple": 0.0,
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_bench(bench, stub, params, tmp_path):
+    """Run a bench deck with the stub in place of the cells; return its figures."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    lines = []
+    stub_done = ".include cells/" not in deck
+    for line in deck.splitlines():
+        if line.startswith(".include cells/"):
+            if not stub_done:
+                lines.append(f".include {CASES / stub}")
+                stub_done = True
+            continue
+        lines.append(line)
+    title, body = lines[0], lines[1:]
+    if ".include cells/" not in deck:
+        body = [f".include {CASES / stub}"] + body
+    text = "\n".join([title, HEADER] + body)
+    extra = "".join(f".param {name}={value}\n" for name, value in params.items())
+    text = re.sub(r"^\.end\s*$", extra + ".end", text, flags=re.MULTILINE)
+    (tmp_path / "run.sp").write_text(text + "\n")
+    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
+    with open(tmp_path / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    print(f"running {bench} on {stub}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env,
+                            capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise RuntimeError(f"{bench}: ngspice failed\n{log[-2000:]}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def regulator(**changes):
+    params = dict(REGULATOR, vdd=3.3, refpos=0.5)
+    params.update(changes)
+    return params
+
+
+@pytest.mark.parametrize("offset", [5e-3, -5e-3])
+def test_track_error_has_sign_and_size(tmp_path, offset):
+    figures = run_bench("track", "stub_regulator.spice", regulator(stub_offset=offset), tmp_path)
+    assert figures["err_mv"] == pytest.approx(1000 * offset, abs=0.05)
+
+
+def test_func_takes_largest_error_either_sign(tmp_path):
+    figures = run_bench("func", "stub_regulator.spice", regulator(stub_offset=-4e-3), tmp_path)
+    assert figures["err_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset, bump", [(3e-3, 9e-3), (-9e-3, 3e-3)])
+def test_func_picks_worst_in_both_orders(tmp_path, offset, bump):
+    # The bump adds +bump between 20 us and 30 us; the offset holds throughout.
+    params = regulator(stub_offset=offset, stub_bump_scale=bump)
+    figures = run_bench("func", "stub_regulator.spice", params, tmp_path)
+    worst = max(abs(offset), abs(offset + bump))
+    assert figures["err_mv"] == pytest.approx(1000 * worst, rel=0.02)
+
+
+def test_dropout_is_the_clip(tmp_path):
+    params = regulator(vdd=2.4, stub_drop=0.2)
+    figures = run_bench("dropout", "stub_regulator.spice", params, tmp_path)
+    assert figures["dropout_mv"] == pytest.approx(200.0, abs=2.0)
+
+
+def test_dropout_fails_without_a_crossing(tmp_path):
+    params = regulator(vdd=2.4, stub_drop=-1.0)
+    with pytest.raises((RuntimeError, KeyError)):
+        figures = run_bench("dropout", "stub_regulator.spice", params, tmp_path)
+        figures["dropout_mv"]
+
+
+def test_iq_reads_supply_current(tmp_path):
+    figures = run_bench("iq", "stub_regulator.spice", regulator(stub_iq=50e-6), tmp_path)
+    assert figures["iq_ua"] == pytest.approx(50.0 + 2.5, rel=0.02)
+
+
+def test_psrr_of_a_known_coupling(tmp_path):
+    figures = run_bench("psrr", "stub_regulator.spice", regulator(stub_supply_gain=0.01), tmp_path)
+    assert figures["psrr_10k_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["psrr_1m_db"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_step_undershoot_of_an_output_resistance(tmp_path):
+    figures = run_bench("step", "stub_regulator.spice", regulator(stub_rout=20.0), tmp_path)
+    assert figures["undershoot_mv"] == pytest.approx(20.0 * 4.9, rel=0.02)
+    assert figures["ripple_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_step_ripple_peak_to_peak(tmp_path):
+    figures = run_bench("step", "stub_regulator.spice", regulator(stub_ripple=1e-3), tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_start_overshoot_and_bias(tmp_path):
+    params = regulator(stub_bump_scale=0.05, stub_offset=2e-3, stub_bias=2.5e-6)
+    figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
+    assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)
+    assert figures["settle_mv"] == pytest.approx(2.0, abs=0.05)
+    # The bench's unit copy sits at the full supply, so channel-length
+    # modulation lifts it about 17 % above the diode's 2.5 uA.
+    assert figures["bias_ua"] == pytest.approx(2.5, rel=0.25)
+
+
+def test_loop_crossing_of_two_poles(tmp_path):
+    figures = run_bench("loop", "stub_loop.spice", regulator(iload=1e-3), tmp_path)
+    assert figures["ugf_hz"] == pytest.approx(786e3, rel=0.02)
+    assert figures["pm_deg"] == pytest.approx(51.8, abs=0.5)
+
+
+def test_loop_fails_on_a_missing_probe_net(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_bench("loop", "stub_regulator.spice", regulator(iload=1e-3), tmp_path)
+
+
+@pytest.mark.parametrize("slope", [0.0, 4e-6, -4e-6])
+def test_gm_deviation_from_mean(tmp_path, slope):
+    params = {"vdd": 3.3, "stub_gm_n": 20e-6, "stub_gm_p": 20e-6 + (abs(slope) * 3.3 if slope < 0 else 0),
+              "stub_gm_slope": slope}
+    figures = run_bench("gm", "stub_gm.spice", params, tmp_path)
+    base = params["stub_gm_n"] + params["stub_gm_p"]
+    values = [base + slope * (0.4 + k * 2.5 / 30) for k in range(31)]
+    mean = sum(values) / len(values)
+    expected = 100 * max(abs(v - mean) for v in values) / mean
+    assert figures["dev_pct"] == pytest.approx(expected, abs=0.05)
+    assert figures["gm_mean_us"] == pytest.approx(1e6 * mean, rel=0.005)
