@@ -21,17 +21,22 @@ xmn1 GN GN DP1 VSS sg13_hv_nmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=8
 xmn2 OUT GN DP2 VSS sg13_hv_nmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 
 * p diode bias, 2 I0
-xmbn GP BN VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* L 8u for matching: the feeds' current error reaches the input at full weight.
+* W/L is 11 rather than 16, because the long device carries 1.45 times the unit's
+* current at equal W/L (loop bench op points, every corner).
+xmbn GP BN VSS VSS sg13_hv_nmos w=88u l=8u ng=8 as=16.83p ad=14.96p ps=104.9u pd=89.92u
 
-* n diode bias, 2 I0 less 4%
+* n diode bias, 2 I0 less 3%
 * Both diode currents come from BN sinks at nearly equal drain voltage, so a
 * BN to BP ratio error in the bias cannot unbalance the output branch. BP is
-* left unused for that reason. The 92u width places OUT's balance point near
-* VIN - 1 V, where it would otherwise sit near VSS because the n mirror's
-* output device has only about 45 dB of intrinsic gain.
-xmbr PR BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xmpr PR PR VIN VIN sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-xmbp GN PR VIN VIN sg13_hv_pmos w=92u l=2u ng=8 as=20.93p ad=17.48p ps=118.6u pd=95.04u
+* left unused for that reason. xmbp is 3 % short of twice xmpr, which places
+* OUT's balance point near VIN - 1 V, where it would otherwise sit near VSS
+* because the n mirror's output device has only about 45 dB of intrinsic gain.
+* Its 373u width centres the systematic tracking error over the corners (track
+* bench without mismatch: -3.3 mV at ss_hot, +4.8 mV at ff_cold).
+xmbr PR BN VSS VSS sg13_hv_nmos w=44u l=8u ng=4 as=11.66p ad=8.36p ps=70.24u pd=47.04u
+xmpr PR PR VIN VIN sg13_hv_pmos w=192u l=8u ng=8 as=36.48p ad=32.64p ps=220.6u pd=197.28u
+xmbp GN PR VIN VIN sg13_hv_pmos w=373u l=8u ng=16 as=67.79p ad=63.41p ps=415.4u pd=383.2u
 
 * gate hold while SUN is low
 xmhold OUT SUN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

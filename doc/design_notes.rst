@@ -189,5 +189,49 @@ Attempt 1, a smaller Miller capacitor
    the phase margin with 100 pF outside fell to 42.7 deg at ff_hot and
    43.3 deg at ff_cold (loop bench). Rz of 43 kohm, which restores the zero,
    left 44.1 deg at ff_hot with 100 pF and 42.2 deg at ff_cold, 5 mA, with
-   none. The values of Cc 2.5 pF and Rz 39 kohm were kept and the row stays
-   open.
+   none. The values of Cc 2.5 pF and Rz 39 kohm were kept.
+
+Attempt 2, larger mirror-diode feeds
+   With the long feed devices at 2.9 I0 (see the tracking notes) the
+   rejection at ss_hot reached 40 dB, because the mirrors' higher gm raises
+   the crossover, but the phase margin at ff_cold, 5 mA, fell to 41.3 deg.
+   At 2 I0 the row gives 39.7 dB and stays open.
+
+Tracking error with mismatch
+----------------------------
+
+The first circuit gave a random part of 4.8 mV sigma at tt (track bench,
+refpos 0.5, 30 samples) against the 2.7 mV that the plan's 8 mV at 3 sigma
+allows, and the row missed by 5.4 mV at ss_hot. The share of each group was
+found by keeping the kit's mismatch on one group of devices and switching
+it off (``mm_ok=0``) on all others, in a copy of the cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Sigma at tt, refpos 0.5
+   * - all
+     - 4.8 mV
+   * - input stage (pairs, selector, tails)
+     - 1.0 mV
+   * - gain stage mirrors
+     - 1.1 mV
+   * - gain stage rppd resistors
+     - 0.4 mV
+   * - gain stage diode feeds (xmbn, xmbr, xmpr, xmbp)
+     - 6.1 mV
+   * - bias, minimum load and pass
+     - 0.14 mV
+
+The feeds carry 2 I0 into the mirror diodes at gm/ID 16.5, so their current
+error reaches the input at full weight, as the second review of the plan
+predicted. The first try kept their W/L and made them four times longer
+(L 8u, 16 times the area). The random part at tt fell to 2.2 mV sigma, but
+the long devices carry 1.45 times the unit's current at equal W/L (loop
+bench operating points, every corner), so the mirror diodes ran at 2.9 I0
+and the phase margin at ff_cold, 5 mA, refpos 0 fell to 41.3 deg. The feeds
+now have L 8u and W/L 11 (xmbn 88u, xmbr 44u), which restores 2 I0 and
+50.5 deg, and xmbp's width (373u) centres the systematic part at -3.3 mV
+(ss_hot) to +4.8 mV (ff_cold). The tracking row is met with -10.2 mV to
++12.0 mV over the five corners (sign-off run, schematic).

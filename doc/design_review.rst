@@ -178,20 +178,21 @@ Each was then run where a bench could show it.
      - Without a boost, the undershoot at ss_hot would be 0.22 V to 0.26 V by
        the plan's linear estimate.
      - misses a row
-     - Not confirmed. The step bench gives 148.8 mV at ss_hot, refpos 1,
-       and 157.1 mV with 100 pF outside.
+     - Not confirmed. The step bench gives 151.1 mV at ss_hot, refpos 1,
+       and 159.6 mV with 100 pF outside.
      - row ``undershoot``
    * - C5
      - With 100 pF outside, the phase margin at 0 mA would be about 42 deg at
        tt and ss_cold.
      - misses a row
-     - Not confirmed. The loop bench gives 45.9 deg worst, at ff_hot.
+     - Not confirmed. The loop bench gives 46.0 deg worst, at ff_hot.
      - row ``phase_margin_cload``
    * - C6
      - The gain stage's mirror-diode feeds (two BN sinks and a PMOS mirror)
        carry their current error into the input at full weight, about
        16 mV at 3 sigma.
      - misses a row
-     - Open. The tracking row misses by a random part of about 14 mV at
-       3 sigma. The share of these devices has not been measured.
+     - Confirmed. With mismatch on these four devices alone the track bench
+       gave 6.1 mV sigma at tt. They are now 8u long, and the tracking row is
+       met (-10.2 mV to +12.0 mV).
      - row ``tracking``

@@ -67,25 +67,25 @@ that makes each figure is named in the row's figure (bench.figure).
 |---|---|---|---|---|---|
 | gm_flat | gm.dev_pct | <= 15 % | 10.0 % | ff_hot, VIN 3.6 V | met |
 | gm_flat_stretch | gm.dev_pct | <= 8 % | 10.0 % | ff_hot, VIN 3.6 V | missed (stretch) |
-| phase_margin | loop.pm_deg | >= 45 deg | 52.8 deg | ff_cold, 5 mA, VREF 0.4 V | met |
-| dropout | dropout.dropout_mv | <= 300 mV | 155.2 mV | ss_hot, VIN 2.4 V | met |
-| tracking | track.err_mv | +-15 mV, 3 sigma of 30 samples | -20.4 mV | ss_hot, VREF 0.4 V | missed, open |
-| quiescent | iq.iq_ua | <= 120 uA | 96.8 uA | tt | met |
-| undershoot | step.undershoot_mv | <= 200 mV | 148.8 mV | ss_hot, VREF VIN-0.4 V | met |
-| psrr_10k | psrr.psrr_10k_db | >= 40 dB | 39.9 dB | ss_hot, VREF 0.4 V | missed, open |
-| psrr_1m_stretch | psrr.psrr_1m_db | >= 25 dB | 5.8 dB | ss_hot, VREF VIN-0.4 V | missed (stretch) |
+| phase_margin | loop.pm_deg | >= 45 deg | 50.5 deg | ff_cold, 5 mA, VREF 0.4 V | met |
+| dropout | dropout.dropout_mv | <= 300 mV | 153.6 mV | ss_hot, VIN 2.4 V | met |
+| tracking | track.err_mv | +-15 mV, 3 sigma of 30 samples | +12.0 mV | ff_cold, VREF VIN-0.4 V | met |
+| quiescent | iq.iq_ua | <= 120 uA | 94.6 uA | tt | met |
+| undershoot | step.undershoot_mv | <= 200 mV | 151.1 mV | ss_hot, VREF VIN-0.4 V | met |
+| psrr_10k | psrr.psrr_10k_db | >= 40 dB | 39.7 dB | ss_hot, VREF 0.4 V | missed, open |
+| psrr_1m_stretch | psrr.psrr_1m_db | >= 25 dB | 6.3 dB | ss_hot, VREF VIN-0.4 V | missed (stretch) |
 | startup_bias | start.bias_ua | >= 0.5 uA | 1.98 uA | ss_cold | met |
-| startup_settle | start.settle_mv | +-15 mV | -5.8 mV | ss_hot, VREF 0.4 V | met |
-| startup_overshoot | start.overshoot_mv | <= 100 mV | 342.4 mV | ff_cold, VREF VIN-0.4 V | missed, open |
-| function_typical | func.err_mv | <= 15 mV | 3.1 mV | tt | met |
-| function | func.err_mv | <= 15 mV | 6.8 mV | ss_hot | met |
+| startup_settle | start.settle_mv | +-15 mV | +4.8 mV | ff_cold, VREF VIN-0.4 V | met |
+| startup_overshoot | start.overshoot_mv | <= 100 mV | 346.8 mV | ff_cold, VREF VIN-0.4 V | missed, open |
+| function_typical | func.err_mv | <= 15 mV | 3.5 mV | tt | met |
+| function | func.err_mv | <= 15 mV | 5.9 mV | ff_cold | met |
 | model_agreement | model.agree_mv | <= 3 mV | not measured | | open, model not built |
-| release_ripple (own) | step.ripple_mv | <= 1 mV | below 1e-8 mV | tt, VREF 0.4 V | met |
-| startup_settle_noload (own) | start.settle_mv | +-15 mV | 7.0 mV | ff_hot, VREF VIN-0.4 V | met |
-| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 389.5 mV | ff_cold, VREF VIN-0.4 V | missed, open |
-| phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 45.9 deg | ff_hot, 0 mA, VREF VIN-0.4 V | met |
-| undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 157.1 mV | ss_hot, VREF VIN-0.4 V | met |
-| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 342.4 mV | ff_cold, VREF VIN-0.4 V | missed, open |
+| release_ripple (own) | step.ripple_mv | <= 1 mV | below 1e-8 mV | ff_hot, VREF VIN-0.4 V | met |
+| startup_settle_noload (own) | start.settle_mv | +-15 mV | +7.2 mV | ff_hot, VREF VIN-0.4 V | met |
+| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 390.2 mV | ff_cold, VREF VIN-0.4 V | missed, open |
+| phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 46.0 deg | ff_hot, 0 mA, VREF VIN-0.4 V | met |
+| undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 159.6 mV | ss_hot, VREF VIN-0.4 V | met |
+| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 346.6 mV | ff_cold, VREF VIN-0.4 V | missed, open |
 
 Rows marked "own" belong to the project's configuration, not to the
 specification's locked limits. The open rows are listed with their reasons in
@@ -113,7 +113,7 @@ make test
 The project needs the sign-off command `signoff`, installed on the machine.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`, with its best figure and the
-reason. Its simulations took about 3 minutes on 8 cores (178 s for the spec check
+reason. Its simulations took about 3 minutes on 8 cores (192 s for the spec check
 in the last run), and the whole `.ci/run` takes about 5 minutes.
 
 ## Not built yet
@@ -128,6 +128,6 @@ These parts of the specification are not built yet, and each stands in
 - the datasheet,
 - the crossings run outside CI.
 
-The start-up overshoot at VREF = VIN - 0.4 V, the tracking error with
-mismatch and the PSRR at 10 kHz at ss_hot miss their limits, as the table
-shows. The slew boost of the plan is not built.
+The start-up overshoot at VREF = VIN - 0.4 V and the PSRR at 10 kHz at
+ss_hot miss their limits, as the table shows. The slew boost of the plan is
+not built.
