@@ -101,8 +101,10 @@ Phase margin at 0 mA
    the crossover at 1.0 MHz. Rz of 31 kohm moved the zero near the output
    pole and gave 55 to 57 deg at 0 mA over the five corners. A longer
    resistor (41 kohm) raised the crossover at 5 mA to 8 MHz and left 44.7 deg
-   at ff_cold. 39 kohm holds at least 52.8 deg over every load and corner,
-   and 45.9 deg with 100 pF outside (row phase_margin_cload, ff_hot).
+   at ff_cold. 39 kohm held at least 52.8 deg over every load and corner,
+   and 45.9 deg with 100 pF outside (row phase_margin_cload, ff_hot). With
+   the longer diode feeds of the gain stage these are 50.5 deg and 46.0 deg
+   (sign-off run).
 
 Operating point found only by the transient fallback
    Every deck of the whole regulator needed ngspice's transient operating

@@ -113,8 +113,8 @@ make test
 The project needs the sign-off command `signoff`, installed on the machine.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`, with its best figure and the
-reason. Its simulations took about 3 minutes on 8 cores (192 s for the spec check
-in the last run), and the whole `.ci/run` takes about 5 minutes.
+reason. In the last run of `.ci/run` on a clean clone the sign-off took 185 s on
+8 cores, and the whole of `.ci/run` 3 minutes 23 seconds.
 
 ## Not built yet
 
