@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan of protrack was reviewed before any circuit was designed. Each
-finding below is a failing case worked through the plan at its worst corner.
-The plan was changed for each one, and no limit of the specification was
-eased. The last column names the row of ``signoff/protrack.toml`` (or of the
+Before any circuit was designed, failing cases were worked through the plan of
+protrack at its worst corners. Each finding below is one such case. The plan
+was changed for each one, and no limit of the specification was eased. The last column names the row of ``signoff/protrack.toml`` (or of the
 locked limits it includes) or the bench that shows the case.
 
 Plan review
