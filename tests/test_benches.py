@@ -1,17 +1,16 @@
 """Bench measurement tests: each deck runs on a stub with known figures."""
 
-import os
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+sys.path.insert(0, str(ROOT / "tools" / "gmid"))
+
+import gmid  # noqa: E402
 
 HEADER = """.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -36,35 +35,26 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def run_bench(bench, stub, params, tmp_path):
     """Run a bench deck with the stub in place of the cells; return its figures."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    lines = []
-    stub_done = ".include cells/" not in deck
-    for line in deck.splitlines():
-        if line.startswith(".include cells/"):
-            if not stub_done:
-                lines.append(f".include {CASES / stub}")
-                stub_done = True
-            continue
-        lines.append(line)
-    title, body = lines[0], lines[1:]
-    if ".include cells/" not in deck:
-        body = [f".include {CASES / stub}"] + body
-    text = "\n".join([title, HEADER] + body)
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    title = deck[0]
+    body = [line for line in deck[1:] if not line.startswith(".include cells/")]
+    text = "\n".join([title, HEADER, f".include {CASES / stub}"] + body)
     extra = "".join(f".param {name}={value}\n" for name, value in params.items())
     text = re.sub(r"^\.end\s*$", extra + ".end", text, flags=re.MULTILINE)
-    (tmp_path / "run.sp").write_text(text + "\n")
-    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
-    with open(tmp_path / ".spiceinit", "a") as init:
-        init.write("set num_threads=1\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    run = tmp_path / "run.sp"
+    run.write_text(text + "\n")
+
+    # run it as the gm/ID builder runs ngspice, on the kit's own .spiceinit
+    environment, spiceinit = gmid.ngspice_environment()
+    (tmp_path / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     print(f"running {bench} on {stub}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise RuntimeError(f"{bench}: ngspice failed\n{log[-2000:]}")
+    try:
+        gmid.run_ngspice("ngspice", run, tmp_path / "unused", tmp_path, environment)
+    except gmid.GmidError as error:
+        raise RuntimeError(f"{bench}: {error}") from error
+
     figures = {}
-    for line in log.splitlines():
+    for line in (tmp_path / "run.log").read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
