@@ -24,8 +24,6 @@ vagain vin vgain 0
 xgain vgain 0 bn bp vin dn1g dn2g dp1g dp2g out pt_gain
 vout out 0 {vdd-1}
 
-.option method=gear reltol=1e-4
-
 .control
 * read the supply
 op
