@@ -2,8 +2,17 @@ Design notes
 ============
 
 Each design failure met while building protrack is kept here with its cause
-and fix. Figures are from the schematic unless a note says otherwise, and
-each names the bench that made it.
+and fix. Every figure comes from the schematic (no layout is drawn yet), and
+each names the run that made it, in one of three forms:
+
+- *sign-off run*: ``signoff run signoff/protrack.toml`` in the run of
+  ``.ci/run`` on a fresh clone of commit 9d3bb80, whose figures the README
+  gives.
+- *BENCH bench at CORNER*: ``signoff sim signoff/protrack.toml BENCH
+  --corner CORNER`` on the circuit as it stood at the step the note
+  describes.
+- *block testbench*: an ngspice deck of one block alone, run by hand while
+  the block was designed and not kept in the project.
 
 gm/ID tables
 ------------
@@ -12,11 +21,13 @@ Transit frequency read high
    PSP's ``cgg`` leaves out the overlap capacitances, so fT came out about
    14 % high for the NMOS at L 2 um. The table's gate capacitance is now
    ``cgg + cgsol + cgdol + lp_cgbov``. It agrees with the gate current of an
-   AC run at 1 MHz (54.90 fF for the NMOS at gm/ID 15, L 2 um, W 10 um).
+   AC run at 1 MHz (54.90 fF for the NMOS at gm/ID 15, L 2 um, W 10 um,
+   block testbench of one device against ``make gmid``).
 
 Spurious gm/ID near zero gate voltage
    The PMOS at the ff and sf corners, -40 C and L of 1 um and above, shows
-   gm/ID of 58 to 7800 at VGS 0, where the current is about 1e-17 A. The
+   gm/ID of 58 to 7800 at VGS 0, where the current is about 1e-17 A
+   (tables of ``make gmid``). The
    reader interpolates only on the rising branch from strong inversion to
    the real peak, so it never lands there.
 
@@ -25,20 +36,22 @@ Bias and start-up (pt_bias)
 
 Supply detector never switched
    The detector's I0/2 source equalled its two pull-down sinks of I0/4, so
-   its output sat at mid-rail (0.57 V). The sinks are now I0/8 each.
+   its output sat at mid-rail (0.57 V, block testbench of pt_bias at tt).
+   The sinks are now I0/8 each.
 
 SUN rose at VIN 0.7 V while the bias was dead
    BP lags VIN behind its load capacitance during the ramp, so the
    detector's PMOS source conducted. The start-up pull-up was also gated by
-   SUN and shut itself off, so the bias started only at VIN 2.5 V. The
+   SUN and shut itself off, so the bias started only at VIN 2.5 V (block
+   testbench of pt_bias, 10 us ramp at tt). The
    pull-up gate now goes to BN, and SUN is NOR(START, inverted detector), so
    a high START always holds SUN low.
 
 START stayed low during the ramp
    The 0.3u/100u pull-up is far too weak below threshold. A 150 fF MIM
    capacitor from VIN to START now lifts it with the ramp, and the bias
-   starts at VIN 0.77 to 1.04 V over the five corners (bias testbench, 10 us
-   ramp).
+   starts at VIN 0.77 to 1.04 V over the five corners (block testbench of
+   pt_bias, 10 us ramp).
 
 Minimum load (pt_load)
 ----------------------
@@ -46,7 +59,8 @@ Minimum load (pt_load)
 Load current rose with VOUT
    A plain 24-unit mirror rose 19 % from VOUT 0.4 V to 3.2 V at tt (58.4 to
    69.6 uA), which would take 8 uA of the quiescent budget. A cascode now
-   holds it within 1.2 % (58.1 to 58.8 uA). Its gate first came from a leg on
+   holds it within 1.2 % (58.1 to 58.8 uA, block testbench of pt_load at
+   tt). Its gate first came from a leg on
    BN, which starved at ss_hot, so the gate leg is now a long PMOS from VIN
    into an NMOS diode.
 
@@ -54,17 +68,18 @@ Input stage (pt_cgm)
 --------------------
 
 Selector at three times a pair device
-   With the published ratio of 3, the gm bench gave a span of 24.3 % of the
-   mean at tt, with the rails 20 % above mid-range. At gm/ID 8 to 14 these
+   With the published ratio of 3, a block testbench of pt_cgm into pt_gain
+   gave a span of 24.3 % of the mean at tt, with the rails 20 % above mid-range. At gm/ID 8 to 14 these
    devices' gm grows as ID^0.62, not as the square root (gm(4I)/gm(I) is 2.3
-   to 2.4 at every L from 2u to 10u). The selector is now twice a pair
+   to 2.4 at every L from 2u to 10u, in the same block testbench). The selector is now twice a pair
    device, the best ratio by the same scaling (about 2.05).
 
 Flatness limited by the transition bumps
    n pairs from 6u/3u to 16u/8u, p pairs from 10u to 14u and selector ratios
    from 1.8 to 2.2 all left the worst corner's deviation from the mean near
-   10 %. The bumps where one pair hands over to the other remain in this
-   topology, so the 8 % stretch row is missed (gm bench, every corner).
+   10 % (block testbench of pt_cgm into pt_gain, every corner). The bumps
+   where one pair hands over to the other remain in this topology, so the
+   8 % stretch row is missed (10.0 % at ff_hot, sign-off run).
 
 Figure of the gm bench
    The bench first printed the span (max - min) over the mean, which reads
@@ -77,47 +92,51 @@ Gain stage (pt_gain)
 Diode feeds from BN and BP
    With the p diode fed by an NMOS sink on BN and the n diode by a PMOS
    source on BP, the systematic offset was -13 mV at tt and OUT rested at
-   3.13 V. The BN sink at 2.5 V of drain voltage carries about 8 % more than
+   3.13 V (block testbench of pt_cgm with pt_gain). The BN sink at 2.5 V of drain voltage carries about 8 % more than
    its reference (the hv NMOS at L 2u has an Early voltage near 20 V). Both
    diode currents now come from BN sinks at nearly equal drain voltage, the
    n diode's through a local PMOS mirror, so BP is unused in pt_gain. The n
    diode feed is 92u instead of 96u wide to place OUT's balance point near
-   VIN - 1 V.
+   VIN - 1 V. These feeds were later made 8u long (see the tracking notes),
+   where the same ratio is 373u to 192u.
 
 Cascode on the BN sink
    A cascode gated from the n mirror's gate starved the sink (offset +18 to
-   +30 mV) and was dropped.
+   +30 mV, block testbench of pt_cgm with pt_gain) and was dropped.
 
 Self-cascode n mirror
-   It added only 2 to 4 dB of gain, because its devices work in weak
-   inversion, and was dropped.
+   It added only 2 to 4 dB of gain (block testbench of pt_cgm with
+   pt_gain), because its devices work in weak inversion, and was dropped.
 
 Loop
 ----
 
 Phase margin at 0 mA
    With Rz at 2.6 kohm the zero sat near 38 MHz and the margin at 0 mA was
-   36 deg at tt (loop bench, schematic), with the output pole at 1.1 MHz and
+   36 deg at tt (loop bench at tt), with the output pole at 1.1 MHz and
    the crossover at 1.0 MHz. Rz of 31 kohm moved the zero near the output
-   pole and gave 55 to 57 deg at 0 mA over the five corners. A longer
-   resistor (41 kohm) raised the crossover at 5 mA to 8 MHz and left 44.7 deg
-   at ff_cold. 39 kohm held at least 52.8 deg over every load and corner,
-   and 45.9 deg with 100 pF outside (row phase_margin_cload, ff_hot). With
-   the longer diode feeds of the gain stage these are 50.5 deg and 46.0 deg
-   (sign-off run).
+   pole and gave 53 to 57 deg at 0 mA (loop bench at tt, ss_cold, ss_hot and
+   ff_hot). A longer resistor (41 kohm) raised the crossover at 5 mA to
+   8 MHz and left 44.7 deg at ff_cold (loop bench at every corner). 39 kohm
+   held at least 52.8 deg over every load and corner, and 45.9 deg with
+   100 pF outside (row phase_margin_cload, ff_hot), in a sign-off run of the
+   circuit before the feed change. With the longer diode feeds of the gain
+   stage these are 50.5 deg and 46.0 deg (sign-off run).
 
 Operating point found only by the transient fallback
    Every deck of the whole regulator needed ngspice's transient operating
    point, because gmin and source stepping failed on the bias start-up
    node. A ``.nodeset`` of BN, BP, SUN, the gate, VOUT and the bias
    start-up nodes at their running values lets the plain operating point
-   converge at tt. The answer moved by 1 uV. Other corners still fall back
+   converge at tt. The answer moved by 1 uV (track bench at tt, rerun by
+   hand from its run folder). Other corners still fall back
    to the transient operating point, which the sign-off prints as a note.
    Raising ``itl1`` to 1000 made the plain operating point converge there
    too, but in one mismatch sample at ss_cold it converged to a false
    solution with the gate at 5.8 V on a 2.4 V supply and a tracking error
-   of -1.4 V. The option was removed, and the same sample gives -6.6 mV
-   through the transient operating point.
+   of -1.4 V (sign-off run of the tracking row with the option, sample 25
+   at refpos 0.5). The option was removed, and the same sample gives -6.6 mV
+   through the transient operating point (its deck rerun by hand).
 
 Start-up overshoot at VREF = VIN - 0.4 V
 ----------------------------------------
@@ -127,8 +146,8 @@ pulled near VSS, until VOUT reaches VREF close to the end of the supply ramp.
 The gate must then rise about 1.6 V at the gain stage's class-A current while
 VIN still rises, and VOUT overshoots. Without a boost the start bench gave
 322 mV at tt, 345 mV at ff_cold and 335 mV at ff_hot with the 1 mA load, and
-386 mV at tt with no load (rows ``startup_overshoot`` and
-``startup_overshoot_noload``, schematic).
+386 mV at tt with no load (start bench at each of those corners). The final
+circuit gives 347 mV at ff_cold and 390 mV with no load (sign-off run).
 
 Attempt 1, a boost from copies of the mirror outputs
    Each mirror output device got two 1/16 copies on the same source nodes.
@@ -137,7 +156,8 @@ Attempt 1, a boost from copies of the mirror outputs
    grew with the imbalance and was never switched. Leakage bleeds of I0/16
    and followers that cut each path near its rail were added after the
    first version latched the gate at a rail and leaked 50 to 250 nA into
-   it. The overshoot fell to 143 mV at tt and 134 mV at ff_cold, still over
+   it. The overshoot fell to 143 mV at tt and 134 mV at ff_cold (start and
+   step benches at tt, ff_cold and ss_hot, on a copy of the cells), still over
    the 100 mV limit, while the undershoot rose (176 mV at ss_hot against
    154 mV) and the crossover at 5 mA moved from 2.6 MHz to 6.8 MHz for a
    reason not found. The pull-up fired only 0.2 us after VOUT crossed VREF,
@@ -151,16 +171,20 @@ Attempt 2, a gate drive limit with a supply ramp sense
    carry about 18 mA in saturation at tt. The limit alone left 213 mV of
    overshoot at tt (290 mV with no load), because the dropout row needs 13
    to 18 mA of drive at ss and the gate still had more than 1 V to travel.
-   A 25 uA reference gave 152 mV but 294 mV of dropout at ss_cold. A 5 pF
+   A 25 uA reference gave 152 mV but 294 mV of dropout at ss_cold. These
+   figures and those below come from the start, step, loop and dropout
+   benches at every corner, on a copy of the cells. A 5 pF
    capacitor from VIN, mirrored x60 into the limit, then held VOUT low until
    the ramp ended and brought the overshoot under 3 mV at every corner. A
    supply rise of 0.6 V in 2 us at 5 mA then pulled VOUT down by 2.6 V at
-   tt, so this attempt was not kept.
+   tt (a deck of the whole regulator with that supply step, run by hand and
+   not kept), so this attempt was not kept.
 
 Attempt 3, the same limit with an output slew sense
    The capacitor was moved from VIN to VOUT, so the limit closed whenever
    VOUT rose faster than about 0.17 V/us, and the start bench gave at most
-   5 mV of overshoot at every corner. The review of this change showed on
+   5 mV of overshoot at every corner (its decks rerun by hand on a copy of
+   the cells). The review of this change showed on
    paper that the slew-sense path has a loop gain near 60 up to 0.75 MHz and
    crosses unity near 15 MHz, past the gate and mirror poles. The start
    bench at tt, refpos 1, rerun with 1 ns steps, confirmed it: VOUT
@@ -177,36 +201,42 @@ Dropout bench
    fell back to a transient operating point at every one of its 501 points,
    and one run at ss_cold took more than 7 minutes. The bench now ramps the
    reference slowly past the supply in a transient (1 V in 200 us). Without
-   the limit it gives 105.5 mV at tt and 155.2 mV at ss_hot, within 3 mV
-   of the DC sweep.
+   the limit it gives 105.5 mV at tt and 155.2 mV at ss_hot (dropout bench
+   at tt and ss_hot), within 3 mV of the DC sweep (sign-off run of the
+   circuit before the change, 104.8 mV and 152.7 mV).
 
 PSRR at 10 kHz, ss_hot
 ----------------------
 
-The psrr bench gives 39.9 dB at ss_hot, refpos 0, against 40 dB. The
-crossover at 1 mA there is the lowest of the five corners.
+The first circuit gave 39.9 dB at ss_hot, refpos 0, against 40 dB, and the
+final one gives 39.7 dB (sign-off run). The crossover at 1 mA there is the
+lowest of the five corners.
 
 Attempt 1, a smaller Miller capacitor
-   Cc of 2.28 pF (39u x 39u) raised the rejection at ss_hot to 40.5 dB, but
+   Cc of 2.28 pF (39u x 39u) raised the rejection at ss_hot to 40.5 dB
+   (psrr bench at ss_hot), but
    the phase margin with 100 pF outside fell to 42.7 deg at ff_hot and
-   43.3 deg at ff_cold (loop bench). Rz of 43 kohm, which restores the zero,
-   left 44.1 deg at ff_hot with 100 pF and 42.2 deg at ff_cold, 5 mA, with
-   none. The values of Cc 2.5 pF and Rz 39 kohm were kept.
+   43.3 deg at ff_cold (loop bench at ff_hot and ff_cold). Rz of 43 kohm,
+   which restores the zero, left 44.1 deg at ff_hot with 100 pF and 42.2 deg
+   at ff_cold, 5 mA, with none (loop bench at every corner). The values of Cc 2.5 pF and Rz 39 kohm were kept.
 
 Attempt 2, larger mirror-diode feeds
    With the long feed devices at 2.9 I0 (see the tracking notes) the
    rejection at ss_hot reached 40 dB, because the mirrors' higher gm raises
-   the crossover, but the phase margin at ff_cold, 5 mA, fell to 41.3 deg.
+   the crossover, but the phase margin at ff_cold, 5 mA, fell to 41.3 deg
+   (a sign-off run of that circuit).
    At 2 I0 the row gives 39.7 dB and stays open.
 
 Tracking error with mismatch
 ----------------------------
 
-The first circuit gave a random part of 4.8 mV sigma at tt (track bench,
-refpos 0.5, 30 samples) against the 2.7 mV that the plan's 8 mV at 3 sigma
-allows, and the row missed by 5.4 mV at ss_hot. The share of each group was
+The first circuit gave a random part of 4.8 mV sigma at tt (track bench
+at tt, refpos 0.5, 30 samples) against the 2.7 mV that the plan's 8 mV at
+3 sigma allows, and the row missed by 5.4 mV at ss_hot (a sign-off run of
+the first circuit). The share of each group was
 found by keeping the kit's mismatch on one group of devices and switching
-it off (``mm_ok=0``) on all others, in a copy of the cells:
+it off (``mm_ok=0``) on all others, in a copy of the cells (track bench at
+tt, refpos 0.5, 30 samples each):
 
 .. list-table::
    :header-rows: 1
@@ -227,13 +257,16 @@ it off (``mm_ok=0``) on all others, in a copy of the cells:
      - 0.14 mV
 
 The feeds carry 2 I0 into the mirror diodes at gm/ID 16.5, so their current
-error reaches the input at full weight, as the second review of the plan
-predicted. The first try kept their W/L and made them four times longer
-(L 8u, 16 times the area). The random part at tt fell to 2.2 mV sigma, but
-the long devices carry 1.45 times the unit's current at equal W/L (loop
-bench operating points, every corner), so the mirror diodes ran at 2.9 I0
-and the phase margin at ff_cold, 5 mA, refpos 0 fell to 41.3 deg. The feeds
+error reaches the input at full weight, as case C6 of the review of the
+start-up change predicted. The first try kept their W/L and made them four
+times longer (L 8u, 16 times the area). The random part at tt fell to
+2.2 mV sigma (track bench at tt, refpos 0.5, 30 samples), but the long
+devices carry 1.45 times the unit's current at equal W/L (loop bench decks
+at tt, ss_cold and ff_hot, rerun by hand to print the device currents), so
+the mirror diodes ran at 2.9 I0 and the phase margin at ff_cold, 5 mA,
+refpos 0 fell to 41.3 deg (a sign-off run of that circuit). The feeds
 now have L 8u and W/L 11 (xmbn 88u, xmbr 44u), which restores 2 I0 and
-50.5 deg, and xmbp's width (373u) centres the systematic part at -3.3 mV
-(ss_hot) to +4.8 mV (ff_cold). The tracking row is met with -10.2 mV to
+50.5 deg (loop bench at ff_cold), and xmbp's width (373u) centres the
+systematic part at -3.3 mV (ss_hot) to +4.8 mV (ff_cold) (track bench at
+every corner without mismatch). The tracking row is met with -10.2 mV to
 +12.0 mV over the five corners (sign-off run, schematic).

@@ -121,13 +121,14 @@ Each was checked on the whole regulator at the corner named.
        can control it, the pass charges 150 pF with nothing to drain it.
      - misses a row
      - SUN rises only when the bias runs and VIN is above the supply
-       detector's threshold (1.7 V to 1.9 V on the ramp over the corners).
+       detector's threshold (1.7 V to 1.9 V on the ramp over the corners,
+       block testbench of pt_bias alone, schematic).
      - own rows ``startup_settle_noload`` and ``startup_overshoot_noload``
        (start bench, both reference ends, every corner)
    * - S3
      - No load capacitance was defined. 100 pF outside moves the 0 mA output
        pole from 1.1 MHz to 0.66 MHz at tt and cost the first compensation
-       about 10 deg of margin.
+       about 10 deg of margin (loop bench at tt, schematic).
      - misses a row
      - The largest load capacitance is 100 pF, stated in the README and
        later in the datasheet. The zero resistor was sized with and without
@@ -178,13 +179,15 @@ Each was then run where a bench could show it.
        the plan's linear estimate.
      - misses a row
      - Not confirmed. The step bench gives 151.1 mV at ss_hot, refpos 1,
-       and 159.6 mV with 100 pF outside.
+       and 159.6 mV with 100 pF outside (sign-off run of commit 9d3bb80,
+       schematic).
      - row ``undershoot``
    * - C5
      - With 100 pF outside, the phase margin at 0 mA would be about 42 deg at
        tt and ss_cold.
      - misses a row
-     - Not confirmed. The loop bench gives 46.0 deg worst, at ff_hot.
+     - Not confirmed. The loop bench gives 46.0 deg worst, at ff_hot
+       (sign-off run of commit 9d3bb80, schematic).
      - row ``phase_margin_cload``
    * - C6
      - The gain stage's mirror-diode feeds (two BN sinks and a PMOS mirror)
@@ -192,6 +195,7 @@ Each was then run where a bench could show it.
        16 mV at 3 sigma.
      - misses a row
      - Confirmed. With mismatch on these four devices alone the track bench
-       gave 6.1 mV sigma at tt. They are now 8u long, and the tracking row is
-       met (-10.2 mV to +12.0 mV).
+       gave 6.1 mV sigma at tt (track bench at tt, 30 samples, schematic).
+       They are now 8u long, and the tracking row is met (-10.2 mV to
+       +12.0 mV, sign-off run of commit 9d3bb80, schematic).
      - row ``tracking``

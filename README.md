@@ -60,8 +60,11 @@ BN, so it does not use BP.
 Every figure below comes from the schematic (transistor netlists with
 junction areas and estimated wire loads, no layout). Each is the worst over
 the five corners of `signoff/protrack.limits.toml`, as printed by
-`signoff run signoff/protrack.toml`, the run that `.ci/run` makes. The bench
-that makes each figure is named in the row's figure (bench.figure).
+`signoff run signoff/protrack.toml` in the run of `.ci/run` on a fresh clone
+of commit 9d3bb80. The cells have not changed since, and the benches only
+lost a repeated option line in the gm bench, which leaves its figures as they
+were. The bench that makes each figure is named in the row's figure
+(bench.figure).
 
 | row | figure | limit | worst (schematic) | where | status |
 |---|---|---|---|---|---|
@@ -93,7 +96,8 @@ specification's locked limits. The open rows are listed with their reasons in
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice
+You need the IHP SG13G2 PDK with `PDK_ROOT` set to its root (`.ci/run` sets
+`/opt/pdk` when it is unset), ngspice
 45, Python 3 with numpy and pytest, and the sign-off command `signoff`.
 The first command builds the gm/ID tables and runs the whole regulator at the
 typical corner, printing its tracking error `err_mv` at five reference
