@@ -117,8 +117,8 @@ make test
 The project needs the sign-off command `signoff`, installed on the machine.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`, with its best figure and the
-reason. In the last run of `.ci/run` on a clean clone the sign-off took 185 s on
-8 cores, and the whole of `.ci/run` 3 minutes 23 seconds.
+reason. In the run of `.ci/run` on a fresh clone of commit 9d3bb80 the sign-off
+took 185 s on 8 cores, and the whole of `.ci/run` 3 minutes 23 seconds.
 
 ## Not built yet
 
