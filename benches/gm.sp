@@ -1,11 +1,11 @@
 protrack input stage gm over the reference range
 
-* supply and stand-in bias
+.include cells/pt_bias.spice
+.include cells/pt_gain.spice
+
+* supply and bias
 vsup vin 0 {vdd}
-ibn vin bn 2.5u
-xbn bn bn 0 0 sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-ibp bp 0 2.5u
-xbp bp bp vin vin sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+xbias vin 0 bn bp sun pt_bias
 
 * inputs through 1 kohm, differential split evenly
 vcm cm 0 1
@@ -21,7 +21,7 @@ vadn2 dn2g dn2 0
 vadp1 dp1 dp1g 0
 vadp2 dp2 dp2g 0
 vagain vin vgain 0
-xgain vgain 0 bn bp vin dn1g dn2g dp1g dp2g out pt_gain
+xgain vgain 0 bn bp sun dn1g dn2g dp1g dp2g out pt_gain
 vout out 0 {vdd-1}
 
 .control
