@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all gmid test run signoff
+.PHONY: all gmid test run signoff layout layout-png
 
-all: gmid
+all: gmid layout
 
 gmid:
 	$(PYTHON) tools/gmid/gmid.py build --out build/gmid
@@ -17,3 +18,10 @@ run:
 
 signoff:
 	$(SIGNOFF) run signoff/protrack.toml
+
+# draw the input stage; PYTHON_EXE is the KLayout interpreter, with gdstk installed
+layout:
+	$(PYTHON_EXE) layout/pt_cgm.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
