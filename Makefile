@@ -25,3 +25,8 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# measure LU.b and the wide-line spacing rules on the drawn input stage
+.PHONY: kitrules
+kitrules:
+	$(PYTHON) tools/kitrules/kitrules.py build/layout/pt_cgm.gds --top pt_cgm
