@@ -41,4 +41,10 @@ xmbp GN PR VIN VIN sg13_hv_pmos w=373u l=8u ng=16 as=67.79p ad=63.41p ps=415.4u 
 * gate hold while SUN is low
 xmhold OUT SUN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* estimated wire loads
+* The mirror gate nets span two 144u or 80u devices and a feed, about 150 um of Metal1 and Metal2 each.
+xw1 GP VSS cparasitic c=20f
+xw2 GN VSS cparasitic c=20f
+xw3 PR VSS cparasitic c=30f
+
 .ends
