@@ -23,9 +23,7 @@ cext vout 0 {cload + 1e-18}
 vcload cload_v 0 {cload}
 
 * seed the operating point at the running state
-* Without it the bias start-up node defeats gmin and source stepping.
-.nodeset v(xdut.bn)=0.63 v(xdut.bp)={vdd-0.7} v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
-+ v(xdut.xbias.start)=0 v(xdut.xbias.det)={vdd} v(xdut.xbias.detb)=0
+.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 op
@@ -43,5 +41,12 @@ meas ac ugf_hz when tdb=0 fall=1
 meas ac phase_ugf find tph when tdb=0 fall=1
 let pm_deg = 180 + phase_ugf
 print pm_deg
+
+* read the gain margin at the first -180 deg crossing
+* A sweep whose phase never reaches -180 deg leaves f180 unset, and the run fails.
+meas ac f180_hz when tph=-180 fall=1
+meas ac gain180_db find tdb at=f180_hz
+let gain_margin_db = -gain180_db
+print gain_margin_db
 .endc
 .end

@@ -18,3 +18,11 @@ r3 DP1 VSS 1k
 r4 DP2 VSS 1k
 r5 VIN VSS 100k
 .ends pt_gain
+
+.subckt pt_bias VIN VSS BN BP SUN
+r1 VIN BN 100k
+r2 BN VSS 100k
+r3 VIN BP 100k
+r4 BP VSS 100k
+r5 VIN SUN 1k
+.ends pt_bias

@@ -1,5 +1,5 @@
-* deliberate bench stub: a two-pole loop with a known crossing
-* gm 1 mS into 1 Mohm and 159.15 pF gives a 1 MHz integrator crossing; a second
+* deliberate bench stub: a two-pole loop whose phase never reaches -180 deg
+* gm 1 mS into 1 Mohm and 159.15 pF gives a 1 MHz integrator crossing, and a second
 * pole at 1 MHz moves the crossing to 786 kHz with 51.8 deg of phase margin.
 
 .subckt protrack VIN VSS VREF VOUT VSNS

@@ -1,0 +1,38 @@
+* deliberate bench stub: a three-pole loop with known crossings
+* gm 1 mS into 1 Mohm and 159.15 pF gives a 1 kHz pole and a 1 MHz integrator
+* crossing; further poles sit at 1 MHz and 10 MHz, so the phase reaches -180 deg
+* near 3.2 MHz.
+
+.subckt protrack VIN VSS VREF VOUT VSNS
+g1 VSS X VREF VSNS 1m
+r1 X VSS 1meg
+c1 X VSS 159.15p
+e2 Y VSS X VSS 1
+r2 Y Z 1k
+c2 Z VSS 159.15p
+e3 W VSS Z VSS 1
+r3 W V 1k
+c3 V VSS 15.915p
+e4 VOUT VSS V VSS 1
+* nets that the bench seeds and probes
+rbn BN VSS 1meg
+rbp BP VSS 1meg
+rsun SUN VSS 1meg
+rg G VSS 1meg
+xbias VSS stub_bias_nodes
+xpass VIN stub_pass
+.ends protrack
+
+.subckt stub_bias_nodes VSS
+r1 start VSS 1meg
+r2 det VSS 1meg
+r3 detb VSS 1meg
+.ends stub_bias_nodes
+
+.subckt stub_pass VIN
+* a pass device on its own supply, so the bench can read its gm
+vs s 0 3
+vg g 0 2
+xmp d g s s sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+vd d 0 0
+.ends stub_pass
