@@ -15,9 +15,7 @@ xdut vin 0 vref vout vout protrack
 iload vout 0 {iload}
 
 * seed the operating point at the running state
-* Without it the bias start-up node defeats gmin and source stepping.
-.nodeset v(xdut.bn)=0.63 v(xdut.bp)={vdd-0.7} v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)=0.4
-+ v(xdut.xbias.start)=0 v(xdut.xbias.det)={vdd} v(xdut.xbias.detb)=0
+.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)=0.4
 
 .control
 tran 20n 460u

@@ -17,9 +17,7 @@ iload vout 0 pwl(0 0.1m 40u 0.1m 41u 5m 100u 5m 101u 0 200u 0)
 cext vout 0 {cload + 1e-18}
 
 * seed the operating point at the running state
-* Without it the bias start-up node defeats gmin and source stepping.
-.nodeset v(xdut.bn)=0.63 v(xdut.bp)={vdd-0.7} v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
-+ v(xdut.xbias.start)=0 v(xdut.xbias.det)={vdd} v(xdut.xbias.detb)=0
+.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 tran 5n 200u

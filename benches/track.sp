@@ -16,14 +16,17 @@ xdut vin 0 vref vout vout protrack
 iload vout 0 {iload}
 
 * seed the operating point at the running state
-* Without it the bias start-up node defeats gmin and source stepping.
-.nodeset v(xdut.bn)=0.63 v(xdut.bp)={vdd-0.7} v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
-+ v(xdut.xbias.start)=0 v(xdut.xbias.det)={vdd} v(xdut.xbias.detb)=0
+.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 op
 let err_mv = 1000*(v(vout)-v(vrefs))
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 print err_mv vsg_mv
+
+* sweep the load from 0 to 5 mA for the load regulation
+dc iload 0 5m 5m
+let load_reg_mv = 1000*(v(vout)[1]-v(vout)[0])
+print load_reg_mv
 .endc
 .end
