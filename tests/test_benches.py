@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,6 +74,12 @@ def test_track_error_has_sign_and_size(tmp_path, offset):
     assert figures["err_mv"] == pytest.approx(1000 * offset, abs=0.05)
 
 
+@pytest.mark.parametrize("rout", [20.0, 5.0])
+def test_track_load_regulation_of_an_output_resistance(tmp_path, rout):
+    figures = run_bench("track", "stub_regulator.spice", regulator(stub_rout=rout), tmp_path)
+    assert figures["load_reg_mv"] == pytest.approx(-1000 * rout * 5e-3, rel=0.01)
+
+
 def test_func_takes_largest_error_either_sign(tmp_path):
     figures = run_bench("func", "stub_regulator.spice", regulator(stub_offset=-4e-3), tmp_path)
     assert figures["err_mv"] == pytest.approx(4.0, abs=0.05)
@@ -132,10 +139,33 @@ def test_start_overshoot_and_bias(tmp_path):
     assert figures["bias_ua"] == pytest.approx(2.5, rel=0.25)
 
 
-def test_loop_crossing_of_two_poles(tmp_path):
+def stub_loop_gain(frequency):
+    """Loop gain of tests/cases/stub_loop.spice, pole by pole."""
+    s = 2j * np.pi * frequency
+    first = 1e-3 * 1e6 / (1 + s * 1e6 * 159.15e-12)
+    second = 1 / (1 + s * 1e3 * 159.15e-12)
+    third = 1 / (1 + s * 1e3 * 15.915e-12)
+    return first * second * third
+
+
+def test_loop_crossings_of_three_poles(tmp_path):
+    frequency = np.logspace(4, 8, 400001)
+    gain = stub_loop_gain(frequency)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    unity = frequency[np.argmin(np.abs(np.abs(gain) - 1))]
+    at_unity = phase[np.argmin(np.abs(np.abs(gain) - 1))]
+    at_180 = np.abs(gain)[np.argmin(np.abs(phase + 180))]
+
     figures = run_bench("loop", "stub_loop.spice", regulator(iload=1e-3), tmp_path)
-    assert figures["ugf_hz"] == pytest.approx(786e3, rel=0.02)
-    assert figures["pm_deg"] == pytest.approx(51.8, abs=0.5)
+    assert figures["ugf_hz"] == pytest.approx(unity, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(180 + at_unity, abs=0.5)
+    assert figures["f180_hz"] == pytest.approx(np.sqrt(10) * 1e6, rel=0.01)
+    assert figures["gain_margin_db"] == pytest.approx(-20 * np.log10(at_180), abs=0.1)
+
+
+def test_loop_fails_where_the_phase_never_reaches_180(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_bench("loop", "stub_loop_two_pole.spice", regulator(iload=1e-3), tmp_path)
 
 
 def test_loop_fails_on_a_missing_probe_net(tmp_path):
