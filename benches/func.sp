@@ -18,6 +18,12 @@ iload vout 0 {iload}
 .nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)=0.4
 
 .control
+* prove that the operating point is the running state
+op
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print op_bias_ua vsg_mv
+
 tran 20n 460u
 let error = abs(v(vout)-v(vref))
 meas tran err_worst max error from=10u to=460u

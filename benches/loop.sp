@@ -27,9 +27,10 @@ vcload cload_v 0 {cload}
 
 .control
 op
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 let pole_out_hz = @n.xdut.xpass.xmp.nsg13_hv_pmos[gm]/(2*pi*(150p + v(cload_v)))
-print vsg_mv pole_out_hz
+print op_bias_ua vsg_mv pole_out_hz
 
 * find the loop gain crossing
 ac dec 40 10 1e9

@@ -19,6 +19,12 @@ iload vout 0 {iload}
 .nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
+* prove that the operating point is the running state
+op
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print op_bias_ua vsg_mv
+
 ac dec 20 100 100e6
 let rejection = -db(v(vout)/v(vin))
 meas ac psrr_10k_db find rejection at=10e3

@@ -20,6 +20,12 @@ cext vout 0 {cload + 1e-18}
 .nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
+* prove that the operating point is the running state
+op
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print op_bias_ua vsg_mv
+
 tran 5n 200u
 meas tran vbefore avg v(vout) from=30u to=40u
 meas tran vlow min v(vout) from=40u to=100u

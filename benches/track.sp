@@ -21,8 +21,9 @@ iload vout 0 {iload}
 .control
 op
 let err_mv = 1000*(v(vout)-v(vrefs))
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
-print err_mv vsg_mv
+print err_mv op_bias_ua vsg_mv
 
 * sweep the load from 0 to 5 mA for the load regulation
 dc iload 0 5m 5m

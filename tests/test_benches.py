@@ -74,6 +74,14 @@ def test_track_error_has_sign_and_size(tmp_path, offset):
     assert figures["err_mv"] == pytest.approx(1000 * offset, abs=0.05)
 
 
+@pytest.mark.parametrize("bench", ["track", "psrr", "step", "func"])
+@pytest.mark.parametrize("bias", [2.5e-6, 1.2e-6])
+def test_operating_point_proof(tmp_path, bench, bias):
+    figures = run_bench(bench, "stub_regulator.spice", regulator(stub_bias=bias, vdd=2.4, stub_supply_gain=0.01), tmp_path)
+    assert figures["op_bias_ua"] == pytest.approx(1e6 * bias, rel=0.01)
+    assert figures["vsg_mv"] == pytest.approx(2400.0, abs=5.0)
+
+
 @pytest.mark.parametrize("rout", [20.0, 5.0])
 def test_track_load_regulation_of_an_output_resistance(tmp_path, rout):
     figures = run_bench("track", "stub_regulator.spice", regulator(stub_rout=rout), tmp_path)

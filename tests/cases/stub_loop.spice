@@ -15,19 +15,18 @@ r3 W V 1k
 c3 V VSS 15.915p
 e4 VOUT VSS V VSS 1
 * nets that the bench seeds and probes
-rbn BN VSS 1meg
 rbp BP VSS 1meg
 rsun SUN VSS 1meg
 rg G VSS 1meg
-xbias VSS stub_bias_nodes
+xbias VIN VSS BN stub_bias_unit
 xpass VIN stub_pass
 .ends protrack
 
-.subckt stub_bias_nodes VSS
-r1 start VSS 1meg
-r2 det VSS 1meg
-r3 detb VSS 1meg
-.ends stub_bias_nodes
+.subckt stub_bias_unit VIN VSS BN
+* the bias unit diode, named as in pt_bias so the bench can read its current
+ibn VIN BN 2.5u
+xm1 BN BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+.ends stub_bias_unit
 
 .subckt stub_pass VIN
 * a pass device on its own supply, so the bench can read its gm

@@ -1,7 +1,7 @@
 * deliberate bench stub: an ideal regulator with known figures
 * VOUT = VREF + {stub_offset} + VIN * {stub_supply_gain} - {stub_rout} * load current,
 * clipped at VIN - {stub_drop}. It draws {stub_iq} from VIN. BN carries a unit NMOS
-* gate voltage set by {stub_bias} through one unit diode.
+* gate voltage set by {stub_bias} through the unit diode xbias.xm1, and G sits at VSS.
 
 .subckt protrack VIN VSS VREF VOUT VSNS
 * target and clip
@@ -18,20 +18,18 @@ vr RIP VSS sin(0 1 1meg 150u)
 br BUMP2 VSS v = v(RIP) * stub_ripple
 rbump2 BUMP2 VSS 1g
 * nets that the benches seed and probe
-ibn VIN BN {stub_bias}
-xbn BN BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 rbp BP VSS 1meg
 rsun SUN VSS 1meg
 rg G VSS 1meg
-xbias VSS stub_bias_nodes
+xbias VIN VSS BN stub_bias_unit
 xpass VIN stub_pass
 .ends protrack
 
-.subckt stub_bias_nodes VSS
-r1 start VSS 1meg
-r2 det VSS 1meg
-r3 detb VSS 1meg
-.ends stub_bias_nodes
+.subckt stub_bias_unit VIN VSS BN
+* the bias unit diode, named as in pt_bias so the benches can read its current
+ibn VIN BN {stub_bias}
+xm1 BN BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+.ends stub_bias_unit
 
 .subckt stub_pass VIN
 * a pass device on its own supply, so the bench can read its gm
