@@ -30,3 +30,8 @@ layout-png: layout
 .PHONY: kitrules
 kitrules:
 	$(PYTHON) tools/kitrules/kitrules.py build/layout/pt_cgm.gds --top pt_cgm
+
+# run the whole regulator's benches at the crossing corners, outside CI
+.PHONY: crossings
+crossings:
+	$(PYTHON) crossings/run.py
