@@ -2,12 +2,17 @@ Design notes
 ============
 
 Each design failure met while building protrack is kept here with its cause
-and fix. Every figure comes from the schematic (no layout is drawn yet), and
-each names the run that made it, in one of three forms:
+and fix. Figures come from the schematic unless a note says that the
+extracted input stage was in place, and each names the run that made it, in
+one of these forms:
 
 - *sign-off run*: ``signoff run signoff/protrack.toml`` in the run of
-  ``.ci/run`` on a fresh clone of commit 9d3bb80, whose figures the README
-  gives.
+  ``.ci/run`` on a fresh clone of the commit that the README names. The input
+  stage is the extracted layout there.
+- *first sign-off run*: the same in the run of ``.ci/run`` on a fresh clone
+  of commit 9d3bb80, with the Miller-compensated circuit, all schematic.
+- *crossings run*: ``make crossings`` at the commit that ``doc/crossings.rst``
+  names.
 - *BENCH bench at CORNER*: ``signoff sim signoff/protrack.toml BENCH
   --corner CORNER`` on the circuit as it stood at the step the note
   describes.
@@ -79,12 +84,34 @@ Flatness limited by the transition bumps
    from 1.8 to 2.2 all left the worst corner's deviation from the mean near
    10 % (block testbench of pt_cgm into pt_gain, every corner). The bumps
    where one pair hands over to the other remain in this topology, so the
-   8 % stretch row is missed (10.0 % at ff_hot, sign-off run).
+   8 % stretch row is missed (10.0 % at ff_hot, first sign-off run).
 
 Figure of the gm bench
    The bench first printed the span (max - min) over the mean, which reads
    twice the deviation that the specification bounds. ``dev_pct`` is now the
    largest deviation from the mean, and the span is printed as ``span_pct``.
+
+Bias of the gm bench
+   The gm bench first fed the input stage from ideal 2.5 uA sources. It now
+   runs pt_bias itself, so I0 follows its corner. The worst deviation moved
+   from 10.0 % to 10.02 % at ff_hot, 3.6 V, and at tt from 8.43 % to 8.78 %
+   (gm bench at every corner, schematic core). The extracted core gives the
+   same figures to within 0.01 % (sign-off run).
+
+Drawn input stage
+   ``layout/pt_cgm.py`` places the kit's PCells with gdstk. Each pair shares
+   one row with its two selector devices in the finger order
+   A C E E C B B C E E C A, where A and B are the pair halves and C and E
+   the selector halves, so every device has its centroid at the row's middle
+   and one finger in each current direction. Separate dummies on the bulk net
+   close each pair row, and each tail carries a dummy finger at both ends. The
+   p row sits in an n-well tied to CSP, the p tail in its own n-well on VIN,
+   and a pSD tie ring on VSS surrounds the n rows. The cell is 97.9 um by
+   50.0 um. The routing of the two pair halves is not exactly equal: the INP
+   gate stubs cross the INN bus, and DN1's drains sit at the row ends where
+   DN2's are central. ``signoff run signoff/protrack_core.toml`` gives zero
+   DRC errors and an LVS match, and the project's own kit-rule script
+   (``make kitrules``) finds the farthest N+ point 10.6 um from a tie.
 
 Gain stage (pt_gain)
 --------------------
@@ -104,6 +131,12 @@ Cascode on the BN sink
    A cascode gated from the n mirror's gate starved the sink (offset +18 to
    +30 mV, block testbench of pt_cgm with pt_gain) and was dropped.
 
+Mirror gate wire loads
+   The mirror gate nets GP, GN and PR had no wire load, although they set
+   the mirror poles that the loop reaches at heavy load. They now carry
+   20 fF, 20 fF and 30 fF, for about 150 um of Metal1 and Metal2 each. The
+   phase margin at tt moved from 68.7 deg to 68.5 deg (loop bench at tt).
+
 Self-cascode n mirror
    It added only 2 to 4 dB of gain (block testbench of pt_cgm with
    pt_gain), because its devices work in weak inversion, and was dropped.
@@ -121,7 +154,36 @@ Phase margin at 0 mA
    held at least 52.8 deg over every load and corner, and 45.9 deg with
    100 pF outside (row phase_margin_cload, ff_hot), in a sign-off run of the
    circuit before the feed change. With the longer diode feeds of the gain
-   stage these are 50.5 deg and 46.0 deg (sign-off run).
+   stage these are 50.5 deg and 46.0 deg (first sign-off run).
+
+Crossover spread of the Miller compensation
+   With Cc 2.5 pF and Rz 39 kohm from the gate to VOUT, the zero sat at
+   1/(2 pi Rz Cc) = 1.6 MHz. Above it the loop gain is gm_ea Rz times the
+   output stage's gm_pass / (2 pi f C_out), so the crossover followed the
+   pass current: 0.68 MHz at ss_hot, 0 mA with 100 pF outside, 10.5 MHz at
+   ff_cold, 5 mA, refpos 0, where the phase reaches -180 deg at 16 MHz
+   through the mirror poles. The gain margin there was 8.3 dB (loop bench at
+   every corner with the gain margin measure), and 8.1 dB at the crossing
+   ff_cold_wcs, where the phase margin also fell to 43.9 deg (loop bench at
+   every crossing, on commit 362aabf with the current loop deck). A smaller
+   Rz would have cost the 0 mA margin, which the zero held up against the
+   low output pole.
+
+   The compensation now runs through the gain stage's output mirror
+   devices as current buffers (current-buffer compensation, the fallback
+   that the plan named): 1.84 pF from VOUT to DN2 and 1.84 pF from VOUT to
+   DP2, the source nodes of xmp2 and xmn2, with no Rz and nothing from the
+   gate to VOUT. The non-dominant pole moves up from gm_pass / C_out by
+   about Cc / C_G, so the 0 mA margin no longer needs a zero, and the
+   crossover stays near g'_mT / (2 pi Cc) at every load. The first cut with
+   1.26 pF each gave a crossover near 2.2 MHz at tt and 41.3 deg at 0 mA with
+   100 pF; 1.84 pF each gave 1.04 to 2.19 MHz over every load, reference end
+   and corner, at least 54.6 deg and 14.5 dB (loop bench at every corner,
+   schematic core). In the sign-off run with the extracted core the worst
+   figures are 65.6 deg, 54.5 deg with 100 pF, and a gain margin of 14.5 dB.
+   Because the gate now carries only its own capacitance, it also slews
+   about three times faster: the undershoot fell from 151 mV to 37.8 mV and
+   the release overshoot from 217 mV to 59.5 mV (sign-off run).
 
 Operating point found only by the transient fallback
    Every deck of the whole regulator needed ngspice's transient operating
@@ -138,6 +200,22 @@ Operating point found only by the transient fallback
    at refpos 0.5). The option was removed, and the same sample gives -6.6 mV
    through the transient operating point (its deck rerun by hand).
 
+   The BN and BP values of the seed were those of tt and were wrong at the
+   slow corners, where the NMOS threshold is higher. With the seed on SUN,
+   the gate and VOUT alone, the loop, track, psrr and iq decks converged
+   without the fallback at all five corners on the schematic core (their
+   decks rerun by hand), except psrr at tt and ss_cold, refpos 0. With the
+   extracted core in place the fallback returned for 130 of the 885 runs of
+   the loop, track, step, psrr and func benches (first run of the sign-off
+   on the current circuit, most of them mismatch samples of the track
+   bench). Seeding alone therefore cannot remove it. Each of these benches
+   now prints the bias branch current (``op_bias_ua``, the drain current of
+   the bias unit xm1) and VIN - G (``vsg_mv``) from its operating point,
+   and own rows hold them to the running state: at least 0.5 uA, where a
+   dead bias carries nanoamperes, and VIN - G between 0.3 V and 2 V, which
+   the false solution above (G at 5.8 V) would fail. The tracking row's 30
+   samples are held the same way.
+
 Start-up overshoot at VREF = VIN - 0.4 V
 ----------------------------------------
 
@@ -147,7 +225,11 @@ The gate must then rise about 1.6 V at the gain stage's class-A current while
 VIN still rises, and VOUT overshoots. Without a boost the start bench gave
 322 mV at tt, 345 mV at ff_cold and 335 mV at ff_hot with the 1 mA load, and
 386 mV at tt with no load (start bench at each of those corners). The final
-circuit gives 347 mV at ff_cold and 390 mV with no load (sign-off run).
+circuit gives 347 mV at ff_cold and 390 mV with no load (first sign-off run).
+
+With the current-buffer compensation the gate no longer carries Cc, and the
+overshoot fell to 177 mV at ff_hot with 1 mA and 217 mV with no load (sign-off
+run). At 2.4 V (ss_cold, ss_hot) it is below 30 mV. The row stays open.
 
 Attempt 1, a boost from copies of the mirror outputs
    Each mirror output device got two 1/16 copies on the same source nodes.
@@ -209,7 +291,7 @@ PSRR at 10 kHz, ss_hot
 ----------------------
 
 The first circuit gave 39.9 dB at ss_hot, refpos 0, against 40 dB, and the
-final one gives 39.7 dB (sign-off run). The crossover at 1 mA there is the
+Miller-compensated circuit gives 39.7 dB (first sign-off run). The crossover at 1 mA there is the
 lowest of the five corners.
 
 Attempt 1, a smaller Miller capacitor
@@ -226,6 +308,14 @@ Attempt 2, larger mirror-diode feeds
    the crossover, but the phase margin at ff_cold, 5 mA, fell to 41.3 deg
    (a sign-off run of that circuit).
    At 2 I0 the row gives 39.7 dB and stays open.
+
+Attempt 3, current-buffer compensation
+   The compensation change above (see the loop notes) keeps the crossover
+   near 1 to 2 MHz at every load, so the rejection at 10 kHz no longer
+   trades against the 0 mA phase margin. The row is met with 42.9 dB worst,
+   at ff_hot, refpos 0 (sign-off run, extracted core), and 42.0 dB at the
+   crossing ss at 3.6 V, 125 C (crossings run). The 1 MHz stretch row is still
+   missed, 9.7 dB at ss_hot, because the crossover is near 1 MHz there.
 
 Tracking error with mismatch
 ----------------------------
@@ -269,4 +359,4 @@ now have L 8u and W/L 11 (xmbn 88u, xmbr 44u), which restores 2 I0 and
 50.5 deg (loop bench at ff_cold), and xmbp's width (373u) centres the
 systematic part at -3.3 mV (ss_hot) to +4.8 mV (ff_cold) (track bench at
 every corner without mismatch). The tracking row is met with -10.2 mV to
-+12.0 mV over the five corners (sign-off run, schematic).
++12.0 mV over the five corners (first sign-off run, schematic).

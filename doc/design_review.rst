@@ -199,3 +199,160 @@ Each was then run where a bench could show it.
        They are now 8u long, and the tracking row is met (-10.2 mV to
        +12.0 mV, sign-off run of commit 9d3bb80, schematic).
      - row ``tracking``
+
+Review of the first landing
+---------------------------
+
+A reader with no part in the design read the cells, benches, configuration,
+pending list and design notes of commit 5158606 and reran decks of its
+sign-off run, and a run at crossing corners was made beside it. Each case was
+reproduced before it was kept. The first three share one cause with the
+open PSRR row: the Miller compensation's crossover moved about fifteen to
+one over load, reference and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Stability rested on phase margin alone. At ff_cold, 5 mA, VREF 0.4 V
+       the crossover was 10.5 MHz, the phase reached -180 deg at 16 MHz and
+       the gain margin was 8.3 dB.
+     - misses a row
+     - The loop bench prints ``gain_margin_db`` at the first -180 deg
+       crossing and fails where the phase never reaches it. The
+       current-buffer compensation holds the crossover near 1 to 2 MHz, and
+       the worst gain margin is 14.5 dB (sign-off run, extracted core).
+     - own rows ``gain_margin`` and ``gain_margin_cload``; the test
+       ``test_loop_fails_where_the_phase_never_reaches_180``
+   * - D2
+     - The release overshoot was printed and held by no row: 217 mV at
+       ss_hot, VREF 0.4 V.
+     - misses a row
+     - Held by a row. The faster gate of the new compensation brings it to
+       59.5 mV (sign-off run).
+     - own row ``release_overshoot``
+   * - D3
+     - At VREF = VIN - 0.4 V and 5 mA the pass is in triode and the DC loop
+       gain falls to 50.6 dB at ss_hot. Nothing reported the regulation
+       there.
+     - margin
+     - Held by a row at 0 and 5 mA, both ends. The track bench prints the
+       load regulation from 0 to 5 mA (``load_reg_mv``, -3.1 to -4.3 mV).
+     - own row ``tracking_load``
+   * - D4
+     - The gm bench fed the input stage from ideal current sources.
+     - margin
+     - The bench runs pt_bias. The worst deviation is 10.02 % at ff_hot.
+     - row ``gm_flat``
+   * - D5
+     - The whole-regulator decks found their operating point only through
+       ngspice's transient fallback at the non-typical corners.
+     - misses a row if the fallback lands wrong
+     - The seed names port nets only (SUN, G, VOUT). Where the fallback still
+       happens (mostly mismatch samples with the extracted core), each deck
+       prints the bias current and VIN - G from its operating point, and own
+       rows hold them to the running state. The README explains the
+       remaining sign-off notes.
+     - own rows ``op_bias_*`` and ``op_gate_*`` (loop, track with its 30
+       samples, psrr, step, func)
+   * - D6
+     - pt_gain's mirror gate nets GP, GN and PR had no wire load.
+     - margin
+     - 20 fF, 20 fF and 30 fF of ``cparasitic``.
+     - rows ``phase_margin`` and ``gain_margin``
+   * - D7
+     - A binding loop row missed at crossings that the locked corners do not
+       hold: phase margin 43.9 deg at ff with wcs passives, -40 C, 3.6 V,
+       5 mA, VREF 0.4 V, and 45.0 deg with 100 pF at ff, 2.4 V, 125 C, 0 mA,
+       VREF 2.0 V (loop bench at every crossing on commit 362aabf).
+     - misses a row
+     - Mended at its cause by the current-buffer compensation. Both corners
+       are kept with the loop rows in a configuration of their own.
+     - ``signoff/protrack_crossings.toml``; the crossings run
+       (``doc/crossings.rst``)
+
+Review of the compensation change
+---------------------------------
+
+The move from Miller to current-buffer compensation changed the
+architecture, so the specification and the changed plan, with the cells as
+they then stood, were given to a reviewer with no part in the design. The
+reviewer ran the cases below on the schematic at the five corners and at
+the crossings (ss at 3.6 V, ff at 2.4 V, passives against transistors, sf
+and fs), with and without 100 pF outside, 0 to 5 mA and both reference
+ends. Mismatch and the extracted core were not part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - K1
+     - The start-up overshoot at VREF = VIN - 0.4 V still misses for every
+       VIN from 2.6 V up and for ff at 2.4 V: 158 mV at tt, 177 mV at ff_hot,
+       up to 233 mV at ff with wcs passives, 3.6 V, no load. In dropout the
+       gate falls to about 20 mV and must then climb about 2.5 V at roughly
+       3.5 V/us.
+     - misses a row
+     - Confirmed (sign-off and crossings runs). The row stays open with its
+       three recorded attempts. The reviewer's trial of a pull-up boost (a
+       small pair comparing VSNS with VREF at a 25 to 32 mV threshold, driving
+       a 40u/0.5u PMOS onto the gate) gave 72 to 78 mV, without mismatch; it
+       is not built in this change.
+     - rows ``startup_overshoot``, ``startup_overshoot_noload`` and
+       ``startup_overshoot_cload``, in ``signoff/pending``
+   * - K2
+     - Recovery from dropout: VREF 2.9 V with VIN stepped 3.3 V to 2.7 V and
+       back in 1 us gives 216 to 261 mV of overshoot at tt, ss_cold and
+       ff_hot, from the same gate wind-up.
+     - a user would be surprised
+     - Not mended, since it shares K1's cause and fix. Stated with the
+       start-up row.
+     - none yet, listed with the start-up rows in ``signoff/pending``
+   * - K3
+     - With more than about 200 pF outside, or with current pushed back
+       into VOUT, the phase margin at 0 mA falls below 45 deg: 44.9 deg at
+       220 pF and 35.8 deg at 470 pF (ff, 2.4 V, 125 C), 40.6 to 43.9 deg with
+       40 uA pushed in and 100 pF.
+     - a user would be surprised
+     - The README states the 100 pF limit and that VOUT must not be driven
+       back into the regulator.
+     - row ``phase_margin_cload`` at the 100 pF limit
+   * - K4
+     - The systematic tracking error reaches +4.86 mV at ff_cold (VREF
+       3.08 V, 1 mA), above the plan's 4 mV budget, which leaves 7.8 mV for
+       the random part at 3 sigma.
+     - margin
+     - No change. The tracking row with 30 samples is met with 11.8 mV at
+       ff_cold (sign-off run, extracted core).
+     - row ``tracking``
+   * - K5
+     - PSRR at 1 MHz is 9.7 to 13.9 dB against the 25 dB stretch row, and the
+       rejection dips to -1.2 dB near 14 MHz (ss_cold, 2.4 V, VREF 0.4 V),
+       where supply ripple passes slightly amplified.
+     - misses a stretch row
+     - Not mended. The datasheet will state both.
+     - stretch row ``psrr_1m_stretch``; ``psrr_min_db`` printed by the psrr
+       bench
+   * - K6
+     - PSRR at 10 kHz is 41.95 dB at ss, 3.6 V, 125 C, which no locked corner
+       holds.
+     - margin
+     - ss at 3.6 V and 125 C was added to the crossings run, which gives
+       42.0 dB there.
+     - the crossings run
+
+The reviewer found no fault in the loop at any corner or crossing it ran
+(phase margin at least 53.0 deg, gain margin at least 14.0 dB, the pass in
+triode included), in the load step and release, the line step, dropout,
+the quiescent current, start-up at VREF 0.4 V and the headroom at 2.4 V.
