@@ -74,7 +74,8 @@ def main():
             print(f"crossings: {bench} at {corner}, {len(verdicts)} rows, {time.time() - start:.0f} s", flush=True)
             if result.returncode not in (0, 1) or not verdicts or len(judged) != len(verdicts):
                 failures.append(f"{bench} at {corner}: exit {result.returncode}, see {log}")
-            rows.extend(f"{corner:14s} {line}" for line in verdicts)
+            failures.extend(f"{corner}: {line}" for line in verdicts if line not in judged)
+            rows.extend(f"{corner:14s} {line}" for line in judged)
 
     table = OUT / "table.rst"
     table.write_text(worst_table(rows))
