@@ -25,9 +25,14 @@ let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 print err_mv op_bias_ua vsg_mv
 
-* sweep the load from 0 to 5 mA for the load regulation
-dc iload 0 5m 5m
-let load_reg_mv = 1000*(v(vout)[1]-v(vout)[0])
+* step the load from 0 to 5 mA for the load regulation
+* Each operating point starts from the last one, where a DC sweep would start afresh.
+alter iload dc=0
+op
+set unloaded = $curplot
+alter iload dc=5m
+op
+let load_reg_mv = 1000*(v(vout)-{$unloaded}.v(vout))
 print load_reg_mv
 .endc
 .end

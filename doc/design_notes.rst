@@ -206,15 +206,32 @@ Operating point found only by the transient fallback
    without the fallback at all five corners on the schematic core (their
    decks rerun by hand), except psrr at tt and ss_cold, refpos 0. With the
    extracted core in place the fallback returned for 130 of the 885 runs of
-   the loop, track, step, psrr and func benches (first run of the sign-off
-   on the current circuit, most of them mismatch samples of the track
-   bench). Seeding alone therefore cannot remove it. Each of these benches
+   the loop, track, step, psrr and func benches (``signoff run
+   signoff/protrack.toml`` in the work tree at commit abc2fa1, most of them
+   mismatch samples of the track bench), and for 135 runs in the sign-off
+   run. Seeding alone therefore cannot remove it. Each of these benches
    now prints the bias branch current (``op_bias_ua``, the drain current of
    the bias unit xm1) and VIN - G (``vsg_mv``) from its operating point,
    and own rows hold them to the running state: at least 0.5 uA, where a
    dead bias carries nanoamperes, and VIN - G between 0.3 V and 2 V, which
    the false solution above (G at 5.8 V) would fail. The tracking row's 30
    samples are held the same way.
+
+   The first crossings run then found an operating point that did not
+   converge at all: the step bench at ss, 3.6 V, -40 C, refpos 0 stopped
+   with "Transient op failed, timestep too small" (crossings run on commit
+   c0b77b7). A 1 Tohm shunt from every node to ground (ngspice's ``rshunt``)
+   mended that case, but left three mismatch samples of the track bench at
+   tt without any operating point (``.ci/run`` on a fresh clone of commit
+   0970273). About half of the remaining fallbacks of the track bench came
+   from its load-regulation DC sweep, whose first point starts afresh; it now
+   steps the load with ``alter`` and two operating points. With ``itl1`` at
+   300 Newton iterations and no shunt, the track bench fell back in 6, 7 and
+   1 of its 154 runs at tt, ff_cold and ss_cold, against 15, 30 and 25
+   before, with the same figures, and the loop, psrr and step benches not at
+   all at the five corners (each bench at those corners). A false solution
+   such as the one that ``itl1`` at 1000 once gave would now fail the
+   ``op_*`` rows.
 
 Start-up overshoot at VREF = VIN - 0.4 V
 ----------------------------------------
@@ -229,7 +246,7 @@ circuit gives 347 mV at ff_cold and 390 mV with no load (first sign-off run).
 
 With the current-buffer compensation the gate no longer carries Cc, and the
 overshoot fell to 177 mV at ff_hot with 1 mA and 217 mV with no load (sign-off
-run). At 2.4 V (ss_cold, ss_hot) it is below 30 mV. The row stays open.
+run). At 2.4 V (ss_cold, ss_hot) it is at most 33 mV. The row stays open.
 
 Attempt 1, a boost from copies of the mirror outputs
    Each mirror output device got two 1/16 copies on the same source nodes.

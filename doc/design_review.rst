@@ -254,7 +254,8 @@ one over load, reference and corner.
      - The whole-regulator decks found their operating point only through
        ngspice's transient fallback at the non-typical corners.
      - misses a row if the fallback lands wrong
-     - The seed names port nets only (SUN, G, VOUT). Where the fallback still
+     - The seed names port nets only (SUN, G, VOUT), and the plain
+       operating point gets 300 Newton iterations (``itl1``). Where the fallback still
        happens (mostly mismatch samples with the extracted core), each deck
        prints the bias current and VIN - G from its operating point, and own
        rows hold them to the running state. The README explains the
