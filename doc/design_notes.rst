@@ -208,8 +208,7 @@ Operating point found only by the transient fallback
    extracted core in place the fallback returned for 130 of the 885 runs of
    the loop, track, step, psrr and func benches (``signoff run
    signoff/protrack.toml`` in the work tree at commit abc2fa1, most of them
-   mismatch samples of the track bench), and for 135 runs in the sign-off
-   run. Seeding alone therefore cannot remove it. Each of these benches
+   mismatch samples of the track bench). Seeding alone therefore cannot remove it. Each of these benches
    now prints the bias branch current (``op_bias_ua``, the drain current of
    the bias unit xm1) and VIN - G (``vsg_mv``) from its operating point,
    and own rows hold them to the running state: at least 0.5 uA, where a
@@ -231,7 +230,8 @@ Operating point found only by the transient fallback
    before, with the same figures, and the loop, psrr and step benches not at
    all at the five corners (each bench at those corners). A false solution
    such as the one that ``itl1`` at 1000 once gave would now fail the
-   ``op_*`` rows.
+   ``op_*`` rows. In the sign-off run the fallback is left in 14 of the
+   770 runs of the track bench and 1 of the 5 runs of the func bench.
 
 Start-up overshoot at VREF = VIN - 0.4 V
 ----------------------------------------
@@ -330,7 +330,7 @@ Attempt 3, current-buffer compensation
    The compensation change above (see the loop notes) keeps the crossover
    near 1 to 2 MHz at every load, so the rejection at 10 kHz no longer
    trades against the 0 mA phase margin. The row is met with 42.9 dB worst,
-   at ff_hot, refpos 0 (sign-off run, extracted core), and 42.0 dB at the
+   at ff_hot, refpos 0 (sign-off run, extracted core), and 41.95 dB at the
    crossing ss at 3.6 V, 125 C (crossings run). The 1 MHz stretch row is still
    missed, 9.7 dB at ss_hot, because the crossover is near 1 MHz there.
 

@@ -350,7 +350,7 @@ ends. Mismatch and the extracted core were not part of that review.
        holds.
      - margin
      - ss at 3.6 V and 125 C was added to the crossings run, which gives
-       42.0 dB there.
+       41.95 dB there.
      - the crossings run
 
 The reviewer found no fault in the loop at any corner or crossing it ran

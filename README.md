@@ -16,7 +16,7 @@ VIN ──┬───────────────┬──────�
  │ start-up│  SUN     │ │ pt_cgm │ DP1 DP2  │ pt_gain │  G  ┌─────────┐
  └────┬────┘─────────►│ │        │─────────►│ G hold  ├────►│ pt_pass │
       │        VSNS ──┼►│ INP    │          └─────────┘  │  └────┬────┘
-      │        VREF ──┼►│ INN    │    G ── Rz ── Cc ── VOUT     │ drain
+      │        VREF ──┼►│ INN    │   DN2, DP2 ── Cc ── VOUT     │ drain
       │               │ └────────┘                             ├──── VOUT
       │               │                            pt_cout ────┤
       │               │                            pt_load ────┘
@@ -33,7 +33,9 @@ VSS ──┴───────────────┴──────�
 
 VSNS must be tied to VOUT at the load. The regulator works at unity gain
 and holds the voltage at VSNS equal to VREF. The external load capacitance on
-VOUT must not exceed 100 pF. The 150 pF output capacitor is on chip.
+VOUT must not exceed 100 pF, and VOUT must not be driven back into the
+regulator: above about 200 pF, or with current pushed into VOUT at no load,
+the phase margin falls below 45 deg. The 150 pF output capacitor is on chip.
 
 The circuit is hand-written SPICE, one block a file in `cells/`, on the
 kit's sg13_hv devices, rppd resistors and MIM capacitors. Devices are sized
@@ -42,9 +44,9 @@ from the gm/ID tables that `tools/gmid/gmid.py` builds from ngspice sweeps.
 | cell | function |
 |---|---|
 | `pt_bias` | beta-multiplier reference on rppd, I0 = 2.5 uA at tt, with start-up and the SUN signal, which rises once the bias runs and VIN exceeds about 1.7 V |
-| `pt_cgm` | constant-gm input stage: n and p pairs, four-transistor minimum-current selector at twice a pair device's aspect, 4 I0 tails |
+| `pt_cgm` | constant-gm input stage: n and p pairs, four-transistor minimum-current selector at twice a pair device's aspect, 4 I0 tails; drawn by `layout/pt_cgm.py` and extracted |
 | `pt_gain` | MOS-R mirror gain stage with rppd source resistors, driving the pass gate; holds the gate at VIN while SUN is low |
-| `pt_ea` | level: input stage, gain stage, Miller compensation (Rz 39 kohm, Cc 2.5 pF) from the gate to VOUT |
+| `pt_ea` | level: input stage, gain stage, current-buffer compensation (1.84 pF MIM from VOUT to each output mirror source, DN2 and DP2) |
 | `pt_pass` | PMOS pass device, 400u/0.5u in 40 fingers |
 | `pt_cout` | 150 pF MIM output capacitor, 0.1 mm2 |
 | `pt_load` | cascoded minimum load of 24 bias units, 58 uA at tt |
@@ -53,85 +55,144 @@ from the gm/ID tables that `tools/gmid/gmid.py` builds from ngspice sweeps.
 The selector is twice, not three times, a pair device's aspect, because the
 kit's hv devices at gm/ID 8 to 14 have a gm that grows as ID^0.62 rather than
 as its square root. The gain stage feeds both mirror diodes from NMOS sinks on
-BN, so it does not use BP.
+BN, so it does not use BP. The compensation capacitors feed the gain stage's
+output mirror devices at their sources, which pass the capacitor current to
+the gate as common-gate buffers. The crossover then stays between 1.0 and
+2.2 MHz over every load, reference and corner, where the Miller capacitor of
+the first version let it move from 0.68 MHz to 10.5 MHz with the pass
+current.
+
+![pt_cgm layout](doc/img/pt_cgm_layout.png)
+
+The input stage is drawn as the figure shows: each pair shares one row with
+its selector devices, common-centroid with dummies at both ends, the p row in
+an n-well tied to CSP, the p tail in its own n-well on VIN, and a substrate
+tie ring around the n rows. It is 97.9 um by 50.0 um.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with
-junction areas and estimated wire loads, no layout). Each is the worst over
-the five corners of `signoff/protrack.limits.toml`, as printed by
-`signoff run signoff/protrack.toml` in the run of `.ci/run` on a fresh clone
-of commit 9d3bb80. The cells have not changed since, and the benches only
-lost a repeated option line in the gm bench, which leaves its figures as they
-were. The bench that makes each figure is named in the row's figure
-(bench.figure).
+The figures below come from `.ci/run` on a fresh clone of commit a70e243, the
+last commit that changed a cell, bench or configuration.
+Every whole-regulator figure was simulated with the input stage extracted from
+its layout (capacitance only) and the other blocks as schematic (transistor
+netlists with junction areas and estimated wire loads), and is the worst over
+the five corners of `signoff/protrack.limits.toml`, as printed by `signoff run
+signoff/protrack.toml`. The row gm_flat (core) comes from `signoff run
+signoff/protrack_core.toml`, which judges the extracted input stage alone, with
+the gain stage and the bias as schematic around it. The bench that makes each
+figure is named in the row's figure (bench.figure).
 
-| row | figure | limit | worst (schematic) | where | status |
-|---|---|---|---|---|---|
-| gm_flat | gm.dev_pct | <= 15 % | 10.0 % | ff_hot, VIN 3.6 V | met |
-| gm_flat_stretch | gm.dev_pct | <= 8 % | 10.0 % | ff_hot, VIN 3.6 V | missed (stretch) |
-| phase_margin | loop.pm_deg | >= 45 deg | 50.5 deg | ff_cold, 5 mA, VREF 0.4 V | met |
-| dropout | dropout.dropout_mv | <= 300 mV | 153.6 mV | ss_hot, VIN 2.4 V | met |
-| tracking | track.err_mv | +-15 mV, 3 sigma of 30 samples | +12.0 mV | ff_cold, VREF VIN-0.4 V | met |
-| quiescent | iq.iq_ua | <= 120 uA | 94.6 uA | tt | met |
-| undershoot | step.undershoot_mv | <= 200 mV | 151.1 mV | ss_hot, VREF VIN-0.4 V | met |
-| psrr_10k | psrr.psrr_10k_db | >= 40 dB | 39.7 dB | ss_hot, VREF 0.4 V | missed, open |
-| psrr_1m_stretch | psrr.psrr_1m_db | >= 25 dB | 6.3 dB | ss_hot, VREF VIN-0.4 V | missed (stretch) |
-| startup_bias | start.bias_ua | >= 0.5 uA | 1.98 uA | ss_cold | met |
-| startup_settle | start.settle_mv | +-15 mV | +4.8 mV | ff_cold, VREF VIN-0.4 V | met |
-| startup_overshoot | start.overshoot_mv | <= 100 mV | 346.8 mV | ff_cold, VREF VIN-0.4 V | missed, open |
-| function_typical | func.err_mv | <= 15 mV | 3.5 mV | tt | met |
-| function | func.err_mv | <= 15 mV | 5.9 mV | ff_cold | met |
-| model_agreement | model.agree_mv | <= 3 mV | not measured | | open, model not built |
-| release_ripple (own) | step.ripple_mv | <= 1 mV | below 1e-8 mV | ff_hot, VREF VIN-0.4 V | met |
-| startup_settle_noload (own) | start.settle_mv | +-15 mV | +7.2 mV | ff_hot, VREF VIN-0.4 V | met |
-| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 390.2 mV | ff_cold, VREF VIN-0.4 V | missed, open |
-| phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 46.0 deg | ff_hot, 0 mA, VREF VIN-0.4 V | met |
-| undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 159.6 mV | ss_hot, VREF VIN-0.4 V | met |
-| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 346.6 mV | ff_cold, VREF VIN-0.4 V | missed, open |
+| row | figure | limit | worst | where | source | status |
+|---|---|---|---|---|---|---|
+| gm_flat | gm.dev_pct | <= 15 % | 10.02 % | ff_hot vdd=3.6 | extracted core | met |
+| gm_flat_stretch | gm.dev_pct | <= 8 % | 10.02 % | ff_hot vdd=3.6 | extracted core | missed (stretch) |
+| phase_margin | loop.pm_deg | >= 45 deg | 65.59 deg | ff_hot iload=0 refpos=1 | extracted core | met |
+| dropout | dropout.dropout_mv | <= 300 mV | 152.1 mV | ss_hot vdd=2.4 | extracted core | met |
+| tracking | track.err_mv | -15 to 15 mV | 11.76 mV | ff_cold refpos=0 3 sigma of 30 samples | extracted core | met |
+| quiescent | iq.iq_ua | <= 120 uA | 94.61 uA | tt | extracted core | met |
+| undershoot | step.undershoot_mv | <= 200 mV | 37.79 mV | ss_hot refpos=1 | extracted core | met |
+| psrr_10k | psrr.psrr_10k_db | >= 40 dB | 42.94 dB | ff_hot refpos=0 | extracted core | met |
+| psrr_1m_stretch | psrr.psrr_1m_db | >= 25 dB | 9.673 dB | ss_hot refpos=0 | extracted core | missed (stretch) |
+| startup_bias | start.bias_ua | >= 0.5 uA | 1.98 uA | ss_cold refpos=1 | extracted core | met |
+| startup_settle | start.settle_mv | -15 to 15 mV | 4.841 mV | ff_cold refpos=1 | extracted core | met |
+| startup_overshoot | start.overshoot_mv | <= 100 mV | 177 mV | ff_hot refpos=1 | extracted core | missed, open |
+| function_typical | func.err_mv | <= 15 mV | 3.489 mV | tt | extracted core | met |
+| function | func.err_mv | <= 15 mV | 5.89 mV | ff_cold | extracted core | met |
+| model_agreement | model.agree_mv | <= 3 mV | not measured |  | | open, model not built |
+| release_ripple (own) | step.ripple_mv | <= 1 mV | 1.127e-07 mV | ff_cold refpos=1 | extracted core | met |
+| startup_settle_noload (own) | start.settle_mv | -15 to 15 mV | 7.168 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
+| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 216.7 mV | ff_hot loaded=0 refpos=1 | extracted core | missed, open |
+| phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 54.48 deg | ff_hot 100 pF iload=0 refpos=1 | extracted core | met |
+| undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 40.75 mV | ss_hot 100 pF refpos=1 | extracted core | met |
+| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 177.5 mV | ff_hot 100 pF refpos=1 | extracted core | missed, open |
+| gain_margin (own) | loop.gain_margin_db | >= 10 dB | 14.52 dB | ff_cold iload=0.001 refpos=1 | extracted core | met |
+| gain_margin_cload (own) | loop.gain_margin_db | >= 10 dB | 15.35 dB | ff_cold 100 pF iload=0.005 refpos=0 | extracted core | met |
+| release_overshoot (own) | step.release_overshoot_mv | <= 200 mV | 59.51 mV | ss_hot refpos=0 | extracted core | met |
+| tracking_load (own) | track.err_mv | -15 to 15 mV | 7.167 mV | ff_hot iload=0 refpos=1 | extracted core | met |
+| op_bias_loop (own) | loop.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 refpos=1 | extracted core | met |
+| op_gate_loop (own) | loop.vsg_mv | 300 to 2000 mV | 459.3 mV | ff_hot iload=0 refpos=0 | extracted core | met |
+| op_bias_track (own) | track.op_bias_ua | >= 0.5 uA | 1.626 uA | ss_cold refpos=0.5 sample 11 | extracted core | met |
+| op_gate_track (own) | track.vsg_mv | 300 to 2000 mV | 746 mV | ff_hot refpos=0 sample 14 | extracted core | met |
+| op_bias_psrr (own) | psrr.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold refpos=1 | extracted core | met |
+| op_gate_psrr (own) | psrr.vsg_mv | 300 to 2000 mV | 749.4 mV | ff_hot refpos=0 | extracted core | met |
+| op_bias_step (own) | step.op_bias_ua | >= 0.5 uA | 1.752 uA | ss_cold refpos=1 | extracted core | met |
+| op_gate_step (own) | step.vsg_mv | 300 to 2000 mV | 523.8 mV | ff_hot refpos=0 | extracted core | met |
+| op_bias_func (own) | func.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold | extracted core | met |
+| op_gate_func (own) | func.vsg_mv | 300 to 2000 mV | 749.4 mV | ff_hot | extracted core | met |
+| gm_flat (core) | gm.dev_pct | <= 15 % | 10.02 % | ff_hot vdd=3.6 | extracted core alone | met |
 
 Rows marked "own" belong to the project's configuration, not to the
 specification's locked limits. The open rows are listed with their reasons in
-`signoff/pending`. The design notes record each attempt at them.
+`signoff/pending`. The design notes record each attempt at them. The rows
+op_bias_* and op_gate_* hold the bias current and VIN - G at each bench's
+operating point to the running state, because ngspice still finds some
+operating points only through its transient fallback, which the sign-off
+prints as a note for the track bench (14 of its 770 runs) and the func bench
+(1 of 5).
+
+At the crossings that the specification's ranges allow, every loop row, the
+PSRR, dropout, undershoot, tracking at the load ends and gm flatness hold;
+the start-up overshoot at VREF = VIN - 0.4 V misses there as at the locked
+corners ([crossings run](doc/crossings.rst)). The two crossings where the
+first, Miller-compensated circuit lost its phase margin are kept as rows in
+`signoff/protrack_crossings.toml`.
 
 ## Running it
 
 You need the IHP SG13G2 PDK with `PDK_ROOT` set to its root (`.ci/run` sets
-`/opt/pdk` when it is unset), ngspice
-45, Python 3 with numpy and pytest, and the sign-off command `signoff`.
-The first command builds the gm/ID tables and runs the whole regulator at the
-typical corner, printing its tracking error `err_mv` at five reference
+`/opt/pdk` when it is unset), ngspice 45, Python 3 with numpy, pytest and the
+`klayout` package, the KLayout interpreter `PYTHON_EXE` with gdstk installed
+(`.ci/run` takes `/opt/eda/bin/python3` when it is unset), and the sign-off
+command `signoff`. The first command builds the gm/ID tables and draws the
+input stage into `build/layout/pt_cgm.gds`, then runs the whole regulator at
+the typical corner, printing its tracking error `err_mv` at five reference
 points (0.4 V, a quarter, half and three quarters of the range, and
-VIN - 0.4 V), without mismatch. The second runs the tests.
+VIN - 0.4 V), without mismatch. The second runs the tests, and the third
+measures two of the kit's layout rules (LU.b and the wide-line spacing of
+Metal1 to Metal5 and TopMetal2) on the drawn input stage with the project's
+own script.
 
 ```
 make && make run
 make test
+make kitrules
 ```
 
-`.ci/run` installs what it needs, builds everything, runs the tests and then
-`signoff run signoff/protrack.toml`.
+`make layout-png` redraws `doc/img/pt_cgm_layout.png` from the GDS. `make
+crossings` runs the whole regulator's benches at the crossing corners of
+`crossings/crossings.toml`, outside CI; its results are recorded in
+`doc/crossings.rst`.
+
+`.ci/run` installs what it needs, builds everything, runs the tests and the
+kit-rule script, and then `signoff run` on each configuration in `signoff/`.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed on the machine.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`, with its best figure and the
-reason. In the run of `.ci/run` on a fresh clone of commit 9d3bb80 the sign-off
-took 185 s on 8 cores, and the whole of `.ci/run` 3 minutes 23 seconds.
+reason. There are three configurations:
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/protrack.toml` | models | every row of the specification and the project's own rows on the whole regulator, with the extracted input stage |
+| `signoff/protrack_core.toml` | analog | the drawn input stage alone: DRC, LVS, gm flatness on its extraction, and the layout fault |
+| `signoff/protrack_crossings.toml` | models | the loop rows at the two crossings where the first circuit missed |
+
+In the run of `.ci/run` on a fresh clone of commit a70e243 with an empty HOME,
+the three sign-offs took 238 s, 8 s and 3 s on 8 cores, and the whole of
+`.ci/run` 4 minutes 31 seconds. The configuration `crossings/crossings.toml`
+sits outside `signoff/` on purpose, so that CI does not run it.
 
 ## Not built yet
 
 These parts of the specification are not built yet, and each stands in
 `signoff/pending`:
 
-- the drawn and extracted input stage (gdstk layout of pt_cgm, its DRC, LVS
-  and the simulation of the extracted core inside the regulator),
 - the Python model and its bench, so the row model_agreement is not measured,
-- the three planted faults,
-- the datasheet,
-- the crossings run outside CI.
+- the two planted circuit faults (the layout fault is built),
+- the datasheet.
 
-The start-up overshoot at VREF = VIN - 0.4 V and the PSRR at 10 kHz at
-ss_hot miss their limits, as the table shows. The slew boost of the plan is
-not built.
+The start-up overshoot at VREF = VIN - 0.4 V misses its limit at 3.3 V and
+3.6 V, as the table shows, and recovery from dropout overshoots the same
+way. The slew boost of the plan is not built.
