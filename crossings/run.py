@@ -68,11 +68,11 @@ def main():
             log.write_text(result.stdout + result.stderr)
 
             # keep every row verdict; signoff sim exits 1 on a missed row, so a run
-            # failed only where a row has no verdict of met or missed, or none is printed
+            # failed where it printed no verdict or a row has none of met or missed
             verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]
             judged = [line for line in verdicts if ", met on " in line or ", missed on " in line]
             print(f"crossings: {bench} at {corner}, {len(verdicts)} rows, {time.time() - start:.0f} s", flush=True)
-            if result.returncode not in (0, 1) or not verdicts or len(judged) != len(verdicts):
+            if result.returncode not in (0, 1) or not verdicts:
                 failures.append(f"{bench} at {corner}: exit {result.returncode}, see {log}")
             failures.extend(f"{corner}: {line}" for line in verdicts if line not in judged)
             rows.extend(f"{corner:14s} {line}" for line in judged)
