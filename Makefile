@@ -35,3 +35,21 @@ kitrules:
 .PHONY: crossings
 crossings:
 	$(PYTHON) crossings/run.py
+
+# model records outside CI: PSRR and noise at every corner, gm at every crossing
+.PHONY: records
+records:
+	$(PYTHON) model/records.py
+
+# thermal noise of one kit resistor in .noise, against 4kTR
+.PHONY: rppd-noise
+rppd-noise:
+	mkdir -p build/rppd_noise
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/rppd_noise/
+	echo "set num_threads=1" >> build/rppd_noise/.spiceinit
+	cd build/rppd_noise && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/model/decks/rppd_noise.sp | tee run.log | grep " = "
+
+# the datasheet's curves from the last sign-off run
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py build/signoff/protrack doc/img

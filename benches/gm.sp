@@ -58,6 +58,11 @@ echo "dev_pct = $&dev"
 echo "span_pct = $&span"
 echo "gm_mean_us = $&gus"
 echo "gain_stage_ua = $&branch"
+
+* write gm against VCM for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata gm.txt gmt
 .endc
 
 .end

@@ -49,5 +49,10 @@ meas ac f180_hz when tph=-180 fall=1
 meas ac gain180_db find tdb at=f180_hz
 let gain_margin_db = -gain180_db
 print gain_margin_db
+
+* write gain and phase against frequency for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tdb tph
 .endc
 .end

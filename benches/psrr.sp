@@ -30,5 +30,10 @@ let rejection = -db(v(vout)/v(vin))
 meas ac psrr_10k_db find rejection at=10e3
 meas ac psrr_1m_db find rejection at=1e6
 meas ac psrr_min_db min rejection
+
+* write the rejection against frequency for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end

@@ -31,5 +31,17 @@ let bias_ua = 1e6*bias_a
 let settle_mv = 1000*(vfinal-vref_end)
 let overshoot_mv = 1000*(vpeak-vfinal)
 print bias_ua settle_mv overshoot_mv
+
+* resample onto a 20 ns grid and write it for the plots
+set tranplot = $curplot
+setplot new
+let time = 60u*vector(3001)/3000
+setscale time
+let vin = interpolate({$tranplot}.v(vin))
+let vref = interpolate({$tranplot}.v(vref))
+let vout = interpolate({$tranplot}.v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata start.txt vin vref vout
 .endc
 .end

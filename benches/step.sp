@@ -26,6 +26,8 @@ let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 print op_bias_ua vsg_mv
 
+* keep the load current for the plots
+save all @iload[current]
 tran 5n 200u
 meas tran vbefore avg v(vout) from=30u to=40u
 meas tran vlow min v(vout) from=40u to=100u
@@ -36,5 +38,16 @@ let undershoot_mv = 1000*(vbefore-vlow)
 let release_overshoot_mv = 1000*(vhigh-vfinal)
 let ripple_mv = 1000*ripple_pp
 print undershoot_mv release_overshoot_mv ripple_mv
+
+* resample 30 to 110 us onto a 20 ns grid and write it for the plots
+set tranplot = $curplot
+setplot new
+let time = 30u + 80u*vector(4001)/4000
+setscale time
+let vout = interpolate({$tranplot}.v(vout))
+let iload = interpolate({$tranplot}.@iload[current])
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt vout iload
 .endc
 .end

@@ -377,3 +377,54 @@ now have L 8u and W/L 11 (xmbn 88u, xmbr 44u), which restores 2 I0 and
 systematic part at -3.3 mV (ss_hot) to +4.8 mV (ff_cold) (track bench at
 every corner without mismatch). The tracking row is met with -10.2 mV to
 +12.0 mV over the five corners (first sign-off run, schematic).
+
+Model
+-----
+
+The model (``model/``) splits the regulator into the error amplifier with its
+bias, the pass device and the output load, each simulated alone at the
+corner, and joins them by the equations of ``model/protrack_model.py``. The
+model bench runs the whole regulator's track, psrr and noise decks beside it
+at the same corner, without mismatch.
+
+Resistor noise in .noise
+   One rppd resistor (w 1u, l 92u) at tt and 27 C measures 23.71 kohm, and
+   its ``.noise`` density is 19.82 nV/sqrt(Hz) at 10 Hz and at 1 MHz, equal
+   to sqrt(4kTR) = 19.82 nV/sqrt(Hz) (``make rppd-noise``). The kit's
+   resistors therefore carry thermal noise in this ngspice, and no flicker
+   noise. No noise deck sets KLU.
+
+Amplifier curve too narrow for a large offset
+   The first amplifier deck swept VOUT - VREF over +-20 mV. With the planted
+   fault of the p diode's sink (an offset near -86 mV) the curve never
+   reached the gate drive, and the bench failed instead of reporting the
+   offset (model bench at tt with the fault's patch applied by hand). The
+   curve is now found over +-300 mV in 100 uV steps and then swept again
+   over +-1.5 mV in 2 uV steps around its crossing, which gave -85.6 mV from
+   the model against -85.6 mV from the transistors there.
+
+PSRR at 1 MHz read 0.7 to 1 dB high
+   The first model took the minimum load as an admittance on VOUT only, and
+   its PSRR at 1 MHz was 0.7 to 1.0 dB above the transistors' at every
+   corner (12.34 against 11.56 dB at tt, refpos 0), while 10 kHz agreed
+   within 0.2 dB (model bench at every corner). The load's mirror gate hangs
+   on BN, which moves with VIN, so the load injects supply current straight
+   into VOUT. The amplifier block now carries the load as BN's neighbour
+   and measures that current (the term M of the model), and the
+   1 MHz figures agree within 0.05 dB (11.53 against 11.56 dB at tt; model
+   bench at every corner).
+
+Agreement of the tracking error
+   The model's systematic tracking error agrees with the transistors' within
+   0.0003 mV (ss_cold) to 0.18 mV (ff_hot) (model bench at every corner).
+   The parameters come from the same devices at the same operating points,
+   so the figure checks the split rather than the devices: the amplifier
+   linearised at VIN - G = 1 V, the pass curve at VOUT = VREF, the minimum
+   load, and the supply's drop. Its largest term is the amplifier's own
+   offset (-4.0 to +4.1 mV), followed by the input that the amplifier needs
+   to move the gate from 1 V to where the pass carries 1 mA plus the minimum
+   load (up to +1.5 mV at ff_hot, where the gate sits 0.25 V from the
+   linearisation point and the gap of 0.18 mV comes from the curve's bend).
+   A slip that the blocks do not share moves the figure: the minimum load
+   biased from BP instead of BN in the top level gave 2.44 mV at tt (model
+   bench at tt with that change made by hand).

@@ -1,0 +1,68 @@
+protrack error amplifier, small-signal gains and noise
+.include cells/pt_ea.spice
+
+.param refpos=0.5
+.param vd=0
+
+* drive supply and reference as in the whole regulator
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* hold VOUT at VREF plus the input difference that sets the gate
+vdiff vout vrefs {vd}
+vcc vout vccin 0
+vml vout loadin 0
+
+* the amplifier with its bias, loaded by the pass device and the minimum load
+xbias vin 0 bn bp sun pt_bias
+xea vin 0 vout vref bn bp sun g vccin pt_ea
+xpass vin g vout pt_pass
+xload vin 0 loadin bn pt_load
+xw1 bn 0 cparasitic c=20f
+xw2 bp 0 cparasitic c=20f
+xw3 sun 0 cparasitic c=10f
+xw4 g 0 cparasitic c=30f
+
+.nodeset v(sun)={vdd} v(g)={vdd-0.9}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let op_bias_ua = 1e6*@n.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(g))
+print op_bias_ua vsg_mv
+
+* gate, compensation and load current against VOUT
+alter vdiff acmag = 1
+ac dec 20 10 10e6
+let a_re = real(v(g)/v(vout))
+let a_im = imag(v(g)/v(vout))
+let yea_re = real(i(vcc)/v(vout))
+let yea_im = imag(i(vcc)/v(vout))
+let yload_re = real(i(vml)/v(vout))
+let yload_im = imag(i(vml)/v(vout))
+wrdata ea_vout.txt a_re a_im yea_re yea_im yload_re yload_im
+
+* gate, compensation and load current against VIN
+alter vdiff acmag = 0
+alter vsup acmag = 1
+ac dec 20 10 10e6
+let k_re = real(v(g)/v(vin))
+let k_im = imag(v(g)/v(vin))
+let j_re = real(i(vcc)/v(vin))
+let j_im = imag(i(vcc)/v(vin))
+let m_re = real(i(vml)/v(vin))
+let m_im = imag(i(vml)/v(vin))
+wrdata ea_vin.txt k_re k_im j_re j_im m_re m_im
+
+* input-referred noise, VOUT as the input
+alter vsup acmag = 0
+alter vdiff acmag = 1
+noise v(g) vdiff dec 20 10 10e6
+setplot previous
+wrdata ea_noise.txt inoise_spectrum
+.endc
+.end

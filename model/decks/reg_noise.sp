@@ -1,0 +1,37 @@
+protrack output noise at 1 mA
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=0.5
+.param iload=1m
+
+* drive supply and reference through their source impedances
+vsup vsup 0 {vdd} ac 1
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* tie the sense input to VOUT at the load
+xdut vin 0 vref vout vout protrack
+iload vout 0 {iload}
+
+* seed the operating point at the running state
+.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print op_bias_ua vsg_mv
+
+* density over the long band, total over 10 Hz to 100 kHz
+noise v(vout) vsup dec 20 10 10e6
+setplot previous
+wrdata reg_noise.txt onoise_spectrum
+noise v(vout) vsup dec 20 10 100e3
+let noise_uv = 1e6*onoise_total
+print noise_uv
+.endc
+.end

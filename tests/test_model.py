@@ -1,0 +1,209 @@
+"""Model tests: equations against answers worked by hand, and broken block outputs."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import protrack_model as model  # noqa: E402
+import spice  # noqa: E402
+
+
+# DC: the amplifier's curve, the pass device, the tracking error
+
+def test_offset_and_gain_of_a_straight_curve():
+    vd = np.linspace(-5e-3, 5e-3, 1001)
+    vsg = 1.2 - 150 * (vd - 2e-3)
+    vos, a0 = model.amplifier_offset(vd, vsg, 1.0)
+    assert vos == pytest.approx(2e-3 + 0.2 / 150, abs=1e-9)
+    assert a0 == pytest.approx(150, rel=1e-6)
+
+
+def test_inverted_amplifier_is_refused():
+    vd = np.linspace(-5e-3, 5e-3, 1001)
+    with pytest.raises(ValueError):
+        model.amplifier_offset(vd, 1.0 + 150 * vd, 1.0)
+
+
+def test_curve_that_misses_the_gate_drive_is_refused():
+    vd = np.linspace(-5e-3, 5e-3, 101)
+    with pytest.raises(ValueError):
+        model.amplifier_offset(vd, 2.0 - 10 * vd, 1.0)
+    with pytest.raises(ValueError):
+        model.input_for_gate(vd, 2.0 - 10 * vd, 1.0)
+
+
+def test_first_crossing_of_the_gate_drive():
+    vd = np.linspace(-0.3, 0.3, 6001)
+    vsg = np.clip(1.0 - 200 * (vd + 0.05), 0.1, 3.0)
+    assert model.input_for_gate(vd, vsg, 1.0) == pytest.approx(-0.05, abs=1e-7)
+    assert model.input_for_gate(vd, vsg, 2.0) == pytest.approx(-0.055, abs=1e-7)
+
+
+def test_gate_drive_of_a_square_law_pass():
+    vsg = np.linspace(0.2, 2.0, 1801)
+    current = 10e-3 * np.maximum(vsg - 0.5, 0) ** 2 + 1e-9 * vsg
+    need, gm = model.gate_drive_needed(vsg[::-1], current[::-1], 1e-3)
+    assert need == pytest.approx(0.5 + np.sqrt(0.1), abs=1e-4)
+    assert gm == pytest.approx(2 * 10e-3 * np.sqrt(0.1), rel=1e-2)
+
+
+def test_pass_that_cannot_carry_the_load_is_refused():
+    vsg = np.linspace(0.2, 2.0, 181)
+    with pytest.raises(ValueError):
+        model.gate_drive_needed(vsg, 1e-6 * vsg, 1e-3)
+    with pytest.raises(ValueError):
+        model.gate_drive_needed(vsg, 1e-2 - 1e-3 * vsg, 1e-3)
+
+
+def test_pass_conductance_from_two_sweeps():
+    vsg = np.linspace(0.2, 2.0, 181)
+    current = 1e-3 * vsg
+    assert model.pass_conductance(vsg, current, current - 30e-6 * 10e-3, 0.9, 10e-3) == pytest.approx(30e-6)
+
+
+def test_tracking_error_by_hand():
+    # eps_0 = 1 mV + (1.0 - 0.9) V / 200 = 1.5 mV; T_0 = 7 mS * 200 / 30 uS
+    t0 = 7e-3 * 200 / 30e-6
+    eps = model.tracking_error(1e-3, 200, 1.0, 0.9, 7e-3, 30e-6, 0.0)
+    assert eps == pytest.approx(1.5e-3 * t0 / (1 + t0), rel=1e-9)
+
+    # a gate that must go further than V_SG,0 pulls the error the other way
+    assert model.tracking_error(1e-3, 200, 1.0, 1.1, 7e-3, 30e-6, 0.0) == pytest.approx(0.5e-3, rel=1e-3)
+
+    # T_0 = 1 halves the error
+    assert model.tracking_error(1e-3, 1.0, 1.0, 1.0, 1e-3, 0.5e-3, 0.5e-3) == pytest.approx(0.5e-3)
+
+
+# small signal: a single-pole loop worked by hand
+
+FREQUENCY = np.logspace(1, 7, 121)
+POLE = 10.0
+A0 = 1e5
+
+
+def single_pole():
+    return A0 / (1 + 1j * FREQUENCY / POLE)
+
+
+def test_single_pole_loop_psrr():
+    # gm = Y, so T = A; at 10 kHz T = 1e5 / (1 + 1000 j), |1 + T| = 100.006
+    a = single_pole()
+    gain = model.supply_gain(1e-3, 0.0, a, 0.0, 0.0, 0.0, 1e-3)
+    psrr = model.psrr_db(gain)
+    assert model.at_frequency(FREQUENCY, psrr, 10e3) == pytest.approx(40.0005, abs=0.01)
+    assert psrr[0] == pytest.approx(20 * np.log10(1 + A0 / abs(1 + 1j)), abs=0.01)
+
+    # twice the pass gm doubles T and numerator: the same rejection up high, gm/Y times the numerator
+    doubled = model.psrr_db(model.supply_gain(2e-3, 0.0, a, 0.0, 0.0, 0.0, 1e-3))
+    assert model.at_frequency(FREQUENCY, doubled, 10e3) == pytest.approx(46.02 - 6.02, abs=0.02)
+
+
+def test_gate_following_the_supply_improves_psrr():
+    a = single_pole()
+    plain = model.psrr_db(model.supply_gain(1e-3, 0.0, a, 0.0, 0.0, 0.0, 1e-3))
+    half = model.psrr_db(model.supply_gain(1e-3, 0.0, a, 0.5, 0.0, 0.0, 1e-3))
+    assert half[60] - plain[60] == pytest.approx(6.02, abs=0.01)
+
+
+def test_supply_paths_without_loop():
+    # no pass gm: v_out / v_in = (g_ds - J - M) / Y
+    gain = model.supply_gain(0.0, 1e-3, 0.0, 0.0, 0.5e-3, 0.0, 1e-3)
+    assert model.psrr_db(gain) == pytest.approx(6.0206, abs=1e-3)
+    gain = model.supply_gain(0.0, 1e-3, 0.0, 0.0, -0.5e-3, 0.0, 1e-3)
+    assert model.psrr_db(gain) == pytest.approx(-3.5218, abs=1e-3)
+    gain = model.supply_gain(0.0, 1e-3, 0.0, 0.0, 0.0, 0.75e-3, 1e-3)
+    assert model.psrr_db(gain) == pytest.approx(12.0412, abs=1e-3)
+
+
+def test_loop_gain_and_noise_shaping():
+    t = model.loop_gain(1e-3, single_pole(), 1e-3)
+    assert abs(t[0]) == pytest.approx(A0 / abs(1 + 1j), rel=1e-9)
+    shaped = model.output_noise(np.full(3, 10e-9), np.array([1e6, 1.0, -0.5]))
+    assert shaped == pytest.approx([10e-9, 5e-9, 10e-9], rel=1e-5)
+
+
+def test_integrated_white_noise():
+    density = np.full_like(FREQUENCY, 10e-9)
+    assert model.integrated_noise(FREQUENCY, density, 10, 100e3) == pytest.approx(10e-9 * np.sqrt(99990), rel=1e-9)
+    with pytest.raises(ValueError):
+        model.integrated_noise(FREQUENCY, density, 1, 100e3)
+    with pytest.raises(ValueError):
+        model.integrated_noise(FREQUENCY, density, 10, 1e8)
+
+
+def test_value_at_frequency():
+    values = np.log10(FREQUENCY) * 10
+    assert model.at_frequency(FREQUENCY, values, 1e3) == pytest.approx(30.0)
+    with pytest.raises(ValueError):
+        model.at_frequency(FREQUENCY, values, 1.0)
+
+
+# block simulation outputs
+
+def test_table_reads_known_columns():
+    data = spice.table(CASES / "model_table_valid.txt", ["frequency", "a_im"])
+    assert data["frequency"] == pytest.approx([10, 100, 1000])
+    assert data["a_im"] == pytest.approx([-0.1, -50, -40])
+
+
+@pytest.mark.parametrize("name", ["model_table_missing.txt", "model_table_empty.txt", "model_table_garbled.txt",
+                                  "model_table_short_row.txt", "model_table_nan.txt"])
+def test_broken_table_fails(name):
+    with pytest.raises(spice.SimulationError):
+        spice.table(CASES / name, ["frequency", "a_re"])
+
+
+def test_table_without_a_column_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.table(CASES / "model_table_valid.txt", ["frequency", "k_re"])
+
+
+def test_figures_from_a_log():
+    log = (CASES / "model_log_valid.txt").read_text()
+    assert spice.figures(log, ["vsg_mv", "op_bias_ua"]) == {"vsg_mv": pytest.approx(914.9095),
+                                                           "op_bias_ua": pytest.approx(2.487589)}
+    with pytest.raises(spice.SimulationError):
+        spice.figures(log, ["vsg_mv", "imin_ua"])
+    for broken in ("vsg_mv = nan\n", "vsg_mv = high\n", "vsg_mv = 1\nvsg_mv = 2\n"):
+        with pytest.raises(spice.SimulationError):
+            spice.figures(broken, ["vsg_mv"])
+
+
+@pytest.mark.parametrize("fake", ["fake_ngspice_fails.sh", "fake_ngspice_error.sh"])
+def test_failed_simulation_raises(fake, tmp_path, monkeypatch):
+    monkeypatch.setenv("MODEL_NGSPICE", f"sh {CASES / fake}")
+    with pytest.raises(spice.SimulationError):
+        spice.run(ROOT / "model" / "decks" / "output.sp", tmp_path / "run", "header.spice", "cells.spice")
+
+
+def test_compose_puts_parameters_last():
+    deck = spice.compose(ROOT / "model" / "decks" / "ea_dc.sp", "/h.spice", "/c.spice", {"refpos": 0.25, "low": -1e-3})
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include /h.spice", ".include /c.spice"]
+    assert lines[-3:] == [".param refpos=0.25", ".param low=-0.001", ".end"]
+    assert f".include {ROOT / 'cells' / 'pt_ea.spice'}" in lines
+
+
+def test_bench_fails_when_a_simulation_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="c.spice", SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_CORNER="tt", MODEL_NGSPICE=f"sh {CASES / 'fake_ngspice_silent.sh'}")
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "FAILED" in result.stdout
+    assert "agree_mv" not in result.stdout
+
+
+def test_bench_outside_signoff_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
