@@ -360,7 +360,9 @@ def plot_noise(runs, corners, path):
     handles += [Line2D([], [], color="gray"), Line2D([], [], color="gray", ls="--")]
     labels += ["transistors", "model"]
     axis.legend(handles, labels, fontsize=8, loc="upper right")
-    finish(figure, f"Output noise density of the transistor netlist and the Python model, {', '.join(curves)}", path)
+    caption = (f"Output noise density at 1 mA, VREF 0.4 V, transistors and model (dashed, on the solid lines), "
+               f"{', '.join(curves)}")
+    finish(figure, caption, path)
 
 
 def startup_curves(runs, corners):

@@ -137,19 +137,18 @@ def transistor_small_signal(work, header, netlist, refpos):
 
 
 def write_curves(work, refpos, small, transistors):
-    """Model and transistor curves for the datasheet's plots."""
+    """Model and transistor curves at 1 mA for the datasheet's plots; no suffix at refpos 0."""
     frequency = small["frequency"]
     spectrum = transistors["spectrum"]
     if not np.allclose(spectrum["frequency"], frequency, rtol=1e-6):
         raise spice.SimulationError("the whole regulator's noise sweep is on another grid")
     suffix = "" if refpos == 0 else f"_refpos_{refpos}"
     rows = np.column_stack([frequency, 1e9 * small["density"], 1e9 * spectrum["onoise_spectrum"]])
-    np.savetxt(work / f"noise{suffix}.txt", rows, fmt="%.6e",
-               header=f"frequency_hz model_nv transistor_nv (refpos {refpos}, 1 mA)")
+    np.savetxt(work / f"noise{suffix}.txt", rows, fmt="%.6e", header="frequency_hz model_nv transistor_nv")
     rows = np.column_stack([frequency, small["psrr"], 20 * np.log10(np.abs(small["t"])),
                             np.degrees(np.angle(small["t"]))])
     np.savetxt(work / f"psrr{suffix}.txt", rows, fmt="%.6e",
-               header=f"frequency_hz model_psrr_db model_loop_db model_loop_deg (refpos {refpos}, 1 mA)")
+               header="frequency_hz model_psrr_db model_loop_db model_loop_deg")
 
 
 def main():
