@@ -428,3 +428,16 @@ Agreement of the tracking error
    A slip that the blocks do not share moves the figure: the minimum load
    biased from BP instead of BN in the top level gave 2.44 mV at tt (model
    bench at tt with that change made by hand).
+
+Planted circuit faults
+   Three slips were tried as faults. The p pair and its selector halves with
+   their well on VIN instead of CSP left the gm flatness at 7.2 % to 9.8 %
+   (gm bench at tt, ss_cold and ss_hot, schematic input stage changed by
+   hand), so no row catches it and it was not kept. The selector at the
+   published three times a pair device, netlisted and drawn, gives 20.1 % at
+   ff_hot on the extracted stage (``signoff run
+   signoff/protrack_core.toml`` on a copy with that change) and is kept
+   against the gm flatness row. The p diode's bias sink at the unit's W/L
+   of 16 moves the model's systematic tracking error to -85.6 mV at tt
+   (model bench at tt with the change) and is kept against the model's own
+   row.

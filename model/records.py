@@ -72,12 +72,18 @@ def gm_crossing(corner):
     curves = []
     for folder in sorted((ROOT / "build" / "signoff" / "crossings.sim.gm" / "spec" / "gm").glob(f"{corner}_vdd_*")):
         data = spice.table(folder / "gm.txt", ["v-sweep", "gmt"])
-        gm = 1e6 * data["gmt"]
-        deviation = 100 * np.max(np.abs(gm - gm.mean())) / gm.mean()
-        curves.append((folder.name.split("_vdd_")[1], data["v-sweep"], gm, deviation))
+        deviation = spice.figures((folder / "run.log").read_text(), ["dev_pct"])["dev_pct"]
+        curves.append((folder.name.split("_vdd_")[1], data["v-sweep"], 1e6 * data["gmt"], deviation))
     if not curves:
         return None, "no gm.txt written"
     return curves, None
+
+
+def hertz(frequency):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {unit}"
+    return f"{frequency:g} Hz"
 
 
 def number(value, digits=1):
@@ -100,11 +106,11 @@ def main():
              "PSRR in dB, model / transistors. The model's sweep ends at 10 MHz and the psrr deck's",
              "starts at 100 Hz.", "",
              ".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner", "     - VREF"] + [f"     - {f:g} Hz" for f in POINTS]
+             "   * - Corner", "     - VREF"] + [f"     - {hertz(f)}" for f in POINTS]
     noise_lines = ["Output noise", "------------", "",
                    "Integrated output noise in uV rms, model / transistors.", "",
                    ".. list-table::", "   :header-rows: 1", "",
-                   "   * - Corner", "     - VREF"] + [f"     - {low:g} Hz to {high:g} Hz" for low, high in BANDS]
+                   "   * - Corner", "     - VREF"] + [f"     - {hertz(low)} to {hertz(high)}" for low, high in BANDS]
 
     for corner in CORNERS:
         try:

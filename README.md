@@ -71,8 +71,11 @@ tie ring around the n rows. It is 97.9 um by 50.0 um.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit a70e243, the
-last commit that changed a cell, bench or configuration.
+The figures below come from `.ci/run` on a fresh clone of commit 7496872, the
+last commit that changed a cell, bench, model or configuration. The
+[datasheet](doc/datasheet.rst) gives the same figures with the main curves, the
+pins and operating conditions, and the changes from the published input
+stage.
 Every whole-regulator figure was simulated with the input stage extracted from
 its layout (capacitance only) and the other blocks as schematic (transistor
 netlists with junction areas and estimated wire loads), and is the worst over
@@ -98,7 +101,7 @@ figure is named in the row's figure (bench.figure).
 | startup_overshoot | start.overshoot_mv | <= 100 mV | 177 mV | ff_hot refpos=1 | extracted core | missed, open |
 | function_typical | func.err_mv | <= 15 mV | 3.489 mV | tt | extracted core | met |
 | function | func.err_mv | <= 15 mV | 5.89 mV | ff_cold | extracted core | met |
-| model_agreement | model.agree_mv | <= 3 mV | not measured |  | | open, model not built |
+| model_agreement | model.agree_mv | <= 3 mV | 0.1785 mV | ff_hot | model and extracted core | met |
 | release_ripple (own) | step.ripple_mv | <= 1 mV | 1.127e-07 mV | ff_cold refpos=1 | extracted core | met |
 | startup_settle_noload (own) | start.settle_mv | -15 to 15 mV | 7.168 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
 | startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 216.7 mV | ff_hot loaded=0 refpos=1 | extracted core | missed, open |
@@ -109,6 +112,7 @@ figure is named in the row's figure (bench.figure).
 | gain_margin_cload (own) | loop.gain_margin_db | >= 10 dB | 15.35 dB | ff_cold 100 pF iload=0.005 refpos=0 | extracted core | met |
 | release_overshoot (own) | step.release_overshoot_mv | <= 200 mV | 59.51 mV | ss_hot refpos=0 | extracted core | met |
 | tracking_load (own) | track.err_mv | -15 to 15 mV | 7.167 mV | ff_hot iload=0 refpos=1 | extracted core | met |
+| model_systematic (own) | model.sys_mv | -15 to 15 mV | 4.811 mV | ff_cold | model | met |
 | op_bias_loop (own) | loop.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 refpos=1 | extracted core | met |
 | op_gate_loop (own) | loop.vsg_mv | 300 to 2000 mV | 459.3 mV | ff_hot iload=0 refpos=0 | extracted core | met |
 | op_bias_track (own) | track.op_bias_ua | >= 0.5 uA | 1.626 uA | ss_cold refpos=0.5 sample 11 | extracted core | met |
@@ -140,8 +144,8 @@ first, Miller-compensated circuit lost its phase margin are kept as rows in
 ## Running it
 
 You need the IHP SG13G2 PDK with `PDK_ROOT` set to its root (`.ci/run` sets
-`/opt/pdk` when it is unset), ngspice 45, Python 3 with numpy, pytest and the
-`klayout` package, the KLayout interpreter `PYTHON_EXE` with gdstk installed
+`/opt/pdk` when it is unset), ngspice 45, Python 3 with numpy, pytest,
+matplotlib and the `klayout` package, the KLayout interpreter `PYTHON_EXE` with gdstk installed
 (`.ci/run` takes `/opt/eda/bin/python3` when it is unset), and the sign-off
 command `signoff`. The first command builds the gm/ID tables and draws the
 input stage into `build/layout/pt_cgm.gds`, then runs the whole regulator at
@@ -161,7 +165,17 @@ make kitrules
 `make layout-png` redraws `doc/img/pt_cgm_layout.png` from the GDS. `make
 crossings` runs the whole regulator's benches at the crossing corners of
 `crossings/crossings.toml`, outside CI; its results are recorded in
-`doc/crossings.rst`.
+`doc/crossings.rst`. `make plots` redraws the datasheet's curves from the last
+sign-off run in `build/signoff/protrack`. `make records` runs the model bench
+over 10 Hz to 10 MHz at every corner and the gm bench at every crossing, and
+writes `doc/records.rst`. `make rppd-noise` compares one kit resistor's
+`.noise` with 4kTR.
+
+The Python model in `model/` computes the systematic tracking error, the PSRR
+and the output noise from simulations of the blocks alone at a corner. Its
+bench, `model` in `signoff/protrack.toml`, runs those simulations and the
+whole regulator's track, psrr and noise decks at the same corner and prints
+both side by side (`signoff sim signoff/protrack.toml model --corner tt`).
 
 `.ci/run` installs what it needs, builds everything, runs the tests and the
 kit-rule script, and then `signoff run` on each configuration in `signoff/`.
@@ -175,24 +189,25 @@ reason. There are three configurations:
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/protrack.toml` | models | every row of the specification and the project's own rows on the whole regulator, with the extracted input stage |
-| `signoff/protrack_core.toml` | analog | the drawn input stage alone: DRC, LVS, gm flatness on its extraction, and the layout fault |
+| `signoff/protrack.toml` | models | every row of the specification and the project's own rows on the whole regulator, with the extracted input stage, the model bench, and the fault of the p diode's bias sink |
+| `signoff/protrack_core.toml` | analog | the drawn input stage alone: DRC, LVS, gm flatness on its extraction, the layout fault and the fault of the selector at the published ratio |
 | `signoff/protrack_crossings.toml` | models | the loop rows at the two crossings where the first circuit missed |
 
-In the run of `.ci/run` on a fresh clone of commit a70e243 with an empty HOME,
-the three sign-offs took 238 s, 8 s and 3 s on 8 cores, and the whole of
-`.ci/run` 4 minutes 31 seconds. The configuration `crossings/crossings.toml`
+In the run of `.ci/run` on a fresh clone of commit 7496872 with an empty HOME,
+the three sign-offs took 276 s, 10 s and 3 s on 8 cores, and the whole of
+`.ci/run` 5 minutes 36 seconds. The configuration `crossings/crossings.toml`
 sits outside `signoff/` on purpose, so that CI does not run it.
 
-## Not built yet
+## Not met
 
-These parts of the specification are not built yet, and each stands in
-`signoff/pending`:
+Every part of the specification is built. The start-up overshoot at
+VREF = VIN - 0.4 V misses its limit at 3.3 V and 3.6 V, as the table shows,
+and recovery from dropout overshoots the same way (216 to 261 mV in a review
+run, with no bench yet). The slew boost that would carry both is not built.
+Both stand in `signoff/pending` with their best figures and reasons, and the
+design notes record three attempts at the start-up overshoot.
 
-- the Python model and its bench, so the row model_agreement is not measured,
-- the two planted circuit faults (the layout fault is built),
-- the datasheet.
+## Licence
 
-The start-up overshoot at VREF = VIN - 0.4 V misses its limit at 3.3 V and
-3.6 V, as the table shows, and recovery from dropout overshoots the same
-way. The slew boost of the plan is not built.
+protrack is licensed under the Apache License, Version 2.0, as the IHP SG13G2
+PDK is (`LICENSE`).
