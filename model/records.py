@@ -29,17 +29,6 @@ def signoff_sim(config, bench, corner):
     return result.returncode, result.stdout + result.stderr
 
 
-def columns(path, count):
-    """A file written by model/bench.py: a # header line, then count numbers a row."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"no curve file {path}")
-    data = np.loadtxt(path, comments="#", ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != count or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path} is not {count} finite columns")
-    return data.T
-
-
 def model_corner(corner):
     """Rows of PSRR and noise, model beside transistors, at one corner; or its failure."""
     code, log = signoff_sim(CONFIG, "model", corner)
@@ -51,9 +40,11 @@ def model_corner(corner):
     rows = []
     for refpos in (0, 1):
         suffix = "" if refpos == 0 else f"_refpos_{refpos}"
-        frequency, psrr_model, _, _ = columns(folder / f"psrr{suffix}.txt", 4)
+        curve = spice.table(folder / f"psrr{suffix}.txt", ["frequency_hz", "model_psrr_db"])
+        frequency, psrr_model = curve["frequency_hz"], curve["model_psrr_db"]
         transistors = spice.table(folder / f"psrr_refpos_{refpos}" / "psrr.txt", ["frequency", "rejection"])
-        noise_frequency, noise_model, noise_transistors = columns(folder / f"noise{suffix}.txt", 3)
+        noise = spice.table(folder / f"noise{suffix}.txt", ["frequency_hz", "model_nv", "transistor_nv"])
+        noise_frequency, noise_model, noise_transistors = (noise[name] for name in noise)
         psrr = [(model.at_frequency(frequency, psrr_model, f) if f <= frequency[-1] else float("nan"),
                  model.at_frequency(transistors["frequency"], transistors["rejection"], f)
                  if transistors["frequency"][0] <= f <= transistors["frequency"][-1] else float("nan"))

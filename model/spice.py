@@ -86,14 +86,14 @@ def figures(log, names):
 
 
 def table(path, columns):
-    """Columns of a wrdata file (single scale, vector names), by name; finite and non-empty."""
+    """Columns of a wrdata or savetxt file (one header line of names), by name; finite, two rows or more."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no data file {path}")
     lines = path.read_text().splitlines()
     if not lines:
         raise SimulationError(f"{path} is empty")
-    names = lines[0].split()
+    names = lines[0].lstrip("#").split()
     missing = [name for name in columns if name not in names]
     if missing:
         raise SimulationError(f"{path} has no column {', '.join(missing)}")

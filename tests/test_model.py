@@ -154,6 +154,14 @@ def test_table_reads_known_columns():
     assert data["a_im"] == pytest.approx([-0.1, -50, -40])
 
 
+def test_table_reads_a_hash_header(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("# frequency_hz model_nv transistor_nv\n1.0e+01 3.0e+03 3.1e+03\n1.0e+02 9.0e+02 9.5e+02\n")
+    data = spice.table(path, ["frequency_hz", "transistor_nv"])
+    assert data["frequency_hz"] == pytest.approx([10, 100])
+    assert data["transistor_nv"] == pytest.approx([3100, 950])
+
+
 @pytest.mark.parametrize("name", ["model_table_missing.txt", "model_table_empty.txt", "model_table_garbled.txt",
                                   "model_table_short_row.txt", "model_table_nan.txt"])
 def test_broken_table_fails(name):
