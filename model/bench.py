@@ -49,7 +49,8 @@ def output_stage(work, header, netlist, refpos):
         "gl": (values["imin_up_ua"] - values["imin_ua"]) * 1e-6 / STEP,
         "vsg": swept["vsg"],
         "ipass": swept["ipass"],
-        "ipass_up": np.interp(swept["vsg"], np.sort(swept_up["vsg"]), swept_up["ipass"][np.argsort(swept_up["vsg"])]),
+        "vsg_up": swept_up["vsg"],
+        "ipass_up": swept_up["ipass"],
         "frequency": capacitor["frequency"],
         "yc": complex_column(capacitor, "yc_re", "yc_im"),
     }
@@ -74,7 +75,7 @@ def solve_dc(work, header, netlist, refpos):
     stage = output_stage(work, header, netlist, refpos)
     vos, a0 = amplifier_dc(work, header, netlist, refpos)
     need, gm = model.gate_drive_needed(stage["vsg"], stage["ipass"], LOAD + stage["imin"])
-    gds = model.pass_conductance(stage["vsg"], stage["ipass"], stage["ipass_up"], need, STEP)
+    gds = model.pass_conductance(stage["vsg"], stage["ipass"], stage["vsg_up"], stage["ipass_up"], need, STEP)
     eps = model.tracking_error(vos, a0, VSG0, need, gm, gds, stage["gl"])
     return {"eps": eps, "vos": vos, "a0": a0, "need": need, "gm": gm, "gds": gds, "stage": stage}
 

@@ -75,13 +75,13 @@ def gate_drive_needed(vsg, current, target):
     return need, np.interp(need, vsg, np.gradient(current, vsg))
 
 
-def pass_conductance(vsg, current, current_up, need, step):
+def pass_conductance(vsg, current, vsg_up, current_up, need, step):
     """g_ds of the pass at V_SG = need, from two sweeps step apart in VOUT."""
-    vsg = np.asarray(vsg, float)
-    order = np.argsort(vsg)
-    low = np.interp(need, vsg[order], np.asarray(current, float)[order])
-    high = np.interp(need, vsg[order], np.asarray(current_up, float)[order])
-    return (low - high) / step
+    def at_need(x, y):
+        x, y = np.asarray(x, float), np.asarray(y, float)
+        order = np.argsort(x)
+        return np.interp(need, x[order], y[order])
+    return (at_need(vsg, current) - at_need(vsg_up, current_up)) / step
 
 
 def tracking_error(vos, a0, vsg0, vsg_need, gm, gds, gl):

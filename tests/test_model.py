@@ -66,7 +66,8 @@ def test_pass_that_cannot_carry_the_load_is_refused():
 def test_pass_conductance_from_two_sweeps():
     vsg = np.linspace(0.2, 2.0, 181)
     current = 1e-3 * vsg
-    assert model.pass_conductance(vsg, current, current - 30e-6 * 10e-3, 0.9, 10e-3) == pytest.approx(30e-6)
+    assert model.pass_conductance(vsg, current, vsg[::-1], (current - 30e-6 * 10e-3)[::-1], 0.9,
+                                  10e-3) == pytest.approx(30e-6)
 
 
 def test_tracking_error_by_hand():
