@@ -21,13 +21,14 @@ class SimulationError(RuntimeError):
 
 
 def compose(deck, header, netlist, params):
-    """A runnable deck: the corner's header and cells, the deck, then its parameters."""
+    """A runnable deck: the corner's header and cells, the deck with its relative includes
+    taken from the project's root, then its parameters."""
     lines = Path(deck).read_text().splitlines()
     body = []
     for line in lines[1:]:
         if line.strip().lower() == ".end":
             continue
-        match = re.match(r"^\.include\s+(cells/\S+)\s*$", line.strip())
+        match = re.match(r"^\.include\s+([^/\s]\S*)\s*$", line.strip())
         body.append(f".include {ROOT / match.group(1)}" if match else line)
     settings = [f".param {name}={float(value):.12g}" for name, value in params.items()]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *settings, ".end", ""])

@@ -199,6 +199,7 @@ def test_compose_puts_parameters_last():
     assert lines[1:3] == [".include /h.spice", ".include /c.spice"]
     assert lines[-3:] == [".param refpos=0.25", ".param low=-0.001", ".end"]
     assert f".include {ROOT / 'cells' / 'pt_ea.spice'}" in lines
+    assert f".include {ROOT / 'model' / 'decks' / 'ea_block.inc'}" in lines
 
 
 def test_bench_fails_when_a_simulation_fails(tmp_path):
