@@ -25,6 +25,10 @@ let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 print err_mv op_bias_ua vsg_mv
 
+* show that the gate drive is idle at the operating point
+let drive_na = 1e9*abs(@n.xdut.xea.xdrive.xmo.nsg13_hv_pmos[ids])
+print drive_na
+
 * step the load from 0 to 5 mA for the load regulation
 * Each operating point starts from the last one, where a DC sweep would start afresh.
 alter iload dc=0

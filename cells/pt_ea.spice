@@ -3,6 +3,7 @@
 .subckt pt_ea VIN VSS INP INN BN BP SUN OUT VOUT
 xcgm VIN VSS INP INN BN BP DN1 DN2 DP1 DP2 pt_cgm
 xgain VIN VSS BN BP SUN DN1 DN2 DP1 DP2 OUT pt_gain
+xdrive VIN VSS INP INN BN OUT pt_drive
 
 * current-buffer compensation
 * The output mirror devices pass the capacitor current to OUT from their source nodes,

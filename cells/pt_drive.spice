@@ -1,0 +1,26 @@
+* protrack gate drive
+.subckt pt_drive VIN VSS INP INN BN OUT
+
+* sense pair, 2 I0
+* It sees the same error as the input stage, without its mirrors, so its imbalance
+* leads the gate by the gain stage's delay. Only the n type is needed, because the
+* loop winds up in dropout only with VREF high in its range.
+xmt CST BN VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.28p ad=6.08p ps=41.82u pd=33.52u $ two bias units
+xms1 SX INP CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ gm/ID near 20 at I0
+xms2 SR INN CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* current comparison
+* SX carries twice the reference side's current from xmc2, so SX rests at VIN and
+* nothing flows into xmd until the sense side carries two thirds of the tail.
+xmc1 SR SR VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmc2 SX SR VIN VIN sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 2x: the dead band
+
+* gate pull-up, 10x the excess
+xmd SX SX VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo OUT SX VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
+
+* estimated wire loads
+xw1 SX VSS cparasitic c=5f
+xw2 SR VSS cparasitic c=5f
+xw3 CST VSS cparasitic c=5f
+.ends pt_drive
