@@ -18,7 +18,7 @@ xrn2 DP2 VSS VSS rppd w=2u l=116u
 * n mirror
 * gm/ID 21 at 2 I0, L 2u, tt; gm R 1.5
 xmn1 GN GN DP1 VSS sg13_hv_nmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-xmn2 OUT GN DP2 VSS sg13_hv_nmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+xmn2 NO GN DP2 VSS sg13_hv_nmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 
 * p diode bias, 2 I0
 * L 8u for matching: the feeds' current error reaches the input at full weight.
@@ -39,7 +39,11 @@ xmpr PR PR VIN VIN sg13_hv_pmos w=192u l=8u ng=8 as=36.48p ad=32.64p ps=220.6u p
 xmbp GN PR VIN VIN sg13_hv_pmos w=373u l=8u ng=16 as=67.79p ad=63.41p ps=415.4u pd=383.2u
 
 * gate hold while SUN is low
+* xmhold alone loses to xmn2 while VIN is below 1 V and the bias already runs, so
+* xmsw also opens the n mirror's output until SUN rises. Once SUN is at VIN it is
+* a cascode on xmn2, with its source near VIN - 0.7 V.
 xmhold OUT SUN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsw OUT SUN NO VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 4 I0 at VGS 1.8 V in triode at dropout, ss_hot
 
 * estimated wire loads
 * The mirror gate nets span two 144u or 80u devices and a feed, about 150 um of Metal1 and Metal2 each.

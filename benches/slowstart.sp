@@ -1,0 +1,40 @@
+protrack start-up from a 1 ms supply ramp
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=0.5
+
+* ramp the supply over 1 ms, reference already present
+vsup vsup 0 pwl(0 0 1m {vdd})
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* load 1 mA at the final output
+xdut vin 0 vref vout vout protrack
+rload vout 0 {(0.4 + refpos*(vdd-0.8))/1m}
+
+* copy the bias current with one NMOS unit
+vbias vin bias_d 0
+xmbias bias_d xdut.bn 0 0 sg13_hv_nmos w=16u l=2u as=5.4p ad=5.4p ps=32.7u pd=32.7u
+
+.control
+tran 100n 1.1m 0 20n
+meas tran bias_a avg i(vbias) from=1.05m to=1.1m
+meas tran vfinal avg v(vout) from=1.05m to=1.1m
+meas tran vpeak max v(vout) from=0 to=1.1m
+meas tran vref_end avg v(vref) from=1.05m to=1.1m
+let bias_ua = 1e6*bias_a
+let settle_mv = 1000*(vfinal-vref_end)
+let overshoot_mv = 1000*(vpeak-vfinal)
+
+* VOUT while SUN is still low, up to the first time SUN reaches half of VIN
+let sun_margin = v(xdut.sun) - 0.5*v(vin)
+meas tran sun_rise when sun_margin=0 rise=1
+meas tran vout_low max v(vout) from=0 to=$&sun_rise
+meas tran vin_sun find v(vin) at=$&sun_rise
+let sunlow_mv = 1000*vout_low
+let sun_vin_mv = 1000*vin_sun
+print bias_ua settle_mv overshoot_mv sunlow_mv sun_vin_mv
+.endc
+.end
