@@ -1,0 +1,53 @@
+protrack recovery from dropout
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=1
+.param iload=1m
+
+* dip the supply by 0.6 V in 1 us, hold 20 us, return in 1 us
+* With VREF at VIN - 0.4 V the dip drives the loop into dropout, so the gate winds up near VSS.
+vsup vsup 0 pwl(0 {vdd} 10u {vdd} 11u {vdd-0.6} 31u {vdd-0.6} 32u {vdd})
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* tie the sense input to VOUT at the load
+xdut vin 0 vref vout vout protrack
+iload vout 0 {iload}
+
+* seed the operating point at the running state
+.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+
+.control
+* prove that the operating point is the running state
+op
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print op_bias_ua vsg_mv
+
+* overshoot after the supply returns, against the settled output
+tran 5n 70u 0 1n
+meas tran vbefore avg v(vout) from=5u to=10u
+meas tran vlow min v(vout) from=10u to=31u
+meas tran vpeak max v(vout) from=31u to=70u
+meas tran vfinal avg v(vout) from=65u to=70u
+meas tran vref_end avg v(vref) from=65u to=70u
+let dip_mv = 1000*(vbefore-vlow)
+let overshoot_mv = 1000*(vpeak-vfinal)
+let settle_mv = 1000*(vfinal-vref_end)
+print dip_mv overshoot_mv settle_mv
+
+* resample 25 to 45 us onto a 10 ns grid and write it for the plots
+set tranplot = $curplot
+setplot new
+let time = 25u + 20u*vector(2001)/2000
+setscale time
+let vin = interpolate({$tranplot}.v(vin))
+let vref = interpolate({$tranplot}.v(vref))
+let vout = interpolate({$tranplot}.v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata recover.txt vin vref vout
+.endc
+.end
