@@ -29,8 +29,8 @@ vcload cload_v 0 {cload}
 op
 let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
-let pole_out_hz = @n.xdut.xpass.xmp.nsg13_hv_pmos[gm]/(2*pi*(150p + v(cload_v)))
-print op_bias_ua vsg_mv pole_out_hz
+let pass_gm_over_cout_hz = @n.xdut.xpass.xmp.nsg13_hv_pmos[gm]/(2*pi*(150p + v(cload_v)))
+print op_bias_ua vsg_mv pass_gm_over_cout_hz
 
 * find the loop gain crossing
 ac dec 40 10 1e9

@@ -22,15 +22,32 @@ vbias vin bias_d 0
 xmbias bias_d xdut.bn 0 0 sg13_hv_nmos w=16u l=2u as=5.4p ad=5.4p ps=32.7u pd=32.7u
 
 .control
-tran 5n 60u
+* 1 ns steps: gear damps a 7 MHz ring away at 5 ns
+tran 5n 60u 0 1n
 meas tran bias_a avg i(vbias) from=55u to=60u
 meas tran vfinal avg v(vout) from=55u to=60u
 meas tran vpeak max v(vout) from=0 to=60u
+meas tran vstart find v(vout) at=0
 meas tran vref_end avg v(vref) from=55u to=60u
 let bias_ua = 1e6*bias_a
 let settle_mv = 1000*(vfinal-vref_end)
 let overshoot_mv = 1000*(vpeak-vfinal)
-print bias_ua settle_mv overshoot_mv
+let monotonic = (vpeak-vstart) + (vpeak-vfinal)
+
+* travel of VOUT beyond one rise to its peak and one fall to its final value
+* A ring during the soft start stays below VREF, where the overshoot cannot see it,
+* but every cycle adds twice its amplitude to the travel.
+set tranplot = $curplot
+setplot new
+let time = 60u*vector(60001)/60000
+setscale time
+let vout = interpolate({$tranplot}.v(vout))
+let travel = integ(abs(deriv(vout)))
+let ring = vecmax(travel) - {$tranplot}.monotonic
+set ringplot = $curplot
+setplot $tranplot
+let ring_mv = 1000*{$ringplot}.ring
+print bias_ua settle_mv overshoot_mv ring_mv
 
 * resample onto a 20 ns grid and write it for the plots
 set tranplot = $curplot
