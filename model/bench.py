@@ -35,49 +35,53 @@ def complex_column(data, real, imaginary):
     return data[real] + 1j * data[imaginary]
 
 
-def output_stage(work, header, netlist, refpos):
-    """Pass device and output load at VOUT = VREF: I_min, g_L, the pass curves, Y_C."""
-    folder = work / f"output_refpos_{refpos}"
-    log = spice.run(DECKS / "output.sp", folder, header, netlist, {"refpos": refpos})
-    values = spice.figures(log, ["op_bias_ua", "imin_ua", "imin_up_ua", "vout_v"])
-    check_bias(folder.name, values)
-    swept = spice.table(folder / "pass_dc.txt", ["vsg", "ipass"])
-    swept_up = spice.table(folder / "pass_dc_up.txt", ["vsg", "ipass"])
-    capacitor = spice.table(folder / "cap_ac.txt", ["frequency", "yc_re", "yc_im"])
-    return {
-        "imin": values["imin_ua"] * 1e-6,
-        "gl": (values["imin_up_ua"] - values["imin_ua"]) * 1e-6 / STEP,
-        "vsg": swept["vsg"],
-        "ipass": swept["ipass"],
-        "vsg_up": swept_up["vsg"],
-        "ipass_up": swept_up["ipass"],
-        "frequency": capacitor["frequency"],
-        "yc": complex_column(capacitor, "yc_re", "yc_im"),
-    }
-
-
 def amplifier_dc(work, header, netlist, refpos):
-    """The EA's open-loop curve at VCM = VREF: V_os and A_0 at V_SG,0."""
+    """The EA's open-loop curve at VCM = VREF, and the BN that its bias sets."""
     # find the crossing coarsely, then sweep finely around it
     centre = 0.0
     for name, span, step in (("coarse", 0.3, 100e-6), ("fine", 1.5e-3, 2e-6)):
         folder = work / f"ea_dc_{name}_refpos_{refpos}"
         params = {"refpos": refpos, "low": centre - span, "high": centre + span, "step": step}
         log = spice.run(DECKS / "ea_dc.sp", folder, header, netlist, params)
-        check_bias(folder.name, spice.figures(log, ["op_bias_ua"]))
+        values = spice.figures(log, ["op_bias_ua", "bn_v"])
+        check_bias(folder.name, values)
         curve = spice.table(folder / "ea_dc.txt", ["v-sweep", "vsg"])
         centre = model.input_for_gate(curve["v-sweep"], curve["vsg"], VSG0)
-    return model.amplifier_offset(curve["v-sweep"], curve["vsg"], VSG0)
+    return {"vd": curve["v-sweep"], "vsg": curve["vsg"], "bn": values["bn_v"]}
+
+
+def load_block(work, header, netlist, refpos, bn):
+    """The minimum load at VOUT = VREF and at the EA block's BN: I_min, g_L, L_o, L_b, L_i."""
+    folder = work / f"load_refpos_{refpos}"
+    log = spice.run(DECKS / "load.sp", folder, header, netlist, {"refpos": refpos, "vbn": bn})
+    values = spice.figures(log, ["imin_ua", "imin_up_ua"])
+    out = spice.table(folder / "load_out.txt", ["frequency", "yo_re", "yo_im"])
+    from_bn = spice.table(folder / "load_bn.txt", ["frequency", "yb_re", "yb_im"])
+    from_vin = spice.table(folder / "load_in.txt", ["frequency", "yi_re", "yi_im"])
+    return {"bn_v": bn, "imin": values["imin_ua"] * 1e-6, "imin_up": values["imin_up_ua"] * 1e-6,
+            "frequency": [out["frequency"], from_bn["frequency"], from_vin["frequency"]],
+            "out": complex_column(out, "yo_re", "yo_im"), "bn": complex_column(from_bn, "yb_re", "yb_im"),
+            "vin": complex_column(from_vin, "yi_re", "yi_im")}
+
+
+def pass_dc(work, header, netlist, refpos):
+    """The pass current against V_SG at VOUT = VREF and 10 mV above."""
+    folder = work / f"pass_dc_refpos_{refpos}"
+    spice.run(DECKS / "pass_dc.sp", folder, header, netlist, {"refpos": refpos})
+    return (spice.table(folder / "pass_dc.txt", ["vsg", "ipass", "vin_v"]),
+            spice.table(folder / "pass_dc_up.txt", ["vsg", "ipass"]))
 
 
 def solve_dc(work, header, netlist, refpos):
     """The model's DC tracking error at 1 mA, with the parameters it used."""
-    stage = output_stage(work, header, netlist, refpos)
-    vos, a0 = amplifier_dc(work, header, netlist, refpos)
-    need, gm = model.gate_drive_needed(stage["vsg"], stage["ipass"], LOAD + stage["imin"])
-    gds = model.pass_conductance(stage["vsg"], stage["ipass"], stage["vsg_up"], stage["ipass_up"], need, STEP)
-    eps = model.tracking_error(vos, a0, VSG0, need, gm, gds, stage["gl"])
-    return {"eps": eps, "vos": vos, "a0": a0, "need": need, "gm": gm, "gds": gds, "stage": stage}
+    amplifier = amplifier_dc(work, header, netlist, refpos)
+    load = load_block(work, header, netlist, refpos, amplifier["bn"])
+    swept, swept_up = pass_dc(work, header, netlist, refpos)
+    dc = model.solve_tracking(amplifier, swept, swept_up, load["imin"], load["imin_up"], LOAD, STEP, VSG0)
+    order = np.argsort(swept["vsg"])
+    dc["vin"] = float(np.interp(dc["need"], swept["vsg"][order], swept["vin_v"][order]))
+    dc["load"] = load
+    return dc
 
 
 def transistor_track(work, header, netlist, refpos):
@@ -89,10 +93,39 @@ def transistor_track(work, header, netlist, refpos):
     return values["err_mv"] * 1e-3
 
 
+def pass_ac(work, header, netlist, refpos, dc):
+    """The pass device's admittances where it carries the load: P_g, P_o and its gate."""
+    folder = work / f"pass_ac_refpos_{refpos}"
+    log = spice.run(DECKS / "pass_ac.sp", folder, header, netlist,
+                    {"refpos": refpos, "vin_dc": dc["vin"], "vsg": dc["need"]})
+    current = spice.figures(log, ["ipass_ua"])["ipass_ua"] * 1e-6
+    if abs(current - (LOAD + dc["imin"])) > 0.01 * LOAD:
+        raise spice.SimulationError(f"{folder.name}: the pass carries {current * 1e3:.3f} mA, "
+                                    f"the model needs {(LOAD + dc['imin']) * 1e3:.3f} mA")
+    gate = spice.table(folder / "pass_gate.txt", ["frequency", "gg_re", "gg_im", "dg_re", "dg_im"])
+    out = spice.table(folder / "pass_out.txt", ["frequency", "go_re", "go_im", "do_re", "do_im"])
+    cgs, cgd = model.gate_capacitance(gate["frequency"], complex_column(gate, "gg_re", "gg_im"),
+                                      complex_column(out, "go_re", "go_im"))
+    return {"frequency": [gate["frequency"], out["frequency"]], "cgs": cgs, "cgd": cgd,
+            "pg": complex_column(gate, "dg_re", "dg_im"), "po": complex_column(out, "do_re", "do_im")}
+
+
+def output_capacitor(work, header, netlist, refpos):
+    """The output capacitor's and the output wires' admittance Y_C at VOUT = VREF."""
+    folder = work / f"cout_refpos_{refpos}"
+    spice.run(DECKS / "cout.sp", folder, header, netlist, {"refpos": refpos})
+    data = spice.table(folder / "cap_ac.txt", ["frequency", "yc_re", "yc_im"])
+    return data["frequency"], complex_column(data, "yc_re", "yc_im")
+
+
 def small_signal(work, header, netlist, refpos, dc):
     """The model's PSRR and output noise at one reference end."""
+    device = pass_ac(work, header, netlist, refpos, dc)
+    cap_frequency, yc = output_capacitor(work, header, netlist, refpos)
+
     folder = work / f"ea_ac_refpos_{refpos}"
-    log = spice.run(DECKS / "ea_ac.sp", folder, header, netlist, {"refpos": refpos, "vd": dc["eps"]})
+    log = spice.run(DECKS / "ea_ac.sp", folder, header, netlist,
+                    {"refpos": refpos, "vd": dc["eps"], "cgs": device["cgs"], "cgd": device["cgd"]})
     values = spice.figures(log, ["op_bias_ua", "vsg_mv"])
     check_bias(folder.name, values)
 
@@ -101,25 +134,28 @@ def small_signal(work, header, netlist, refpos, dc):
         raise spice.SimulationError(
             f"{folder.name}: VIN - G is {values['vsg_mv']:.0f} mV, the model needs {dc['need'] * 1e3:.0f} mV")
 
-    from_vout = spice.table(folder / "ea_vout.txt",
-                            ["frequency", "a_re", "a_im", "yea_re", "yea_im", "yload_re", "yload_im"])
-    from_vin = spice.table(folder / "ea_vin.txt", ["frequency", "k_re", "k_im", "j_re", "j_im", "m_re", "m_im"])
+    from_vout = spice.table(folder / "ea_vout.txt", ["frequency", "a_re", "a_im", "yea_re", "yea_im", "bo_re", "bo_im"])
+    from_vin = spice.table(folder / "ea_vin.txt", ["frequency", "k_re", "k_im", "j_re", "j_im", "bi_re", "bi_im"])
     noise = spice.table(folder / "ea_noise.txt", ["frequency", "inoise_spectrum"])
     frequency = from_vout["frequency"]
-    for other in (from_vin["frequency"], noise["frequency"], dc["stage"]["frequency"]):
+    for other in [from_vin["frequency"], noise["frequency"], cap_frequency, *device["frequency"],
+                  *dc["load"]["frequency"]]:
         if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-6):
             raise spice.SimulationError(f"{folder.name}: the block sweeps do not share a frequency grid")
 
+    # join the blocks at VOUT
     a = complex_column(from_vout, "a_re", "a_im")
-    y_load = complex_column(from_vout, "yload_re", "yload_im")
-    y = dc["stage"]["yc"] + y_load + complex_column(from_vout, "yea_re", "yea_im") + dc["gds"]
     k = complex_column(from_vin, "k_re", "k_im")
     j = complex_column(from_vin, "j_re", "j_im")
-    m = complex_column(from_vin, "m_re", "m_im")
-    t = model.loop_gain(dc["gm"], a, y)
-    psrr = model.psrr_db(model.supply_gain(dc["gm"], dc["gds"], a, k, j, m, y))
+    y_load, m = model.load_admittance(dc["load"]["out"], dc["load"]["bn"], dc["load"]["vin"],
+                                      complex_column(from_vout, "bo_re", "bo_im"),
+                                      complex_column(from_vin, "bi_re", "bi_im"))
+    y = yc + y_load + complex_column(from_vout, "yea_re", "yea_im") + device["po"]
+    t = model.loop_gain(device["pg"], a, y)
+    psrr = model.psrr_db(model.supply_gain(device["pg"], device["po"], a, k, j, m, y))
     density = model.output_noise(noise["inoise_spectrum"], t)
-    return {"frequency": frequency, "t": t, "psrr": psrr, "density": density}
+    return {"frequency": frequency, "t": t, "psrr": psrr, "density": density, "cgs": device["cgs"],
+            "cgd": device["cgd"]}
 
 
 def transistor_small_signal(work, header, netlist, refpos):
@@ -164,16 +200,18 @@ def main():
 
     try:
         # DC: the model against the whole regulator at each reference point
-        worst, errors = 0.0, []
+        errors = []
         for refpos in REFPOS:
             dc = solve_dc(work, header, netlist, refpos)
             measured = transistor_track(work, header, netlist, refpos)
             errors.append((refpos, dc, measured))
-            worst = max(worst, abs(dc["eps"] - measured))
+            terms = ", ".join(f"{name} {value * 1e3:+.3f}" for name, value in dc["terms"].items())
             print(f"model: refpos {refpos}: V_os {dc['vos'] * 1e3:+.3f} mV, A_0 {dc['a0']:.1f}, "
+                  f"BN {dc['load']['bn_v'] * 1e3:.1f} mV, I_min {dc['imin'] * 1e6:.2f} uA, "
                   f"V_SG,need {dc['need'] * 1e3:.1f} mV, g_m {dc['gm'] * 1e3:.2f} mS, "
-                  f"g_ds {dc['gds'] * 1e6:.1f} uS, g_L {dc['stage']['gl'] * 1e9:.0f} nS, model {dc['eps'] * 1e3:+.3f} mV, "
-                  f"transistors {measured * 1e3:+.3f} mV", flush=True)
+                  f"g_ds {dc['gds'] * 1e6:.1f} uS, g_L {dc['gl'] * 1e9:.0f} nS, terms ({terms}) mV, "
+                  f"model {dc['eps'] * 1e3:+.3f} mV, transistors {measured * 1e3:+.3f} mV", flush=True)
+        worst = model.agreement([item[1]["eps"] for item in errors], [item[2] for item in errors])
 
         # small signal at both reference ends
         psrr_10k, psrr_1m, noise = [], [], []
@@ -189,6 +227,8 @@ def main():
             psrr_10k_tr.append(transistors["psrr_10k_db"])
             psrr_1m_tr.append(transistors["psrr_1m_db"])
             noise_tr.append(transistors["noise_uv"])
+            print(f"model: refpos {refpos}: pass gate C_gs {small['cgs'] * 1e12:.3f} pF, "
+                  f"C_gd {small['cgd'] * 1e12:.3f} pF", flush=True)
             print(f"model: refpos {refpos}: PSRR 10 kHz {psrr_10k[-1]:.2f} dB (transistors "
                   f"{psrr_10k_tr[-1]:.2f}), 1 MHz {psrr_1m[-1]:.2f} dB ({psrr_1m_tr[-1]:.2f}), "
                   f"noise {noise[-1]:.2f} uV ({noise_tr[-1]:.2f})", flush=True)

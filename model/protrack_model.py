@@ -1,31 +1,41 @@
 """protrack regulator model
 
 The error amplifier (EA) drives the pass gate G, and VOUT returns to its INP input.
-All parameters come from block simulations at one corner (model/bench.py).
+Each block is simulated alone at one corner (model/bench.py): the EA with its bias,
+the pass gate's capacitance on G and the minimum load's gate on BN; the pass device;
+the minimum load at the EA block's BN; the output capacitor. These equations join them.
 
 DC tracking error at load current I_L:
 
     I_pass(V_SG,need, VIN - VREF) = I_L + I_min(VREF)
-    eps_0 = V_os(V_CM) + (V_SG,0 - V_SG,need) / A_0
     T_0   = g_m A_0 / (g_ds + g_L),    g_L = dI_min / dV_OUT
-    eps   = eps_0 T_0 / (1 + T_0)
+    eps   = V_os + (V_SG,0 - V_SG,need) / A_0 - eps_0 / (1 + T_0)
 
 V_os is the EA's input difference (VOUT - VREF) that sets VIN - G to V_SG,0 with
 its input common mode at VREF, and A_0 = -d(VIN - G)/d(VOUT - VREF) there. The
 second term is the input the EA needs to move the gate to what the pass device must
-carry at its operating point; the last line adds back that a higher VOUT lowers the
-pass current through g_ds and raises the minimum load's through g_L.
+carry at its operating point. The last term, with eps_0 the sum of the first two,
+adds back that a higher VOUT lowers the pass current through g_ds and raises the
+minimum load's through g_L.
 
-Small signal, VREF quiet, VOUT loaded by the output capacitor and wires (Y_C):
+Small signal, VREF quiet, currents taken from VOUT into each block:
 
-    v_g    = A(f) v_out + K(f) v_in             gate, from VOUT and from VIN
-    i_cc   = Y_ea(f) v_out + J(f) v_in          current from VOUT into the EA
-    i_load = Y_load(f) v_out + M(f) v_in        current from VOUT into the minimum load
-    i_pass = g_m (v_in - v_g) + g_ds (v_in - v_out)
-    Y(f)   = Y_C(f) + Y_load(f) + Y_ea(f) + g_ds
-    T(f)   = g_m A(f) / Y(f)
-    v_out / v_in = (g_m (1 - K) + g_ds - J - M) / (Y (1 + T))
+    v_g    = A(f) v_out + K(f) v_in             EA block, G loaded by the pass gate
+    v_bn   = B_o(f) v_out + B_i(f) v_in         EA block, BN loaded by its neighbours
+    i_ea   = Y_ea(f) v_out + J(f) v_in          EA block, sense and compensation pins
+    i_pass = P_g(f) v_g + P_o(f) v_out - (P_g + P_o) v_in     pass drain
+    i_load = L_o(f) v_out + L_b(f) v_bn + L_i(f) v_in         minimum load
+    i_cap  = Y_C(f) v_out                       output capacitor and wires
+
+With Y_L = L_o + L_b B_o and M = L_i + L_b B_i:
+
+    Y(f)   = Y_C + Y_L + Y_ea + P_o
+    T(f)   = P_g A / Y
+    v_out / v_in = (P_g (1 - K) + P_o - J - M) / (Y (1 + T))
     PSRR  = -20 log10 |v_out / v_in|
+
+At DC, P_g is the pass's g_m and P_o its g_ds. The pass drain's third column is
+-(P_g + P_o) because its source and body are both VIN.
 
 Output noise, with v_n,ea the EA's noise referred to its VOUT input (input stage,
 mirrors, their resistors and the bias, from .noise):
@@ -84,19 +94,76 @@ def pass_conductance(vsg, current, vsg_up, current_up, need, step):
     return (at_need(vsg, current) - at_need(vsg_up, current_up)) / step
 
 
+def tracking_terms(vos, a0, vsg0, vsg_need, gm, gds, gl):
+    """The three terms of eps: the EA's offset, its gate drive, and the finite loop gain."""
+    t0 = gm * a0 / (gds + gl)
+    offset = vos
+    gate_drive = (vsg0 - vsg_need) / a0
+    return {"offset": offset, "gate_drive": gate_drive, "loop_gain": -(offset + gate_drive) / (1 + t0)}
+
+
 def tracking_error(vos, a0, vsg0, vsg_need, gm, gds, gl):
     """eps = [V_os + (V_SG,0 - V_SG,need) / A_0] T_0 / (1 + T_0)."""
-    t0 = gm * a0 / (gds + gl)
-    return (vos + (vsg0 - vsg_need) / a0) * t0 / (1 + t0)
+    return sum(tracking_terms(vos, a0, vsg0, vsg_need, gm, gds, gl).values())
+
+
+def solve_tracking(amplifier, swept, swept_up, imin, imin_up, load, step, vsg0):
+    """The DC tracking error from the block outputs, with the parameters it used.
+
+    amplifier holds the EA's curve (vd, vsg), swept and swept_up the pass current
+    against V_SG at VOUT and step above it, imin and imin_up the minimum load there.
+    """
+    vos, a0 = amplifier_offset(amplifier["vd"], amplifier["vsg"], vsg0)
+    gl = (imin_up - imin) / step
+    need, gm = gate_drive_needed(swept["vsg"], swept["ipass"], load + imin)
+    gds = pass_conductance(swept["vsg"], swept["ipass"], swept_up["vsg"], swept_up["ipass"], need, step)
+    terms = tracking_terms(vos, a0, vsg0, need, gm, gds, gl)
+    return {"eps": sum(terms.values()), "terms": terms, "vos": vos, "a0": a0, "need": need,
+            "gm": gm, "gds": gds, "gl": gl, "imin": imin}
+
+
+def agreement(model_errors, transistor_errors):
+    """Largest |model - transistors| over matching points; no point or a non-finite one fails."""
+    model_errors = np.asarray(model_errors, float)
+    transistor_errors = np.asarray(transistor_errors, float)
+    if model_errors.shape != transistor_errors.shape or model_errors.size == 0:
+        raise ValueError("the model and the transistors do not give the same points")
+    gap = np.abs(model_errors - transistor_errors)
+    if not np.all(np.isfinite(gap)):
+        raise ValueError("a tracking error is not finite")
+    return float(gap.max())
+
+
+def gate_capacitance(frequency, y_gate_gate, y_gate_out, spread=0.02):
+    """C_gs (to VIN and the body) and C_gd of the pass from its gate admittances.
+
+    The median over the sweep is taken; a gate that is not a capacitance within
+    spread over the whole sweep fails.
+    """
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    total = np.asarray(y_gate_gate).imag / omega
+    cgd = -np.asarray(y_gate_out).imag / omega
+    cgs = total - cgd
+    for name, value in (("C_gs", cgs), ("C_gd", cgd)):
+        middle = np.median(value)
+        if not middle > 0 or np.max(np.abs(value - middle)) > spread * middle:
+            raise ValueError(f"the pass gate's {name} is not a capacitance over the sweep")
+    return float(np.median(cgs)), float(np.median(cgd))
+
+
+def load_admittance(out, bn, vin, bn_from_out, bn_from_vin):
+    """Y_L = L_o + L_b B_o and M = L_i + L_b B_i: the minimum load with BN moving."""
+    out, bn, vin = np.asarray(out), np.asarray(bn), np.asarray(vin)
+    return out + bn * np.asarray(bn_from_out), vin + bn * np.asarray(bn_from_vin)
 
 
 def loop_gain(gm, a, y):
-    """T(f) = g_m A(f) / Y(f)."""
+    """T(f) = P_g(f) A(f) / Y(f); gm may be P_g(f) or its DC value."""
     return gm * np.asarray(a) / np.asarray(y)
 
 
 def supply_gain(gm, gds, a, k, j, m, y):
-    """v_out / v_in = (g_m (1 - K) + g_ds - J - M) / (Y (1 + T))."""
+    """v_out / v_in = (P_g (1 - K) + P_o - J - M) / (Y (1 + T)), with gm = P_g and gds = P_o."""
     y = np.asarray(y)
     numerator = gm * (1 - np.asarray(k)) + gds - np.asarray(j) - np.asarray(m)
     return numerator / (y * (1 + loop_gain(gm, a, y)))

@@ -190,7 +190,7 @@ def test_figures_from_a_log():
 def test_failed_simulation_raises(fake, tmp_path, monkeypatch):
     monkeypatch.setenv("MODEL_NGSPICE", f"sh {CASES / fake}")
     with pytest.raises(spice.SimulationError):
-        spice.run(ROOT / "model" / "decks" / "output.sp", tmp_path / "run", "header.spice", "cells.spice")
+        spice.run(ROOT / "model" / "decks" / "pass_dc.sp", tmp_path / "run", "header.spice", "cells.spice")
 
 
 def test_compose_puts_parameters_last():

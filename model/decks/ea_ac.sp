@@ -14,18 +14,18 @@ let op_bias_ua = 1e6*@n.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(g))
 print op_bias_ua vsg_mv
 
-* gate, compensation and load current against VOUT
+* gate, sense current and BN against VOUT
 alter vdiff acmag = 1
 ac dec 20 10 10e6
 let a_re = real(v(g)/v(vout))
 let a_im = imag(v(g)/v(vout))
 let yea_re = real(i(vcc)/v(vout))
 let yea_im = imag(i(vcc)/v(vout))
-let yload_re = real(i(vml)/v(vout))
-let yload_im = imag(i(vml)/v(vout))
-wrdata ea_vout.txt a_re a_im yea_re yea_im yload_re yload_im
+let bo_re = real(v(bn)/v(vout))
+let bo_im = imag(v(bn)/v(vout))
+wrdata ea_vout.txt a_re a_im yea_re yea_im bo_re bo_im
 
-* gate, compensation and load current against VIN
+* gate, sense current and BN against VIN
 alter vdiff acmag = 0
 alter vsup acmag = 1
 ac dec 20 10 10e6
@@ -33,9 +33,9 @@ let k_re = real(v(g)/v(vin))
 let k_im = imag(v(g)/v(vin))
 let j_re = real(i(vcc)/v(vin))
 let j_im = imag(i(vcc)/v(vin))
-let m_re = real(i(vml)/v(vin))
-let m_im = imag(i(vml)/v(vin))
-wrdata ea_vin.txt k_re k_im j_re j_im m_re m_im
+let bi_re = real(v(bn)/v(vin))
+let bi_im = imag(v(bn)/v(vin))
+wrdata ea_vin.txt k_re k_im j_re j_im bi_re bi_im
 
 * input-referred noise, VOUT as the input
 alter vsup acmag = 0

@@ -6,16 +6,29 @@ rsup vsup vin 1
 vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
 rref vrefs vref 1k
 
-* hold VOUT at VREF plus the input difference vd, currents through ammeters
+* hold VOUT at VREF plus the input difference vd
+* The sense input and the compensation pin both draw through vcc, as VSNS and VOUT
+* do when they are tied at the load.
 vdiff vout vrefs {vd}
-vcc vout vccin 0
-vml vout loadin 0
+vcc vout sense 0
 
-* the amplifier with its bias, loaded by the pass device and the minimum load
+* the amplifier with its bias
 xbias vin 0 bn bp sun pt_bias
-xea vin 0 vout vref bn bp sun g vccin pt_ea
-xpass vin g vout pt_pass
-xload vin 0 loadin bn pt_load
+xea vin 0 sense vref bn bp sun g sense pt_ea
+
+* pass gate load
+* The pass device is not in this block. Its gate is the capacitance that the pass
+* block measures at the same operating point (cgs to VIN with the body, cgd to
+* VOUT), and its drain current joins in the model's equations.
+cgs g vin {cgs}
+cgd g vout {cgd}
+
+* minimum load as the neighbour of BN
+* Its gate loads BN as in the regulator. Its drain current goes into vdiff unmeasured,
+* because the load block gives that current from BN, VIN and VOUT.
+xload vin 0 vout bn pt_load
+
+* estimated wire loads, as in the regulator
 xw1 bn 0 cparasitic c=20f
 xw2 bp 0 cparasitic c=20f
 xw3 sun 0 cparasitic c=10f

@@ -7,6 +7,10 @@ protrack error amplifier, gate drive against input difference
 .param high=300m
 .param step=100u
 
+* The pass gate's capacitance carries no DC current, so this deck leaves it out.
+.param cgs=0
+.param cgd=0
+
 .include model/decks/ea_block.inc
 
 * sweep limits, as sources that the control section can read
@@ -19,10 +23,11 @@ set wr_singlescale
 set wr_vecnames
 op
 let op_bias_ua = 1e6*@n.xbias.xm1.nsg13_hv_nmos[ids]
+let bn_v = v(bn)
+print op_bias_ua bn_v
 let sweep_low = v(low)
 let sweep_high = v(high)
 let sweep_step = v(step)
-print op_bias_ua
 set sweep = ( $&sweep_low $&sweep_high $&sweep_step )
 dc vdiff $sweep
 let vsg = v(vin) - v(g)
