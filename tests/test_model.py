@@ -217,3 +217,126 @@ def test_bench_outside_signoff_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# agreement: a low-gain case whose every term and block parameter moves the error
+
+def low_gain_blocks():
+    curve = spice.table(CASES / "model_low_gain_ea_dc.txt", ["v-sweep", "vsg"])
+    swept = spice.table(CASES / "model_low_gain_pass_dc.txt", ["vsg", "ipass"])
+    swept_up = spice.table(CASES / "model_low_gain_pass_dc_up.txt", ["vsg", "ipass"])
+    load = spice.figures((CASES / "model_low_gain_load.log").read_text(), ["imin_ua", "imin_up_ua"])
+    return ({"vd": curve["v-sweep"], "vsg": curve["vsg"]}, swept, swept_up,
+            load["imin_ua"] * 1e-6, load["imin_up_ua"] * 1e-6)
+
+
+def low_gain_transistors():
+    return spice.figures((CASES / "model_low_gain_track.log").read_text(), ["err_mv"])["err_mv"] * 1e-3
+
+
+def agree_mv(amplifier, swept, swept_up, imin, imin_up, dropped=None):
+    dc = model.solve_tracking(amplifier, swept, swept_up, imin, imin_up, 1e-3, 10e-3, 1.0)
+    eps = dc["eps"] - (dc["terms"][dropped] if dropped else 0.0)
+    return 1e3 * model.agreement([eps], [low_gain_transistors()])
+
+
+def test_low_gain_case_by_hand():
+    # V_SG,need = 0.4 + sqrt(1.5 mA / 10 mA/V2) = 0.78730 V, g_m 7.746 mS, T_0 = 7.746 mS * 5 / 20 mS
+    # eps_0 = 10 mV + (1 - 0.78730) / 5 = 52.540 mV, eps = eps_0 T_0 / (1 + T_0) = 34.648 mV
+    dc = model.solve_tracking(*low_gain_blocks(), 1e-3, 10e-3, 1.0)
+    print(f"low-gain case: eps {dc['eps'] * 1e3:.4f} mV, terms {dc['terms']}")
+    assert dc["need"] == pytest.approx(0.787298, abs=2e-5)
+    assert dc["gm"] == pytest.approx(7.74597e-3, rel=1e-4)
+    assert dc["gds"] == pytest.approx(10e-3, rel=1e-6)
+    assert dc["gl"] == pytest.approx(10e-3, rel=1e-6)
+    assert dc["eps"] == pytest.approx(34.648e-3, abs=2e-6)
+    assert low_gain_transistors() == pytest.approx(34.648e-3, abs=5e-6)
+    assert agree_mv(*low_gain_blocks()) < 0.01
+
+
+@pytest.mark.parametrize("term", ["offset", "gate_drive", "loop_gain"])
+def test_dropped_term_breaks_agreement(term):
+    figure = agree_mv(*low_gain_blocks(), dropped=term)
+    print(f"without {term}: agree_mv {figure:.3f}")
+    assert figure > 3
+
+
+def off_by_two(change):
+    amplifier, swept, swept_up, imin, imin_up = low_gain_blocks()
+    swept_up = dict(swept_up)
+    if change == "amplifier gain":
+        amplifier = {"vd": amplifier["vd"], "vsg": 1.0 + 2 * (amplifier["vsg"] - 1.0)}
+    elif change == "amplifier offset":
+        amplifier = {"vd": amplifier["vd"] + 10e-3, "vsg": amplifier["vsg"]}
+    elif change == "amplifier offset sign":
+        amplifier = {"vd": amplifier["vd"] - 20e-3, "vsg": amplifier["vsg"]}
+    elif change == "pass width":
+        swept = {"vsg": swept["vsg"], "ipass": 2 * swept["ipass"]}
+        swept_up["ipass"] = 2 * swept_up["ipass"]
+    elif change == "pass conductance":
+        swept_up["ipass"] = swept["ipass"] - 2 * (swept["ipass"] - swept_up["ipass"])
+    elif change == "minimum load":
+        imin, imin_up = 2 * imin, 2 * imin_up
+    elif change == "load conductance":
+        imin_up = imin + 2 * (imin_up - imin)
+    return amplifier, swept, swept_up, imin, imin_up
+
+
+@pytest.mark.parametrize("change", ["amplifier gain", "amplifier offset", "amplifier offset sign", "pass width",
+                                    "pass conductance", "minimum load", "load conductance"])
+def test_block_off_by_two_breaks_agreement(change):
+    figure = agree_mv(*off_by_two(change))
+    print(f"{change} off: agree_mv {figure:.3f}")
+    assert figure > 3
+
+
+def test_agreement_takes_the_worst_point():
+    assert model.agreement([1e-3, 2e-3, -1e-3], [1.5e-3, 2e-3, 3e-3]) == pytest.approx(4e-3)
+    assert model.agreement([1e-3, 2e-3, 3e-3], [-3e-3, 2e-3, 1e-3]) == pytest.approx(4e-3)
+
+
+@pytest.mark.parametrize("model_errors, transistor_errors", [([], []), ([1e-3], [1e-3, 2e-3]),
+                                                             ([np.nan], [1e-3]), ([1e-3], [np.inf])])
+def test_agreement_that_cannot_be_taken_fails(model_errors, transistor_errors):
+    with pytest.raises(ValueError):
+        model.agreement(model_errors, transistor_errors)
+
+
+# pass gate, minimum load and pass drain in the small-signal join
+
+def test_gate_capacitance_of_a_plain_gate():
+    omega = 2j * np.pi * FREQUENCY
+    cgs, cgd = model.gate_capacitance(FREQUENCY, omega * 0.75e-12, -omega * 0.1e-12)
+    assert cgs == pytest.approx(0.65e-12, rel=1e-9)
+    assert cgd == pytest.approx(0.1e-12, rel=1e-9)
+
+
+def broken_gate(case):
+    omega = 2j * np.pi * FREQUENCY
+    if case == "open":
+        return np.zeros_like(omega), np.zeros_like(omega)
+    if case == "resistive":
+        return np.full_like(omega, 1e-3), np.full_like(omega, -1e-6)
+    if case == "rising":
+        return omega * 0.75e-12 * (1 + FREQUENCY / 1e6), -omega * 0.1e-12
+    return omega * 0.75e-12, omega * 0.1e-12
+
+
+@pytest.mark.parametrize("case", ["open", "resistive", "rising", "gate-drain sign"])
+def test_gate_that_is_not_a_capacitance_fails(case):
+    with pytest.raises(ValueError):
+        model.gate_capacitance(FREQUENCY, *broken_gate(case))
+
+
+def test_load_with_bn_following_the_supply():
+    # 1 mS from BN, BN following VIN by half and VOUT by a tenth
+    y_load, m = model.load_admittance(2e-6, 1e-3, 3e-6, 0.1, 0.5)
+    assert y_load == pytest.approx(102e-6)
+    assert m == pytest.approx(503e-6)
+
+
+def test_drain_capacitance_divides_the_supply():
+    # no loop: 1 pF from VIN to VOUT against 99 pF to ground gives 40 dB
+    omega = 2j * np.pi * FREQUENCY
+    gain = model.supply_gain(0.0, omega * 1e-12, 0.0, 0.0, 0.0, 0.0, omega * 100e-12)
+    assert model.psrr_db(gain) == pytest.approx(np.full_like(FREQUENCY, 40.0), abs=1e-9)
