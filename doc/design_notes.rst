@@ -381,11 +381,30 @@ every corner without mismatch). The tracking row is met with -10.2 mV to
 Model
 -----
 
-The model (``model/``) splits the regulator into the error amplifier with its
-bias, the pass device and the output load, each simulated alone at the
-corner, and joins them by the equations of ``model/protrack_model.py``. The
-model bench runs the whole regulator's track, psrr and noise decks beside it
-at the same corner, without mismatch.
+The model (``model/``) splits the regulator into four blocks, each simulated
+alone at the corner, and joins them by the equations of
+``model/protrack_model.py``. The model bench runs the whole regulator's
+track, psrr and noise decks beside it at the same corner, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Decks
+     - Parameters
+   * - Error amplifier with its bias, G loaded by the pass gate's capacitance,
+       BN loaded by the minimum load's gate
+     - ``ea_dc.sp``, ``ea_ac.sp``
+     - V_os, A_0, BN, A, K, Y_ea, J, B_o, B_i, input-referred noise
+   * - Pass device at V_SG,need and VOUT = VREF
+     - ``pass_dc.sp``, ``pass_ac.sp``
+     - V_SG,need, g_m, g_ds, P_g, P_o, C_gs, C_gd
+   * - Minimum load at the amplifier block's BN
+     - ``load.sp``
+     - I_min, g_L, L_o, L_b, L_i
+   * - Output capacitor with the VOUT and VSNS wires
+     - ``cout.sp``
+     - Y_C
 
 Resistor noise in .noise
    One rppd resistor (w 1u, l 92u) at tt and 27 C measures 23.71 kohm, and
@@ -409,25 +428,88 @@ PSRR at 1 MHz read 0.7 to 1 dB high
    corner (12.34 against 11.56 dB at tt, refpos 0), while 10 kHz agreed
    within 0.2 dB (model bench at every corner). The load's mirror gate hangs
    on BN, which moves with VIN, so the load injects supply current straight
-   into VOUT. The amplifier block now carries the load as BN's neighbour
-   and measures that current (the term M of the model), and the
-   1 MHz figures agree within 0.05 dB (11.53 against 11.56 dB at tt; model
+   into VOUT. The model now takes that current as the term M, from the load
+   block's gain from BN and the amplifier block's BN against VIN, and the
+   1 MHz figures agree within 0.03 dB (11.56 against 11.56 dB at tt; model
    bench at every corner).
 
-Agreement of the tracking error
-   The model's systematic tracking error agrees with the transistors' within
-   0.0003 mV (ss_cold) to 0.18 mV (ff_hot) (model bench at every corner).
-   The parameters come from the same devices at the same operating points,
-   so the figure checks the split rather than the devices: the amplifier
-   linearised at VIN - G = 1 V, the pass curve at VOUT = VREF, the minimum
-   load, and the supply's drop. Its largest term is the amplifier's own
-   offset (-4.0 to +4.1 mV), followed by the input that the amplifier needs
-   to move the gate from 1 V to where the pass carries 1 mA plus the minimum
-   load (up to +1.5 mV at ff_hot, where the gate sits 0.25 V from the
-   linearisation point and the gap of 0.18 mV comes from the curve's bend).
-   A slip that the blocks do not share moves the figure: the minimum load
-   biased from BP instead of BN in the top level gave 2.44 mV at tt (model
-   bench at tt with that change made by hand).
+Agreement that could not fail
+   The first amplifier block held the bias, the amplifier, the pass device
+   and the minimum load, with VOUT forced. That is the whole regulator with
+   its loop opened at VOUT, so the figure checked little beyond the
+   linearisation. The amplifier block now holds no pass device and no
+   minimum load. G drives the pass gate's capacitance as the pass block
+   measures it where the pass carries 1 mA plus the minimum load (C_gs 0.62
+   to 0.70 pF to VIN, C_gd 0.064 to 0.086 pF to VOUT). The minimum load's
+   gate stays on BN, and its drain current goes unmeasured into the VOUT
+   source. The pass device, the minimum load and the output capacitor come
+   from their own decks, and the equations join all four blocks for the
+   tracking error, the PSRR and the noise. The model's tests show agree_mv
+   above 3 mV when any one term of the tracking error is dropped or any one
+   block parameter is off by a factor of 2 (5.0 to 42.5 mV, on a low-gain
+   case whose error of 34.648 mV is worked by hand).
+
+   The figures below are the model bench at each corner, on the schematic
+   with the extracted input stage. PSRR is the lower of the two reference
+   ends and noise (10 Hz to 100 kHz) the higher, model against transistors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - agree_mv (mV)
+        - Systematic error (mV)
+        - PSRR 10 kHz (dB)
+        - PSRR 1 MHz (dB)
+        - Noise (uV rms)
+      * - tt
+        - 0.0089
+        - +2.290 / +2.299
+        - 44.77 / 44.77
+        - 11.56 / 11.56
+        - 44.80 / 44.79
+      * - ss_cold
+        - 0.0041
+        - -1.502 / -1.506
+        - 43.90 / 43.90
+        - 10.17 / 10.17
+        - 40.21 / 40.20
+      * - ss_hot
+        - 0.0058
+        - -3.310 / -3.316
+        - 43.39 / 43.39
+        - 9.67 / 9.67
+        - 57.20 / 57.20
+      * - ff_cold
+        - 0.0305
+        - +4.816 / +4.842
+        - 44.12 / 44.09
+        - 13.65 / 13.65
+        - 35.72 / 35.71
+      * - ff_hot
+        - 0.1725
+        - +4.221 / +4.379
+        - 43.08 / 42.94
+        - 13.00 / 13.00
+        - 49.30 / 49.29
+
+   The pass gate draws no DC current, so the split moved the tracking error
+   by less than 0.01 mV (model bench at tt before and after). The largest
+   term is the amplifier's own offset (-4.0 to +4.1 mV), followed by the
+   input that the amplifier needs to move the gate from 1 V to where the pass
+   carries 1 mA plus the minimum load (up to +1.5 mV at ff_hot). The gap at
+   ff_hot comes from the curve's bend, because the gate sits 0.25 V from the
+   linearisation point there.
+
+   The planted fault of the p diode's sink still agrees, within 0.010 mV
+   (-85.567 mV from the model against -85.556 mV from the transistors; model
+   bench at tt on a copy with the fault's patch). Its error is an offset of
+   the amplifier itself, which the amplifier block alone gives (V_os -77.7 to
+   -86.2 mV over the reference range), so the model_systematic row catches
+   it and the agreement must not. A slip that the blocks do not share moves
+   the agreement: the minimum load biased from BP instead of BN in the top
+   level gives 2.44 mV at tt, and its PSRR at 1 MHz falls to 1.76 dB against
+   the model's 11.56 dB (model bench at tt with that change made by hand).
 
 Planted circuit faults
    Three slips were tried as faults. The p pair and its selector halves with
