@@ -44,24 +44,50 @@ RING_M1 = 0.5
 RING_MARGIN = 1.5
 WELL_MARGIN = 0.7
 
-# Each row is one multi-finger PCell. The tail rows carry a dummy finger at each end, so
-# their w and ng exceed the schematic's by two fingers. The pair rows get separate dummies.
+# Each pair row is two equal PCells side by side, and each tail row one. Every PCell carries
+# a dummy finger at each end, so its w and ng exceed the schematic's by two fingers.
 DEVICES = {
-    "n_pair_row": ["nmosHV", {"w": "72u", "l": "6u", "ng": "12"}],
-    "n_pair_dummy": ["nmosHV", {"w": "6u", "l": "6u", "ng": "1"}],
+    "n_pair_row": ["nmosHV", {"w": "48u", "l": "6u", "ng": "8"}],
     "n_tail_row": ["nmosHV", {"w": "80u", "l": "2u", "ng": "10"}],
-    "p_pair_row": ["pmosHV", {"w": "72u", "l": "2u", "ng": "12"}],
-    "p_pair_dummy": ["pmosHV", {"w": "6u", "l": "2u", "ng": "1"}],
+    "p_pair_row": ["pmosHV", {"w": "48u", "l": "2u", "ng": "8"}],
     "p_tail_row": ["pmosHV", {"w": "216u", "l": "2u", "ng": "18"}],
 }
 
-# Pair rows, finger by finger: A is the pair half on INP, B on INN, C and E the selector
-# halves on INP and INN. Drains sit on the even strips, so two fingers share a drain only
-# where they drive the same net, and every group has its centroid in the middle of the row.
-PAIR_FINGERS = "ACEECBBCEECA"
+# Pair rows, finger by finger between the dummies of the left PCell: A is the pair half on
+# INP, B on INN, C and E the selector halves on INP and INN. The right PCell takes the mirror
+# order, so every group has its centroid in the middle of the row and one finger in each
+# current direction.
+# A pair half split about the middle has no finger of its own to share a drain strip with.
+# Its drains face the end dummies instead, each with its gate and both strips on that drain,
+# which LVS drops as shorted. A and B then have the same neighbours (a dummy and a C finger).
+PAIR_HALF = "ACEECB"
 PAIR_GATE = {"A": "INP", "C": "INP", "B": "INN", "E": "INN"}
 N_DRAIN = {"A": "DN1", "B": "DN2", "C": "SEL", "E": "SEL"}
 P_DRAIN = {"A": "DP1", "B": "DP2", "C": "SEL", "E": "SEL"}
+DUMMY = "D"
+
+
+def pair_fingers(mirrored):
+    half = PAIR_HALF[::-1] if mirrored else PAIR_HALF
+    return DUMMY + half + DUMMY
+
+
+def strip_nets(fingers, drains, source):
+    """Net of each source/drain strip of one pair PCell; the end dummies take their neighbour's drain."""
+    last = len(fingers)
+    nets = []
+    for k in range(last + 1):
+        if k in (0, 1):
+            nets.append(drains[fingers[1]])
+        elif k in (last - 1, last):
+            nets.append(drains[fingers[last - 2]])
+        elif k % 2 == 0:
+            nets.append(source)
+        else:
+            sharing = {drains[fingers[k - 1]], drains[fingers[k]]}
+            assert len(sharing) == 1, f"strip {k} would join drains {sharing}"
+            nets.append(sharing.pop())
+    return nets
 
 
 def snap(value):
@@ -206,37 +232,31 @@ def build_devices():
     return cells
 
 
-def pair_row(draw, row, dummies, drains, source, gates_up, sd_buses, gate_buses, ring_x):
-    """Wire a pair row: drains on even strips, sources on odd, gate heads on one side."""
+def pair_row(draw, row, fingers, drains, source, gates_up, sd_buses, gate_buses):
+    """Wire one pair PCell: sources on CSN or CSP, drains to their buses, gate heads on one side."""
     gate_edge = row.top if gates_up else row.y
     sd_edge = row.y if gates_up else row.top
     side = 1 if gates_up else -1
+    nets = strip_nets(fingers, drains, source)
+    last = row.fingers
 
-    # source and drain strips
-    for k in range(row.fingers + 1):
-        if k % 2:
-            net = source
-        else:
-            sharing = {drains[PAIR_FINGERS[i]] for i in (k - 1, k) if 0 <= i < row.fingers}
-            assert len(sharing) == 1, f"strip {k} would join drains {sharing}"
-            net = sharing.pop()
-        draw.strip_to_bus(row.strip_x(k), sd_edge, sd_buses[net])
+    # source and drain strips; the dummies' outer strips join through their gate straps
+    for k in range(1, last):
+        draw.strip_to_bus(row.strip_x(k), sd_edge, sd_buses[nets[k]])
 
     # gates
-    for k, finger in enumerate(PAIR_FINGERS):
+    for k, finger in enumerate(fingers):
         x0, x1 = row.gate(k)
         pad = draw.gate_head(x0, x1, gate_edge, side)
-        draw.gate_to_bus(x0, x1, pad, gate_buses[PAIR_GATE[finger]])
+        if finger != DUMMY:
+            draw.gate_to_bus(x0, x1, pad, gate_buses[PAIR_GATE[finger]])
+            continue
 
-    # dummies: gate and both strips strapped to the ring on the bulk net
-    for dummy, ring_side in zip(dummies, ring_x):
-        x0, x1 = dummy.gate(0)
-        pad = draw.gate_head(x0, x1, gate_edge, side)
+        # strap the dummy's gate to both of its strips
         strap_y = pad[1] if gates_up else pad[0]
-        for k in (0, 1):
-            draw.strip_to_y(dummy.strip_x(k), gate_edge, strap_y)
-        inner = dummy.strip_x(1) + 0.23 if ring_side < dummy.x else dummy.strip_x(0) + 0.07
-        draw.box(METAL1, ring_side, pad[0], inner, pad[1])
+        for strip in (k, k + 1):
+            draw.strip_to_y(row.strip_x(strip), gate_edge, strap_y)
+        draw.box(METAL1, row.strip_x(k) + 0.07, pad[0], row.strip_x(k + 1) + 0.23, pad[1])
 
 
 def tail_row(draw, row, gate_bus, drain_bus, source_y, gates_up):
@@ -271,18 +291,20 @@ def main():
     draw = Drawing(top)
     ring_to_row = RING + RING_MARGIN
 
-    # n pair row with its dummies; x = 0 is the left dummy's active edge
-    n_dummy_cell = devices["n_pair_dummy"]
-    dummy_gap = 0.6
+    # n pair row of two PCells; x = 0 is the left one's active edge
+    pair_gap = 0.6
     n_ring_y0 = 0.0
     n_tail_y = n_ring_y0 + RING + 0.6 + BUS + 0.5 + 0.46 + 0.3
-    n_sd_names = ["CSN", "SEL", "DN2", "DN1"]
-    n_sd, n_sd_top = buses_above(n_tail_y + finger("n_tail_row")[1], n_sd_names, 0.8)
+
+    # Each drain bus has SEL on one side and CSN on the other, so SEL couples equally into
+    # both. The tail feeds the lower CSN bus and the pair the upper, joined at both ends.
+    n_sd, n_sd_top = buses_above(n_tail_y + finger("n_tail_row")[1],
+                                 ["tail", "DN2", "SEL", "DN1", "CSN"], 0.8)
+    n_tail_bus = n_sd.pop("tail")
     n_row_y = n_sd_top + 0.8
-    n_left = Row(draw, n_dummy_cell, 0.0, n_row_y)
-    n_row = Row(draw, devices["n_pair_row"], n_left.x1 + dummy_gap, n_row_y)
-    n_right = Row(draw, n_dummy_cell, n_row.x1 + dummy_gap, n_row_y)
-    n_gates, n_gates_top = buses_above(n_row.top + 0.46, ["INN", "INP"], 0.6)
+    n_left = Row(draw, devices["n_pair_row"], 0.0, n_row_y)
+    n_right = Row(draw, devices["n_pair_row"], n_left.x1 + pair_gap, n_row_y)
+    n_gates, n_gates_top = buses_above(n_left.top + 0.46, ["INN", "INP"], 0.6)
     n_ring = (-ring_to_row, n_ring_y0, n_right.x1 + ring_to_row, n_gates_top + 0.8 + RING)
 
     # n tail centred under the pair row
@@ -294,21 +316,19 @@ def main():
     well_y0 = n_ring[3] + 1.3
     p_ring_y0 = well_y0 + WELL_MARGIN
     csp_bus = (p_ring_y0 + RING + 0.8, p_ring_y0 + RING + 0.8 + BUS)
-    p_sd, p_sd_top = buses_above(csp_bus[1], ["SEL", "DP2", "DP1"], BUS_GAP)
-    p_sd["CSP"] = csp_bus
+
+    # p buses in the same order as the n ones, the lower CSP bus shared with the p tail
+    p_sd, p_sd_top = buses_above(csp_bus[1], ["DP2", "SEL", "DP1", "CSP"], BUS_GAP)
     p_row_y = p_sd_top + 0.8
 
-    p_dummy_cell = devices["p_pair_dummy"]
-    p_dummy_width = active_width("p_pair_dummy")
+    p_pair_width = active_width("p_pair_row")
     csp_well_x1 = n_ring[2]
     csp_ring_x1 = csp_well_x1 - WELL_MARGIN
-    p_right_x = csp_ring_x1 - ring_to_row - p_dummy_width
-    p_row_x = p_right_x - dummy_gap - active_width("p_pair_row")
-    p_left_x = p_row_x - dummy_gap - p_dummy_width
-    p_left = Row(draw, p_dummy_cell, p_left_x, p_row_y)
-    p_row = Row(draw, devices["p_pair_row"], p_row_x, p_row_y)
-    p_right = Row(draw, p_dummy_cell, p_right_x, p_row_y)
-    p_gates, p_gates_top = buses_above(p_row.top + 0.46, ["INN", "INP"], 0.6)
+    p_right_x = csp_ring_x1 - ring_to_row - p_pair_width
+    p_left_x = p_right_x - pair_gap - p_pair_width
+    p_left = Row(draw, devices["p_pair_row"], p_left_x, p_row_y)
+    p_right = Row(draw, devices["p_pair_row"], p_right_x, p_row_y)
+    p_gates, p_gates_top = buses_above(p_left.top + 0.46, ["INN", "INP"], 0.6)
     csp_ring = (p_left.x - ring_to_row, p_ring_y0, csp_ring_x1, p_gates_top + 0.8 + RING)
     csp_well = (csp_ring[0] - WELL_MARGIN, well_y0, csp_well_x1, csp_ring[3] + WELL_MARGIN)
 
@@ -330,48 +350,59 @@ def main():
 
     # n pair row
     n_bus_x = (n_left.x - 0.5, n_right.x1 + 0.5)
-    for span in list(n_sd.values()) + list(n_gates.values()):
+    for span in list(n_sd.values()) + list(n_gates.values()) + [n_tail_bus]:
         draw.bus(METAL2, *n_bus_x, span)
-    pair_row(draw, n_row, (n_left, n_right), N_DRAIN, "CSN", True, n_sd, n_gates,
-             (n_ring[0] + 0.1, n_ring[2] - 0.1))
+    for row, mirrored in ((n_left, False), (n_right, True)):
+        pair_row(draw, row, pair_fingers(mirrored), N_DRAIN, "CSN", True, n_sd, n_gates)
+
+    # join the two CSN buses at both ends
+    for x in (n_bus_x[0] + 0.25, n_bus_x[1] - 0.25):
+        draw.box(METAL1, x - 0.25, n_tail_bus[0], x + 0.25, n_sd["CSN"][1])
+        draw.via_pair(VIA1, x, n_tail_bus)
+        draw.via_pair(VIA1, x, n_sd["CSN"])
 
     # n tail
     draw.bus(METAL2, n_tail.x - 0.5, n_tail.x1 + 0.5, bn_bus)
-    tail_row(draw, n_tail, bn_bus, n_sd["CSN"], n_ring_y0 + RING / 2, False)
+    tail_row(draw, n_tail, bn_bus, n_tail_bus, n_ring_y0 + RING / 2, False)
 
     # p pair row
     p_bus_x = (p_left.x - 0.5, p_right.x1 + 0.5)
-    for name in ("SEL", "DP2", "DP1"):
+    for name in ("DP2", "SEL", "DP1"):
         draw.bus(METAL2, *p_bus_x, p_sd[name])
     for span in p_gates.values():
         draw.bus(METAL2, *p_bus_x, span)
-    pair_row(draw, p_row, (p_left, p_right), P_DRAIN, "CSP", True, p_sd, p_gates,
-             (csp_ring[0] + 0.1, csp_ring[2] - 0.1))
+    draw.bus(METAL2, csp_ring[0], csp_ring[2], p_sd["CSP"])
+    for row, mirrored in ((p_left, False), (p_right, True)):
+        pair_row(draw, row, pair_fingers(mirrored), P_DRAIN, "CSP", True, p_sd, p_gates)
 
-    # One pSD region over the row and its dummies, because the PCells' own pSD leaves
-    # notches narrower than pSD.b in the dummy gaps.
-    draw.box(PSD, p_left.x - 0.18, p_row.y - 0.4, p_right.x1 + 0.18, p_row.top + 0.4)
+    # One pSD region over both PCells, because their own pSD leaves a notch narrower than
+    # pSD.b in the gap between them.
+    draw.box(PSD, p_left.x - 0.18, p_left.y - 0.4, p_right.x1 + 0.18, p_left.top + 0.4)
 
     # p tail, its CSP bus running on to the pair's well ring
     draw.bus(METAL2, p_tail.x - 0.5, csp_ring[2], csp_bus)
     draw.bus(METAL2, p_tail.x - 0.5, p_tail.x1 + 0.5, bp_bus)
     tail_row(draw, p_tail, bp_bus, csp_bus, vin_ring[3] - RING / 2, True)
 
-    # tie the CSP well ring to its bus
+    # tie the CSP well ring to both CSP buses, which joins them
     for ring_side in (csp_ring[0], csp_ring[2] - RING):
         draw.via_pair(VIA1, ring_side + RING / 2, csp_bus)
+        draw.via_pair(VIA1, ring_side + RING / 2, p_sd["CSP"])
 
-    # Metal3 straps join the n and p buses at both ends of the p row, mirrored about its centre
-    centre = (p_row.x + p_row.x1) / 2
+    # Metal3 straps join the n and p buses at both ends of the p row, mirrored about its centre.
+    # The SEL straps run on across the far drain bus, so that each crosses both drains of a pair.
+    centre = (p_left.x + p_right.x1) / 2
     reach = (p_right.x1 - p_left.x) / 2 - 0.6
     for sign in (-1, 1):
         for offset, net in ((0.0, "SEL"), (0.9, "INN"), (1.8, "INP")):
             x = centre + sign * (reach - offset)
             if net == "SEL":
                 low, high = n_sd["SEL"], p_sd["SEL"]
+                bottom, top_y = n_sd["DN2"][0], p_sd["DP1"][1]
             else:
                 low, high = n_gates[net], p_gates[net]
-            draw.box(METAL3, x - 0.25, low[0], x + 0.25, high[1])
+                bottom, top_y = low[0], high[1]
+            draw.box(METAL3, x - 0.25, bottom, x + 0.25, top_y)
             draw.via_pair(VIA2, x, low)
             draw.via_pair(VIA2, x, high)
 
