@@ -3,7 +3,7 @@
 .subckt pt_cgm VIN VSS INP INN BN BP DN1 DN2 DP1 DP2
 
 * n pair
-* gm/ID 13 at I0/2, L 6u, tt; 72 um2 a device for offset
+* 0.7 I0 each at mid-range, gm/ID 11.6 at L 6u, tt; 72 um2 a device for offset
 xmn1 DN1 INP CSN VSS sg13_hv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xmn2 DN2 INN CSN VSS sg13_hv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
@@ -12,7 +12,7 @@ xmn2 DN2 INN CSN VSS sg13_hv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd
 xmtn CSN BN VSS VSS sg13_hv_nmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 
 * p pair, well on its common source
-* gm/ID 13 at I0/2, L 2u, tt; beta matched to the n pair
+* 0.7 I0 each at mid-range, gm/ID 11.7 at L 2u, tt; beta matched to the n pair
 xmp1 DP1 INP CSP CSP sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xmp2 DP2 INN CSP CSP sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
