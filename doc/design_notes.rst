@@ -99,19 +99,56 @@ Bias of the gm bench
    same figures to within 0.01 % (sign-off run).
 
 Drawn input stage
-   ``layout/pt_cgm.py`` places the kit's PCells with gdstk. Each pair shares
-   one row with its two selector devices in the finger order
-   A C E E C B B C E E C A, where A and B are the pair halves and C and E
-   the selector halves, so every device has its centroid at the row's middle
-   and one finger in each current direction. Separate dummies on the bulk net
-   close each pair row, and each tail carries a dummy finger at both ends. The
-   p row sits in an n-well tied to CSP, the p tail in its own n-well on VIN,
-   and a pSD tie ring on VSS surrounds the n rows. The cell is 97.9 um by
-   50.0 um. The routing of the two pair halves is not exactly equal: the INP
-   gate stubs cross the INN bus, and DN1's drains sit at the row ends where
-   DN2's are central. ``signoff run signoff/protrack_core.toml`` gives zero
-   DRC errors and an LVS match, and the project's own kit-rule script
-   (``make kitrules``) finds the farthest N+ point 10.6 um from a tie.
+   ``layout/pt_cgm.py`` places the kit's PCells with gdstk. Each pair row is
+   two eight-finger PCells side by side. The left one holds the fingers
+   D A C E E C B D and the right one the mirror order, where A and B are the
+   pair halves, C and E the selector halves and D a dummy. Every device has
+   its centroid at the row's middle and one finger in each current
+   direction. Each tail carries a dummy finger at both ends. The p row sits
+   in an n-well tied to CSP, the p tail in its own n-well on VIN, and a pSD
+   tie ring on VSS surrounds the n rows. The cell is 109.7 um by 51.1 um.
+   ``signoff run signoff/protrack_core.toml`` gives zero DRC errors and an
+   LVS match, and the project's own kit-rule script (``make kitrules``)
+   finds the farthest N+ point 10.6 um from a tie. The INP gate stubs still
+   cross the INN bus, which loads the inputs and not the drains.
+
+   The first drawing used the order A C E E C B B C E E C A in one PCell,
+   with separate dummies 0.6 um away. Both INP fingers sat at the diffusion
+   ends, and the hv model takes no sa or sb, so no simulation showed the
+   stress offset. DN1's bus also lay beside the pair's row while SEL ran
+   beside DN2, so SEL coupled 10.65 fF into DN2 and 0.47 fF into DN1
+   (extracted netlist at tt). A pair half split about the middle has no
+   finger of its own to share a drain strip with, so each pair finger's
+   drain now faces an end dummy whose gate and both strips are on that
+   drain. LVS drops these shorted dummies, and A and B have the same
+   neighbours (a dummy and a C finger). The drain buses are ordered CSN,
+   DN1, SEL, DN2, CSN from the row, so each drain bus has SEL on one side
+   and CSN on the other. SEL now couples 12.2 fF into DN1 and 11.9 fF into
+   DN2 (extracted netlist at tt).
+
+   The ``drain_cap`` bench holds each drain of the extracted stage at the
+   voltage that pt_gain sets on a twin stage and reads its total
+   capacitance from a 10 MHz drive. Its rows hold each pair's drains within
+   10 % of each other at VREF 0.4 V, mid-range and VIN-0.4 V. The table
+   gives the drain capacitances at tt and mid-range and the worst mismatch
+   over the corners (``signoff sim signoff/protrack_core.toml drain_cap``
+   on each drawing).
+
+   ======== ======== ======== =========== ======== ======== ===========
+   Drawing  DN1 (fF) DN2 (fF) DN mismatch DP1 (fF) DP2 (fF) DP mismatch
+   ======== ======== ======== =========== ======== ======== ===========
+   First    22.3     26.0     24.9 %      11.0     11.7     10.6 %
+   Redrawn  99.2     100.1    1.0 %       44.3     43.7     1.7 %
+   ======== ======== ======== =========== ======== ======== ===========
+
+   The dummies add most of the increase, about 29 fF for each n dummy
+   and 17 fF for each p dummy (block testbench of one device with gate, drain and
+   source joined), and the drain buses between CSN and SEL add the rest.
+   Each drain already carries about 740 fF from pt_gain (block testbench of
+   pt_cgm with pt_gain at tt), so the loop's worst phase margin moved from
+   65.6 deg to 65.4 deg and its worst gain margin from 14.5 dB to 14.2 dB
+   (loop bench at every corner). The schematic carries neither dummies nor
+   wiring, so the bench gives 4.9 fF for DN1 and DN2 there.
 
 Gain stage (pt_gain)
 --------------------
