@@ -15,8 +15,8 @@ rref vrefs vref 1k
 xdut vin 0 vref vout vout protrack
 iload vout 0 {iload}
 
-* seed the operating point at the running state
-.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-1.3} v(vout)={vdd-0.8}
+* seed the operating point at the running state, with the gate drive idle
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-1.3} v(vout)={vdd-0.8}
 
 .control
 tran 20n 220u

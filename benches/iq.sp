@@ -13,8 +13,8 @@ rref vrefs vref 1k
 * leave the output unloaded
 xdut vin 0 vref vout vout protrack
 
-* seed the operating point at the running state
-.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+* seed the operating point at the running state, with the gate drive idle
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 tran 10n 100u

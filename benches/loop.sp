@@ -22,8 +22,8 @@ cext vout 0 {cload + 1e-18}
 * carry cload into the control block as a voltage
 vcload cload_v 0 {cload}
 
-* seed the operating point at the running state
-.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+* seed the operating point at the running state, with the gate drive idle
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 op

@@ -16,8 +16,8 @@ rref vrefs vref 1k
 xdut vin 0 vref vout vout protrack
 iload vout 0 {iload}
 
-* seed the operating point at the running state
-.nodeset v(xdut.sun)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+* seed the operating point at the running state, with the gate drive idle
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 * prove that the operating point is the running state
@@ -27,7 +27,7 @@ let vsg_mv = 1000*(v(vin)-v(xdut.g))
 print op_bias_ua vsg_mv
 
 * overshoot after the supply returns, against the settled output
-tran 5n 70u 0 1n
+tran 5n 70u 0 2n
 meas tran vbefore avg v(vout) from=5u to=10u
 meas tran vlow min v(vout) from=10u to=31u
 meas tran vpeak max v(vout) from=31u to=70u

@@ -28,9 +28,10 @@ let bias_ua = 1e6*bias_a
 let settle_mv = 1000*(vfinal-vref_end)
 let overshoot_mv = 1000*(vpeak-vfinal)
 
-* VOUT while SUN is still low, up to the first time SUN reaches half of VIN
+* VOUT while SUN is still low, up to the last time SUN rises through half of VIN
+* SUN can rise early for a while at hot corners, with VIN near 0.3 V and the bias dead.
 let sun_margin = v(xdut.sun) - 0.5*v(vin)
-meas tran sun_rise when sun_margin=0 rise=1
+meas tran sun_rise when sun_margin=0 rise=last
 meas tran vout_low max v(vout) from=0 to=$&sun_rise
 meas tran vin_sun find v(vin) at=$&sun_rise
 let sunlow_mv = 1000*vout_low

@@ -26,24 +26,32 @@ xmn2 NO GN DP2 VSS sg13_hv_nmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=8
 * current at equal W/L (loop bench op points, every corner).
 xmbn GP BN VSS VSS sg13_hv_nmos w=88u l=8u ng=8 as=16.83p ad=14.96p ps=104.9u pd=89.92u
 
-* n diode bias, 2 I0 less 3%
+* n diode bias, 2 I0
 * Both diode currents come from BN sinks at nearly equal drain voltage, so a
-* BN to BP ratio error in the bias cannot unbalance the output branch. BP is
-* left unused for that reason. xmbp is 3 % short of twice xmpr, which places
-* OUT's balance point near VIN - 1 V, where it would otherwise sit near VSS
-* because the n mirror's output device has only about 45 dB of intrinsic gain.
-* Its 373u width centres the systematic tracking error over the corners (track
-* bench without mismatch: -3.3 mV at ss_hot, +4.8 mV at ff_cold).
+* BN to BP ratio error in the bias cannot unbalance the output branch. BP feeds
+* only the cascode's gate leg for that reason. With xmn2 cascoded, xmbp at exactly
+* twice xmpr centres the systematic tracking error (track bench without mismatch:
+* -0.5 mV at ss_cold, 5 mA, to +3.1 mV at ff_hot, no load).
 xmbr PR BN VSS VSS sg13_hv_nmos w=44u l=8u ng=4 as=11.66p ad=8.36p ps=70.24u pd=47.04u
 xmpr PR PR VIN VIN sg13_hv_pmos w=192u l=8u ng=8 as=36.48p ad=32.64p ps=220.6u pd=197.28u
-xmbp GN PR VIN VIN sg13_hv_pmos w=373u l=8u ng=16 as=67.79p ad=63.41p ps=415.4u pd=383.2u
+xmbp GN PR VIN VIN sg13_hv_pmos w=384u l=8u ng=16 as=69.77p ad=65.28p ps=427.5u pd=394.4u
 
 * gate hold while SUN is low
-* xmhold alone loses to xmn2 while VIN is below 1 V and the bias already runs, so
-* xmsw also opens the n mirror's output until SUN rises. Once SUN is at VIN it is
-* a cascode on xmn2, with its source near VIN - 0.7 V.
 xmhold OUT SUN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsw OUT SUN NO VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 4 I0 at VGS 1.8 V in triode at dropout, ss_hot
+
+* n mirror output cascode
+* Its gate sits two diode drops above VSS, so xmn2's drain stays still while VIN moves.
+* While SUN is low the gate is held at VSS, which opens the n mirror's output: xmhold
+* alone loses to xmn2 while VIN is below 1 V and the bias already runs.
+xmcas OUT CG NO VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ triode switch at dropout, G near 0.3 V
+xmcb CG BP VIN VIN sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ I0/4 from the bias
+xmcd1 CG CG CM VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcd2 CM CM VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcoff CG SUNB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* SUN inverter
+xmip SUNB SUN VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmin SUNB SUN VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads
 * The mirror gate nets span two 144u or 80u devices and a feed, about 150 um of Metal1 and Metal2 each.

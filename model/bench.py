@@ -78,6 +78,7 @@ def solve_dc(work, header, netlist, refpos):
     load = load_block(work, header, netlist, refpos, amplifier["bn"])
     swept, swept_up = pass_dc(work, header, netlist, refpos)
     dc = model.solve_tracking(amplifier, swept, swept_up, load["imin"], load["imin_up"], LOAD, STEP, VSG0)
+    dc["vd_need"] = model.input_for_gate(amplifier["vd"], amplifier["vsg"], dc["need"])
     order = np.argsort(swept["vsg"])
     dc["vin"] = float(np.interp(dc["need"], swept["vsg"][order], swept["vin_v"][order]))
     dc["load"] = load
@@ -125,11 +126,11 @@ def small_signal(work, header, netlist, refpos, dc):
 
     folder = work / f"ea_ac_refpos_{refpos}"
     log = spice.run(DECKS / "ea_ac.sp", folder, header, netlist,
-                    {"refpos": refpos, "vd": dc["eps"], "cgs": device["cgs"], "cgd": device["cgd"]})
+                    {"refpos": refpos, "vd": dc["vd_need"], "cgs": device["cgs"], "cgd": device["cgd"]})
     values = spice.figures(log, ["op_bias_ua", "vsg_mv"])
     check_bias(folder.name, values)
 
-    # the open-loop amplifier must sit where the loop puts the gate
+    # bias the open-loop amplifier where its own curve puts the gate at the pass's need
     if abs(values["vsg_mv"] * 1e-3 - dc["need"]) > 0.05:
         raise spice.SimulationError(
             f"{folder.name}: VIN - G is {values['vsg_mv']:.0f} mV, the model needs {dc['need'] * 1e3:.0f} mV")

@@ -29,6 +29,11 @@ REGULATOR = {
     "stub_bias": 2.5e-6,
     "stub_bump_scale": 0.0,
     "stub_ripple": 0.0,
+    "stub_sun_vin": 1.7,
+    "stub_sun_glitch": 0.0,
+    "stub_drive": 10e-9,
+    "stub_bump_at": 20e-6,
+    "stub_ripple_at": 150e-6,
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -88,6 +93,12 @@ def test_track_load_regulation_of_an_output_resistance(tmp_path, rout):
     assert figures["load_reg_mv"] == pytest.approx(-1000 * rout * 5e-3, rel=0.01)
 
 
+@pytest.mark.parametrize("drive", [40e-9, 1e-6])
+def test_track_reads_the_drive_current(tmp_path, drive):
+    figures = run_bench("track", "stub_regulator.spice", regulator(stub_drive=drive), tmp_path)
+    assert figures["drive_na"] == pytest.approx(1e9 * drive, rel=0.01)
+
+
 def test_func_takes_largest_error_either_sign(tmp_path):
     figures = run_bench("func", "stub_regulator.spice", regulator(stub_offset=-4e-3), tmp_path)
     assert figures["err_mv"] == pytest.approx(4.0, abs=0.05)
@@ -145,6 +156,59 @@ def test_start_overshoot_and_bias(tmp_path):
     # The bench's unit copy sits at the full supply, so channel-length
     # modulation lifts it about 17 % above the diode's 2.5 uA.
     assert figures["bias_ua"] == pytest.approx(2.5, rel=0.25)
+
+
+def test_start_ring_of_a_sustained_ripple(tmp_path):
+    # 10 mV at 1 MHz from 20 us to 60 us: 40 cycles of 40 mV travel, less the
+    # 20 mV that the ripple adds to the peak's rise and fall
+    params = regulator(stub_ripple=10e-3, stub_ripple_at=20e-6)
+    figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
+    assert figures["ring_mv"] == pytest.approx(40 * 40.0 - 20.0, rel=0.03)
+    assert figures["overshoot_mv"] == pytest.approx(10.0, rel=0.05)
+
+
+def test_start_ring_ignores_one_overshoot(tmp_path):
+    params = regulator(stub_bump_scale=0.05)
+    figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
+    assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)
+    assert figures["ring_mv"] == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_recover_dip_overshoot_and_settle(tmp_path, offset):
+    # VREF at VIN - 0.4 V and a 0.2 V clip: the 0.6 V dip takes VOUT 0.4 V down
+    params = regulator(refpos=1, iload=1e-3, stub_offset=offset, stub_bump_scale=0.05, stub_bump_at=35e-6)
+    figures = run_bench("recover", "stub_regulator.spice", params, tmp_path)
+    assert figures["dip_mv"] == pytest.approx(400.0 + 1000 * offset, abs=1.0)
+    assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)
+    assert figures["settle_mv"] == pytest.approx(1000 * offset, abs=0.05)
+
+
+def test_recover_overshoot_only_after_the_supply_returns(tmp_path):
+    params = regulator(refpos=1, iload=1e-3, stub_bump_scale=0.05, stub_bump_at=0.5e-6)
+    figures = run_bench("recover", "stub_regulator.spice", params, tmp_path)
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("sun_vin", [1.7, 1.2])
+def test_slowstart_output_while_sun_is_low(tmp_path, sun_vin):
+    # The stub follows VIN - 0.2 V until it reaches VREF = 1.65 V, with no hold.
+    figures = run_bench("slowstart", "stub_regulator.spice", regulator(stub_sun_vin=sun_vin), tmp_path)
+    assert figures["sun_vin_mv"] == pytest.approx(1000 * sun_vin, abs=5.0)
+    assert figures["sunlow_mv"] == pytest.approx(1000 * (sun_vin - 0.2), abs=5.0)
+    assert figures["settle_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_slowstart_window_ends_at_the_last_rise_of_sun(tmp_path):
+    figures = run_bench("slowstart", "stub_regulator.spice", regulator(stub_sun_glitch=0.8), tmp_path)
+    assert figures["sun_vin_mv"] == pytest.approx(1700.0, abs=5.0)
+    assert figures["sunlow_mv"] == pytest.approx(1500.0, abs=5.0)
+
+
+def test_slowstart_fails_where_sun_never_rises(tmp_path):
+    with pytest.raises((RuntimeError, KeyError)):
+        figures = run_bench("slowstart", "stub_regulator.spice", regulator(stub_sun_vin=5.0), tmp_path)
+        figures["sunlow_mv"]
 
 
 def stub_loop_gain(frequency):

@@ -34,4 +34,4 @@ xw2 bp 0 cparasitic c=20f
 xw3 sun 0 cparasitic c=10f
 xw4 g 0 cparasitic c=30f
 
-.nodeset v(sun)={vdd} v(g)={vdd-0.9}
+.nodeset v(sun)={vdd} v(xea.xdrive.sx)={vdd} v(g)={vdd-0.9}

@@ -2,6 +2,9 @@
 * VOUT = VREF + {stub_offset} + VIN * {stub_supply_gain} - {stub_rout} * load current,
 * clipped at VIN - {stub_drop}. It draws {stub_iq} from VIN. BN carries a unit NMOS
 * gate voltage set by {stub_bias} through the unit diode xbias.xm1, and G sits at VSS.
+* SUN follows VIN once VIN exceeds {stub_sun_vin}, and from 0.3 V to {stub_sun_glitch}. The gate drive's output device
+* xea.xdrive.xmo carries {stub_drive}. The bump starts at {stub_bump_at} and the
+* ripple at {stub_ripple_at}.
 
 .subckt protrack VIN VSS VREF VOUT VSNS
 * target and clip
@@ -13,16 +16,18 @@ ro OI VOUT {stub_rout + 1e-6}
 * supply current
 iq VIN VSS {stub_iq}
 * bump waveform for overshoot and ripple cases
-vb BUMP VSS pwl(0 0 20u 0 21u 1 30u 0 150u 0 150.1u 0)
-vr RIP VSS sin(0 1 1meg 150u)
+vb BUMP VSS pwl(0 0 {stub_bump_at} 0 {stub_bump_at+1u} 1 {stub_bump_at+10u} 0)
+vr RIP VSS sin(0 1 1meg {stub_ripple_at})
 br BUMP2 VSS v = v(RIP) * stub_ripple
 rbump2 BUMP2 VSS 1g
 * nets that the benches seed and probe
 rbp BP VSS 1meg
+bsun SUN VSS v = (v(VIN) > stub_sun_vin || (v(VIN) > 0.3 && v(VIN) < stub_sun_glitch)) ? v(VIN) : 0
 rsun SUN VSS 1meg
 rg G VSS 1meg
 xbias VIN VSS BN stub_bias_unit
 xpass VIN stub_pass
+xea VIN stub_ea
 .ends protrack
 
 .subckt stub_bias_unit VIN VSS BN
@@ -38,3 +43,14 @@ vg g 0 2
 xmp d g s s sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 vd d 0 0
 .ends stub_pass
+
+.subckt stub_ea VIN
+xdrive VIN stub_drive_cell
+.ends stub_ea
+
+.subckt stub_drive_cell VIN
+* the drive's output device as a diode fed its current, named as in pt_drive
+vs s 0 3
+xmo sx sx s s sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
+idr sx 0 {stub_drive}
+.ends stub_drive_cell
