@@ -10,17 +10,22 @@ xms1 SX INP CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20
 xms2 SR INN CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * current comparison
-* SX carries twice the reference side's current from xmc2, so SX rests at VIN and
-* nothing flows into xmd until the sense side carries two thirds of the tail.
+* xmc2 offers SX 1.5 times the reference side's current, so SX rests at VIN and
+* nothing flows in xmd until the sense side carries 60 % of the tail. The dead band
+* is 20 to 25 mV of VSNS - VREF, above the loop's lag for a VREF slew of 0.1 V/us.
 xmc1 SR SR VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmc2 SX SR VIN VIN sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 2x: the dead band
+xmc2 SX SR VIN VIN sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 1.5x: the dead band
 
-* gate pull-up, 10x the excess
+* gate pull-up, 20 times the excess
+* xmg is a diode from the drive to G with the pass's length, so the pull-up fades
+* as G nears VIN minus the pass's threshold and never turns the pass fully off.
 xmd SX SX VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmo OUT SX VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
+xmo DO SX VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
+xmg DO OUT OUT VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
 
 * estimated wire loads
 xw1 SX VSS cparasitic c=5f
 xw2 SR VSS cparasitic c=5f
 xw3 CST VSS cparasitic c=5f
+xw4 DO VSS cparasitic c=5f
 .ends pt_drive

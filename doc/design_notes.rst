@@ -332,6 +332,63 @@ Attempt 3, the same limit with an output slew sense
    currents. A soft start of the reference that the amplifier sees, or a
    gate boost that is fast only for a large error, remain to be tried.
 
+Attempt 4, a gate drive from a sense pair's imbalance (kept)
+   The gate climbs on the class-A current of the MOS-R mirror, which cannot
+   exceed a few I0 because the source resistor degenerates xmp2. At ff_hot,
+   refpos 1, no load, VOUT crossed VREF 8.9 us into the ramp with G at
+   0.2 V, and G reached its regulating value (3.13 V) only at 9.6 us, while
+   VIN rose a further 0.25 V (start bench at ff_hot, its deck rerun by hand
+   with the gate and the mirror nodes saved). pt_drive now adds a pull-up
+   that only a large positive error turns on. A second n pair (20u/2u on a
+   2 I0 tail) sees VSNS and VREF directly, so it leads the gain stage. Its
+   VREF side's current, mirrored 1.5 times, holds SX at VIN until the VSNS
+   side carries 60 % of the tail, and the excess beyond that flows in the
+   diode xmd and is mirrored 20 times into G. The pull-up grows with the
+   error and is never switched: zero in the dead band near the balance
+   point, then up to 20 x 2 I0 (100 uA at tt). Its only quiescent
+   current is its tail, because the reference side's copy carries the sense
+   side's own current while SX rests at VIN.
+
+   The first cut mirrored the excess 10 times with the reference side
+   doubled: 74 mV at 1 mA and 88.6 mV with no load at ff_hot. A 20 times
+   output gave 68 and 79 mV, and the 1.5 times reference 49.6 and 61.3 mV
+   (start bench at ff_hot, each cut). Near the balance point the drive must
+   carry nothing, because a drive that is on there is a second path from
+   the input to G around the compensation. The track bench prints its
+   output current at the operating point (``drive_na``), and the own row
+   ``drive_idle`` holds it below 100 nA in every mismatch sample. Over 30
+   samples it is 14 to 21 nA at ff_hot, where it is xmo's leakage, and
+   below 2 nA at the other corners (track bench at every corner, refpos 0.5
+   to 1, 30 samples). The sign-off figures of the finished circuit are in
+   the README.
+
+Recovery from dropout
+   The recover bench (VREF = VIN - 0.4 V, VIN down 0.6 V in 1 us, 20 us in
+   dropout, back in 1 us, at 0, 1 and 5 mA) gave 216 to 261 mV without the
+   drive (review runs at tt, ss_cold and ff_hot) and, with it, 76 mV at
+   ff_hot and 0 mA, 62 mV at 1 mA and 50 mV at 5 mA (recover bench at
+   ff_hot). The drive can fire twice on the way back, because the first
+   pull-up lifts G a little past its regulating value, VOUT sags by about
+   30 mV and returns, and the second pull-up is smaller.
+
+Ring of the start bench
+   The overshoot figure could not see the oscillation of attempt 3, because
+   it ended below VREF. The start bench now also prints ``ring_mv``, the
+   travel of VOUT over the run beyond one rise to its peak and one fall to
+   its final value, from a 1 ns grid, with the transient held to 1 ns steps
+   (at 5 ns the gear method damped the ring). A sustained ring adds twice its
+   amplitude every cycle. Attempt 3 was not kept in the project, so it was
+   rebuilt from its description above on a copy, with the Miller
+   compensation of that time (``tests/cases/slew_sense_attempt.patch``).
+   On that copy the start bench at tt, refpos 1 gave an overshoot of
+   0.002 mV, which the overshoot row would pass, and a ring of 37.5 V, with
+   VOUT oscillating near 3.5 MHz and about 300 mV peak to peak from 5 us to
+   20 us (the run's curve, viewed). The rebuilt circuit rings at half the
+   frequency that the review found, so it is close to, not the same as,
+   attempt 3. The own rows ``startup_ring``, ``startup_ring_noload`` and
+   ``startup_ring_cload`` hold the ring to 300 mV, three times the
+   overshoot limit.
+
 Dropout bench
    With the gate drive limit of attempt 2 the DC sweep of the dropout bench
    fell back to a transient operating point at every one of its 501 points,

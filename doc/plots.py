@@ -26,6 +26,7 @@ DEFAULTS = {
     "psrr": {"refpos": 0.5, "iload": 1e-3},
     "start": {"refpos": 0.5, "loaded": 1.0, "cload": 0.0},
     "step": {"refpos": 0.5, "cload": 0.0},
+    "recover": {"refpos": 1.0, "iload": 1e-3},
     "model": {},
 }
 
@@ -36,6 +37,7 @@ FILES = {
     "psrr": ("psrr.txt", ("frequency", "rejection"), (100.0, 100e6)),
     "start": ("start.txt", ("time", "vin", "vref", "vout"), (0.0, 60e-6)),
     "step": ("step.txt", ("time", "vout", "iload"), (30e-6, 110e-6)),
+    "recover": ("recover.txt", ("time", "vin", "vref", "vout"), (25e-6, 45e-6)),
     "model": ("noise.txt", ("frequency_hz", "model_nv", "transistor_nv"), None),
 }
 
@@ -50,6 +52,8 @@ REFPOS_COLORS = {0: "tab:blue", 1: "tab:red"}
 GM_VDDS = (2.4, 3.6)
 STEP_WINDOWS_US = ((39.0, 45.0), (99.0, 105.0))
 START_WINDOW_US = (0.0, 30.0)
+RECOVER_LOADS = (0.0, 1e-3, 5e-3)
+LOAD_COLORS = {0.0: "tab:green", 1e-3: "tab:blue", 5e-3: "tab:red"}
 SEPARATOR = re.compile(r"[\s,]+")
 
 
@@ -439,6 +443,46 @@ def plot_step(runs, corners, path):
            "change from the 30 to 40 µs mean", path)
 
 
+def recovery_curves(runs, corners):
+    """Return the printed recovery overshoots (mV), the corner with the largest, and time (us),
+    VIN, VREF and VOUT (V) at tt and that corner for each load."""
+    overshoots = {}
+    for corner in corners:
+        for iload in RECOVER_LOADS:
+            overshoots[corner, iload] = runs.printed("recover", corner, "overshoot_mv", iload=iload)
+    worst, worst_load = largest(overshoots)
+    print(f"plots: largest recovery overshoot {overshoots[worst, worst_load]:g} mV "
+          f"at {worst} iload={worst_load:g}")
+    curves = {}
+    for corner in dict.fromkeys(("tt", worst)):
+        for iload in RECOVER_LOADS:
+            data = runs.data("recover", corner, iload=iload)
+            curves[corner, iload] = (1e6 * data["time"], data["vin"], data["vref"], data["vout"])
+    return overshoots, worst, curves
+
+
+def plot_recovery(runs, corners, path):
+    overshoots, worst, curves = recovery_curves(runs, corners)
+    shown = list(dict.fromkeys(("tt", worst)))
+    figure, axes = new_figure(1, len(shown), sharey=False)
+    for axis, corner in zip(axes[0], shown):
+        for iload in RECOVER_LOADS:
+            time_us, vin, vref, vout = curves[corner, iload]
+            if iload == RECOVER_LOADS[0]:
+                axis.plot(time_us, vin, color="gray", lw=1.2, label="VIN")
+                axis.plot(time_us, vref, color="black", lw=1.0, ls="--", label=f"VREF {vref[-1]:.2g} V")
+            axis.plot(time_us, vout, color=LOAD_COLORS[iload], lw=1.5,
+                      label=f"VOUT at {1e3 * iload:g} mA, overshoot {overshoots[corner, iload]:.0f} mV")
+        axis.set_xlim(29.0, 36.0)
+        axis.set_title(corner_label(corners, corner), fontsize=10)
+        axis.set_xlabel("time (µs)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7, loc="lower right")
+    axes[0][0].set_ylabel("voltage (V)")
+    finish(figure, "Recovery from dropout: VIN returns from a 0.6 V dip in 1 µs at 31 µs, VREF = VIN − 0.4 V, "
+           f"tt and {worst}, which prints the largest overshoot", path)
+
+
 PLOTS = (
     ("gm.png", plot_gm),
     ("loop.png", plot_loop),
@@ -446,6 +490,7 @@ PLOTS = (
     ("noise.png", plot_noise),
     ("startup.png", plot_startup),
     ("step.png", plot_step),
+    ("recovery.png", plot_recovery),
 )
 
 

@@ -18,7 +18,7 @@ import plots  # noqa: E402
 import plots_make_run  # noqa: E402
 
 LOOP_NAMES = ("frequency", "tdb", "tph")
-PNGS = ("gm.png", "loop.png", "psrr.png", "noise.png", "startup.png", "step.png")
+PNGS = ("gm.png", "loop.png", "psrr.png", "noise.png", "startup.png", "step.png", "recovery.png")
 
 
 def run_script(run_root, out_dir):
@@ -165,6 +165,20 @@ def test_startup_picks_the_largest_overshoot_in_both_orders(tmp_path, corners):
         assert vout[-1] == pytest.approx(2.9)
 
 
+def test_recovery_picks_the_largest_overshoot_in_both_orders(tmp_path, corners):
+    for worst in (("ff_hot", 0), ("ss_cold", 5e-3)):
+        root = plots_make_run.make_run(tmp_path / f"{worst[0]}_{worst[1]:g}", model=False, worst_recover=worst)
+        overshoots, corner, curves = plots.recovery_curves(plots.RunRoot(root), corners)
+        assert corner == worst[0]
+        assert overshoots[worst] == plots_make_run.WORST_RECOVER_MV
+        assert max(overshoots.values()) == plots_make_run.WORST_RECOVER_MV
+        assert len(curves) == 6 and ("tt", 1e-3) in curves and (worst[0], 5e-3) in curves
+        time_us, vin, vref, vout = curves["tt", 1e-3]
+        assert time_us[0] == pytest.approx(25) and time_us[-1] == pytest.approx(45)
+        assert vin[-1] == pytest.approx(3.3) and vref[-1] == pytest.approx(2.9)
+        assert np.max(vout) - vref[-1] == pytest.approx(1e-3 * plots_make_run.RECOVER_OVERSHOOT_MV, abs=1e-6)
+
+
 def test_step_change_in_millivolts(full_run):
     curves = plots.step_curves(plots.RunRoot(full_run))
     for refpos, vref in ((0, 0.4), (1, 2.9)):
@@ -185,6 +199,7 @@ def test_full_run_draws_every_plot(full_run, tmp_path):
     assert "plots: read spec/loop/tt_iload_0.005_refpos_1/loop.txt" in result.stdout
     assert "plots: read spec/model/tt/noise.txt" in result.stdout
     assert "largest start-up overshoot 150 mV at ss_hot refpos=0" in result.stdout
+    assert "largest recovery overshoot 80 mV at ff_hot iload=0" in result.stdout
     for name in PNGS:
         path = tmp_path / name
         assert path.stat().st_size < 150 * 1024

@@ -1,6 +1,11 @@
 protrack error amplifier, small-signal gains and noise
 .include cells/pt_ea.spice
 
+* tighten the tolerances of the open-loop amplifier
+* With the n mirror cascoded, G sees hundreds of megohms, so the default reltol
+* leaves its operating point loose by a quarter of a volt (ff_cold, refpos 0).
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
 .param refpos=0.5
 .param vd=0
 

@@ -21,6 +21,8 @@ NOLOAD_OVERSHOOT_MV = 500.0
 WORST_OVERSHOOT_MV = 150.0
 STEP_DIP_MV = 30.0
 STEP_PEAK_MV = 40.0
+RECOVER_OVERSHOOT_MV = 30.0
+WORST_RECOVER_MV = 80.0
 
 
 def folder_name(corner, **params):
@@ -100,9 +102,25 @@ def make_step(root, corner):
             write_wrdata(folder / "step.txt", ("time", "vout", "iload"), (time, vout, load))
 
 
-def make_run(root, worst=("ss_hot", 0), model=True):
-    """Write a run tree with every folder that the plots read, and the start-up overshoot
-    largest at worst (corner, refpos)."""
+def make_recover(root, corner, worst):
+    vdd = CORNERS[corner]
+    time = 25e-6 + 20e-6 * np.arange(2001) / 2000
+    vin = np.interp(time, (0, 31e-6, 32e-6, 1), (vdd - 0.6, vdd - 0.6, vdd, vdd))
+    vref = np.full_like(time, refpos_vref(vdd, 1))
+    for iload in (0, 1e-3, 5e-3):
+        overshoot_mv = WORST_RECOVER_MV if (corner, iload) == worst else RECOVER_OVERSHOOT_MV
+        bump = 1e-3 * overshoot_mv * np.maximum(0, 1 - np.abs(time - 32.5e-6) / 0.5e-6)
+        folder = run_folder(root, "recover", corner, iload=iload, refpos=1)
+        write_wrdata(folder / "recover.txt", ("time", "vin", "vref", "vout"),
+                     (time, vin, vref, np.minimum(vin - 0.2, vref) + bump))
+        (folder / "run.log").write_text(f"dip_mv = 200\nsettle_mv = 1.0\n"
+                                        f"overshoot_mv = {overshoot_mv:.10e}\n")
+
+
+def make_run(root, worst=("ss_hot", 0), model=True, worst_recover=("ff_hot", 0)):
+    """Write a run tree with every folder that the plots read, the start-up overshoot
+    largest at worst (corner, refpos) and the recovery overshoot at worst_recover
+    (corner, load)."""
     root = Path(root)
     for corner in CORNERS:
         make_gm(root, corner)
@@ -110,6 +128,7 @@ def make_run(root, worst=("ss_hot", 0), model=True):
         make_psrr(root, corner)
         make_start(root, corner, worst)
         make_step(root, corner)
+        make_recover(root, corner, worst_recover)
     if model:
         folder = run_folder(root, "model", "tt")
         shutil.copy(CASES / "plots_noise.txt", folder / "noise.txt")
