@@ -17,7 +17,8 @@ xdut vin 0 vref vout vout protrack
 iload vout 0 {iload}
 
 * seed the operating point at the running state, with the gate drive idle
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+* The gate's seed follows the load: at 5 mA and ss_cold it regulates near VIN - 1.37 V.
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9-80*iload} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 * prove that the operating point is the running state

@@ -5,8 +5,8 @@
 xmload CAS BN VSS VSS sg13_hv_nmos w=384u l=2u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u $ 24 x 16u/2u units in 8u fingers: 60 uA at tt
 
 * cascode
-* The cascode stops the load rising 19 % from VOUT 0.4 to 3.2 V. Its gate bias is set so that it
-* only drops into triode below VOUT 0.4 V, where it acts as a switch and the mirror stays saturated.
+* The cascode stops the load rising 19 % from VOUT 0.4 to 3.2 V. At VOUT 0.4 V it is already
+* in triode (VDS 9 to 46 mV over the corners) and acts as a switch, so the mirror stays saturated.
 xmcas VOUT CASG CAS VSS sg13_hv_nmos w=384u l=0.5u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u $ same fingers as the mirror, short L for low on-resistance
 
 * cascode gate bias

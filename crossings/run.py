@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
-BENCHES = ["gm", "loop", "psrr", "step", "start", "track", "dropout", "iq"]
+BENCHES = ["gm", "loop", "psrr", "step", "start", "recover", "vramp", "slowstart", "track", "dropout", "iq"]
 OUT = Path("build/crossings")
 
 

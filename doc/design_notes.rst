@@ -389,6 +389,52 @@ Ring of the start bench
    ``startup_ring_cload`` hold the ring to 300 mV, three times the
    overshoot limit.
 
+Drive against a ramping reference
+   The review of the drive showed that a VREF ramp of 0.3 V/us downwards at
+   0 mA leaves the loop lagging by 28 to 31 mV, above the drive's dead band
+   of 20 to 24 mV at tt, and that the drive then fires again and again,
+   with VOUT - VREF swinging 35 mV peak to peak at about 1.5 MHz. A drive
+   that is partly on is a second path from the input to G, and with its
+   output forced to 75 nA the loop's phase margin at tt was -15 deg (the
+   reviewer's decks). The vramp bench now ramps VREF from VIN - 0.4 V to
+   mid-range and back and prints the peak to peak of VOUT - VREF over the
+   middle of each ramp. A dead band of 2 times instead of 1.5 times gave
+   3.5 mV there but 83 mV of start-up overshoot and 97.5 mV of recovery
+   overshoot at ff_hot, no load (start, vramp and recover benches at tt and
+   ff_hot). The drive instead reaches G through xmg, a PMOS diode of the
+   pass's length, so its pull-up fades as G nears VIN minus a threshold and
+   it can no longer turn the pass off. At 0.3 V/us the ring fell to 12.4 mV
+   at 0 mA and 6.2 mV at 1 mA, still not clean, with 65.9 mV of start-up
+   and 80.8 mV of recovery overshoot at ff_hot (same benches). The VREF
+   slew rate is therefore rated at 0.1 V/us, where the loop lags about
+   10 mV and the ring is 0.5 to 0.7 mV at tt (vramp bench at tt), and the
+   rows ``vramp_ring`` and ``vramp_lag`` hold it at every corner.
+
+Gate hold on a slow supply ramp
+   On a 1 ms ramp at tt, VREF 2.9 V, VOUT rose to 577 mV while SUN was low
+   (slowstart bench at tt), because the bias started near VIN 0.7 V and the
+   n mirror's output pulled G down for about 50 us against the 2u/0.5u
+   hold. First a series NMOS gated by SUN opened the n mirror's output
+   while SUN was low (0.19 mV, same bench). That switch is now the cascode
+   below, whose gate is held at VSS while SUN is low. At hot corners SUN
+   is high for a while with VIN between 0.3 V and 0.8 V and the bias still
+   dead, because the detector's output leaks high (slowstart bench at
+   ff_hot, its deck rerun with SUN and BN saved), so the bench measures up
+   to the last time SUN rises through half of VIN. VOUT stayed below
+   0.2 mV over that window at ff_hot.
+
+Operating point with the drive
+   With the drive and the switch together, the step bench's operating point
+   at ss_cold, refpos 1 failed ("Transient op failed"), and so did one
+   mismatch sample of the track bench and the recover bench at ss_cold,
+   5 mA, while either part alone converged (decks rerun by hand). Seeding
+   the drive's comparison node SX at VIN, its idle state, converged every
+   one of these, where 500 Newton iterations or a smaller gmin did not mend
+   the recover case. Every whole-regulator deck now seeds SX, which the
+   row ``drive_idle`` proves at the track bench's operating points. One
+   mismatch sample (ff_cold, refpos 0.25, sample 30) still failed with the
+   seed and 300 iterations and converged with 500, so ``itl1`` is 500.
+
 Dropout bench
    With the gate drive limit of attempt 2 the DC sweep of the dropout bench
    fell back to a transient operating point at every one of its 501 points,
@@ -427,6 +473,42 @@ Attempt 3, current-buffer compensation
    at ff_hot, refpos 0 (sign-off run, extracted core), and 41.95 dB at the
    crossing ss at 3.6 V, 125 C (crossings run). The 1 MHz stretch row is still
    missed, 9.7 dB at ss_hot, because the crossover is near 1 MHz there.
+
+PSRR at 10 kHz and 5 mA
+-----------------------
+
+At VREF = VIN - 0.4 V and 5 mA the pass is in triode, and the rejection at
+10 kHz was 39.74 dB at ss_hot against the 40 dB of the own row
+``psrr_10k_5ma`` (first sign-off run of the drive). The low-frequency floor
+there is set by how closely G follows VIN, because xmn2 holds G towards VSS
+far harder than xmp2 holds it towards VIN.
+
+Attempt 1, smaller compensation capacitors
+   33u by 33u instead of 35u by 35u (about 11 % less) gave 39.98 dB (psrr
+   bench at ss_hot), since the floor, not the crossover, sets the figure
+   here. Not kept.
+
+Attempt 2, a cascode on xmn2
+   The n mirror's output drives G through an NMOS cascode whose gate sits
+   two diode drops above VSS, fed I0/4 from BP, so xmn2's drain stays still
+   while VIN moves. It gave 43.45 dB at 5 mA and 46.2 dB at 1 mA at ss_hot,
+   refpos 1 (psrr bench at ss_hot). The cascode took the systematic
+   tracking error to -2.4 to -7.6 mV over the corners, because the n
+   mirror's output no longer loses current to its low output resistance.
+   xmbp at exactly twice xmpr (384u, was 373u) centred it again at -0.5 to
+   +3.1 mV from 0 to 5 mA (track bench at every corner without mismatch).
+   A gate leg from an inverter of SUN holds the cascode off while SUN is
+   low, which also keeps G at VIN on a slow ramp. Kept.
+
+Open-loop amplifier decks of the model
+   With the cascode, G sees several hundred megohms, and the default
+   tolerances left the open-loop amplifier's operating point loose by a
+   quarter of a volt: the model's AC deck found VIN - G at 625 mV where its
+   own DC curve gave 857 mV at the same input (model bench at ff_cold). The
+   two decks now run at reltol 1e-6 and abstol 1e-15, which gives 856.7 mV
+   (that deck rerun by hand), and the AC deck is biased at the input where
+   the DC curve puts the gate at the pass's need rather than at the
+   model's tracking error.
 
 Tracking error with mismatch
 ----------------------------

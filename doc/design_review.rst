@@ -357,3 +357,77 @@ The reviewer found no fault in the loop at any corner or crossing it ran
 (phase margin at least 53.0 deg, gain margin at least 14.0 dB, the pass in
 triode included), in the load step and release, the line step, dropout,
 the quiescent current, start-up at VREF 0.4 V and the headroom at 2.4 V.
+
+Review of the second and third landings
+---------------------------------------
+
+Three readers with no part in the design read the cells, benches, layout
+script, model and configurations of commit 193d6aa and reran decks of its
+sign-off run. Each finding below was reproduced from the named files or runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The model's amplifier block held pt_bias, pt_ea, pt_pass and pt_load,
+       the whole regulator with VOUT forced, so its offset was the
+       transistors' own answer and the agreement could not fail.
+     - a row that cannot fail
+     - The amplifier block now holds the bias and pt_ea alone, with G loaded
+       by the pass gate's capacitances from the pass block's own simulation.
+       The pass, the minimum load and the output capacitor are simulated
+       apart and joined by the model's equations. The planted fault of the p
+       diode's sink is an offset inside the amplifier block, so the model
+       still reproduces it (-85.57 mV against -85.56 mV at tt, model bench
+       on a copy with the fault) and the row ``model_systematic`` catches it.
+     - row ``model_agreement``; model tests that drop one term or set one
+       block parameter off by a factor of 2 and see agree_mv exceed 3 mV
+   * - R2
+     - The pair fingers did not share their surroundings: both INP fingers
+       sat at the diffusion ends, DN1 carried 17.4 fF of wiring against
+       DN2's 24.0 fF, and SEL coupled 10.65 fF into DN2 and 0.47 fF into DN1.
+     - margin
+     - Each pair row is two PCells that end in dummies on their own drains,
+       so both halves face a dummy and a selector finger, and the drain
+       buses run CSN, DN1, SEL, DN2 with the SEL straps over both. The
+       extracted drains now differ by 1.0 % (DN) and 1.7 % (DP), against
+       24.9 % and 10.6 % before.
+     - own rows ``dn_cap_match`` and ``dp_cap_match`` of
+       ``signoff/protrack_core.toml`` (drain_cap bench), DRC, LVS and
+       ``gm_flat`` there
+   * - R3
+     - At VREF = VIN - 0.4 V and 5 mA the pass is in triode, and the PSRR at
+       10 kHz there was 39.8 dB at ss_hot.
+     - margin
+     - The n mirror's output is now cascoded from a gate leg referred to
+       VSS, which keeps G following VIN. Smaller compensation capacitors
+       were tried first and gave only 0.24 dB (design notes).
+     - own row ``psrr_10k_5ma``
+   * - R4
+     - On a 1 ms supply ramp VOUT rose to 0.62 V (tt, VREF 3.2 V, 1 mA) while
+       VIN was 0.7 to 0.9 V, because the bias started and xmn2 pulled G down
+       against the weak hold.
+     - wrong behaviour at power-up
+     - The cascode's gate is held at VSS while SUN is low, so the n mirror
+       cannot pull G down. VOUT now stays below 0.2 mV until SUN rises.
+     - slowstart bench, own rows ``slowstart_hold`` and ``slowstart_sun``
+   * - R5
+     - Recovery from dropout overshot as the start-up did: 215 mV at 1 mA,
+       258 mV at 0 mA (tt, VREF 2.9 V, VIN 3.3 to 2.7 to 3.3 V in 1 us).
+     - misses the overshoot limit
+     - The gate drive pt_drive.
+     - recover bench, own rows ``dropout_recovery`` and
+       ``dropout_recovery_settle``
+
+The minor points are mended: pt_load's comment now says that its cascode is
+in triode at VOUT 0.4 V, the pair devices' comment gives 0.69 I0 at gm/ID
+11.6 (n) and 0.67 I0 at 11.7 (p) at tt, the loop bench prints
+``pass_gm_over_cout_hz`` where it printed ``pole_out_hz``, and the README
+says why the sign-off's table reads "schematic" where the input stage ran
+extracted.

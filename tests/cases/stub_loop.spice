@@ -20,6 +20,7 @@ rsun SUN VSS 1meg
 rg G VSS 1meg
 xbias VIN VSS BN stub_bias_unit
 xpass VIN stub_pass
+xea VIN stub_ea
 .ends protrack
 
 .subckt stub_bias_unit VIN VSS BN
@@ -35,3 +36,12 @@ vg g 0 2
 xmp d g s s sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 vd d 0 0
 .ends stub_pass
+
+.subckt stub_ea VIN
+xdrive VIN stub_drive_cell
+.ends stub_ea
+
+.subckt stub_drive_cell VIN
+* the gate drive's comparison node, which the bench seeds
+rsx sx 0 1meg
+.ends stub_drive_cell

@@ -14,12 +14,13 @@ VIN ──┬───────────────┬──────�
  ┌────┴────┐  BN, BP  │ pt_ea                            │ source
  │ pt_bias │─────────►│ ┌────────┐ DN1 DN2  ┌─────────┐  │
  │ start-up│  SUN     │ │ pt_cgm │ DP1 DP2  │ pt_gain │  G  ┌─────────┐
- └────┬────┘─────────►│ │        │─────────►│ G hold  ├────►│ pt_pass │
+ └────┬────┘─────────►│ │        │─────────►│ G hold  ├──┬─►│ pt_pass │
       │        VSNS ──┼►│ INP    │          └─────────┘  │  └────┬────┘
-      │        VREF ──┼►│ INN    │   DN2, DP2 ── Cc ── VOUT     │ drain
-      │               │ └────────┘                             ├──── VOUT
-      │               │                            pt_cout ────┤
-      │               │                            pt_load ────┘
+      │        VREF ──┼►│ INN    │   ┌──────────┐ pull-up│       │ drain
+      │               │ └────────┘   │ pt_drive ├────────┘       ├──── VOUT
+      │               │  VSNS, VREF ►│          │     pt_cout ───┤
+      │               │              └──────────┘     pt_load ───┘
+      │               │   DN2, DP2 ── Cc ── VOUT
 VSS ──┴───────────────┴─────────────────────────────────────────────
 ```
 
@@ -36,6 +37,9 @@ and holds the voltage at VSNS equal to VREF. The external load capacitance on
 VOUT must not exceed 100 pF, and VOUT must not be driven back into the
 regulator: above about 200 pF, or with current pushed into VOUT at no load,
 the phase margin falls below 45 deg. The 150 pF output capacitor is on chip.
+VREF may slew at up to 0.1 V/us, where VOUT lags it by about 10 mV. Above
+about 0.2 V/us the lag reaches the gate drive's dead band, and VOUT rings by
+up to 12 mV peak to peak while VREF falls (0.3 V/us, tt, no load).
 
 The circuit is hand-written SPICE, one block a file in `cells/`, on the
 kit's sg13_hv devices, rppd resistors and MIM capacitors. Devices are sized
@@ -45,8 +49,9 @@ from the gm/ID tables that `tools/gmid/gmid.py` builds from ngspice sweeps.
 |---|---|
 | `pt_bias` | beta-multiplier reference on rppd, I0 = 2.5 uA at tt, with start-up and the SUN signal, which rises once the bias runs and VIN exceeds about 1.7 V |
 | `pt_cgm` | constant-gm input stage: n and p pairs, four-transistor minimum-current selector at twice a pair device's aspect, 4 I0 tails; drawn by `layout/pt_cgm.py` and extracted |
-| `pt_gain` | MOS-R mirror gain stage with rppd source resistors, driving the pass gate; holds the gate at VIN while SUN is low |
-| `pt_ea` | level: input stage, gain stage, current-buffer compensation (1.84 pF MIM from VOUT to each output mirror source, DN2 and DP2) |
+| `pt_gain` | MOS-R mirror gain stage with rppd source resistors, driving the pass gate; its n mirror's output is cascoded, and while SUN is low the cascode is off and a hold device keeps the gate at VIN |
+| `pt_drive` | gate drive out of dropout: a sense n pair on VSNS and VREF whose excess current beyond a dead band is mirrored 20 times into the gate, up to about 100 uA, through a diode that lets it fade before the pass turns off |
+| `pt_ea` | level: input stage, gain stage, gate drive, current-buffer compensation (1.84 pF MIM from VOUT to each output mirror source, DN2 and DP2) |
 | `pt_pass` | PMOS pass device, 400u/0.5u in 40 fingers |
 | `pt_cout` | 150 pF MIM output capacitor, 0.1 mm2 |
 | `pt_load` | cascoded minimum load of 24 bias units, 58 uA at tt |
@@ -55,7 +60,8 @@ from the gm/ID tables that `tools/gmid/gmid.py` builds from ngspice sweeps.
 The selector is twice, not three times, a pair device's aspect, because the
 kit's hv devices at gm/ID 8 to 14 have a gm that grows as ID^0.62 rather than
 as its square root. The gain stage feeds both mirror diodes from NMOS sinks on
-BN, so it does not use BP. The compensation capacitors feed the gain stage's
+BN, so that a BN to BP ratio error cannot unbalance its output; BP feeds only
+the gate leg of the n mirror's output cascode. The compensation capacitors feed the gain stage's
 output mirror devices at their sources, which pass the capacitor current to
 the gate as common-gate buffers. The crossover then stays between 1.0 and
 2.2 MHz over every load, reference and corner, where the Miller capacitor of
