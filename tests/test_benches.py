@@ -1,17 +1,14 @@
 """Bench measurement tests: each deck runs on a stub with known figures."""
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "tools" / "gmid"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import gmid  # noqa: E402
+import bench_runner  # noqa: E402
 
 HEADER = """.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -36,35 +33,9 @@ REGULATOR = {
     "stub_ripple_at": 150e-6,
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
 def run_bench(bench, stub, params, tmp_path):
     """Run a bench deck with the stub in place of the cells; return its figures."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    title = deck[0]
-    body = [line for line in deck[1:] if not line.startswith(".include cells/")]
-    text = "\n".join([title, HEADER, f".include {CASES / stub}"] + body)
-    extra = "".join(f".param {name}={value}\n" for name, value in params.items())
-    text = re.sub(r"^\.end\s*$", extra + ".end", text, flags=re.MULTILINE)
-    run = tmp_path / "run.sp"
-    run.write_text(text + "\n")
-
-    # run it as the gm/ID builder runs ngspice, on the kit's own .spiceinit
-    environment, spiceinit = gmid.ngspice_environment()
-    (tmp_path / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    print(f"running {bench} on {stub}")
-    try:
-        gmid.run_ngspice("ngspice", run, tmp_path / "unused", tmp_path, environment)
-    except gmid.GmidError as error:
-        raise RuntimeError(f"{bench}: {error}") from error
-
-    figures = {}
-    for line in (tmp_path / "run.log").read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return bench_runner.run_bench(bench, stub, params, tmp_path, HEADER)
 
 
 def regulator(**changes):

@@ -1,45 +1,21 @@
 """Drain capacitance bench tests on a stub with known capacitors"""
 
-import re
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "tools" / "gmid"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import gmid  # noqa: E402
+import bench_runner  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 STUB = {"vdd": 3.3, "stub_cdn1": 100e-15, "stub_cdn2": 110e-15, "stub_cdp1": 50e-15,
         "stub_cdp2": 48e-15, "stub_couple": 5e-15, "stub_ldn1": 1e6}
 
 
 def run_deck(params, tmp_path):
     """Run benches/drain_cap.sp with the stub in place of the cells; return its figures."""
-    deck = (ROOT / "benches" / "drain_cap.sp").read_text().splitlines()
-    body = [line for line in deck[1:] if not line.startswith(".include cells/")]
-    header = [".temp 27", f".include {CASES / 'stub_drain_cap.spice'}"]
-    text = "\n".join([deck[0]] + header + body)
-    extra = "".join(f".param {name}={value}\n" for name, value in params.items())
-    text = re.sub(r"^\.end\s*$", extra + ".end", text, flags=re.MULTILINE)
-    run = tmp_path / "run.sp"
-    run.write_text(text + "\n")
-
-    # run ngspice as the gm/ID builder does
-    environment, spiceinit = gmid.ngspice_environment()
-    (tmp_path / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    print(f"running drain_cap on the stub with {params}")
-    gmid.run_ngspice("ngspice", run, tmp_path / "unused", tmp_path, environment)
-
-    figures = {}
-    for line in (tmp_path / "run.log").read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return bench_runner.run_bench("drain_cap", "stub_drain_cap.spice", params, tmp_path, ".temp 27")
 
 
 def test_totals_include_the_coupling(tmp_path):
