@@ -369,22 +369,27 @@ def plot_noise(runs, corners, path):
     finish(figure, caption, path)
 
 
-def startup_curves(runs, corners):
-    """Return the printed overshoots (mV), the corner with the largest, and time (us), VIN, VREF
-    and VOUT (V) at tt and that corner."""
+def worst_curves(runs, corners, bench, key, values, what):
+    """Return the printed overshoots (mV) over corners and one parameter's values, the corner
+    with the largest, and time (us), VIN, VREF and VOUT (V) at tt and that corner."""
     overshoots = {}
     for corner in corners:
-        for refpos in (0, 1):
-            overshoots[corner, refpos] = runs.printed("start", corner, "overshoot_mv", refpos=refpos)
-    worst, worst_refpos = largest(overshoots)
-    print(f"plots: largest start-up overshoot {overshoots[worst, worst_refpos]:g} mV "
-          f"at {worst} refpos={worst_refpos}")
+        for value in values:
+            overshoots[corner, value] = runs.printed(bench, corner, "overshoot_mv", **{key: value})
+    worst, worst_value = largest(overshoots)
+    print(f"plots: largest {what} overshoot {overshoots[worst, worst_value]:g} mV "
+          f"at {worst} {key}={worst_value:g}")
     curves = {}
     for corner in dict.fromkeys(("tt", worst)):
-        for refpos in (0, 1):
-            data = runs.data("start", corner, refpos=refpos)
-            curves[corner, refpos] = (1e6 * data["time"], data["vin"], data["vref"], data["vout"])
+        for value in values:
+            data = runs.data(bench, corner, **{key: value})
+            curves[corner, value] = (1e6 * data["time"], data["vin"], data["vref"], data["vout"])
     return overshoots, worst, curves
+
+
+def startup_curves(runs, corners):
+    """Start-up overshoots and curves at both reference ends."""
+    return worst_curves(runs, corners, "start", "refpos", (0, 1), "start-up")
 
 
 def plot_startup(runs, corners, path):
@@ -444,21 +449,8 @@ def plot_step(runs, corners, path):
 
 
 def recovery_curves(runs, corners):
-    """Return the printed recovery overshoots (mV), the corner with the largest, and time (us),
-    VIN, VREF and VOUT (V) at tt and that corner for each load."""
-    overshoots = {}
-    for corner in corners:
-        for iload in RECOVER_LOADS:
-            overshoots[corner, iload] = runs.printed("recover", corner, "overshoot_mv", iload=iload)
-    worst, worst_load = largest(overshoots)
-    print(f"plots: largest recovery overshoot {overshoots[worst, worst_load]:g} mV "
-          f"at {worst} iload={worst_load:g}")
-    curves = {}
-    for corner in dict.fromkeys(("tt", worst)):
-        for iload in RECOVER_LOADS:
-            data = runs.data("recover", corner, iload=iload)
-            curves[corner, iload] = (1e6 * data["time"], data["vin"], data["vref"], data["vout"])
-    return overshoots, worst, curves
+    """Recovery overshoots and curves at each load."""
+    return worst_curves(runs, corners, "recover", "iload", RECOVER_LOADS, "recovery")
 
 
 def plot_recovery(runs, corners, path):
