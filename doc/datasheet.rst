@@ -67,6 +67,12 @@ Operating conditions
      - The pass device (400u/0.5u) carries 5 mA at 0.17 V across it at ss,
        125 C; the internal minimum load (58 uA at tt) keeps the output pole
        above the crossover at no load.
+   * - VREF slew rate
+     - up to 0.05 V/us
+     - VOUT lags VREF by at most 10 mV at this rate, with mismatch. From
+       about 0.2 V/us the lag reaches the gate drive's dead band, and VOUT
+       rings by a few millivolts while VREF falls (5.8 mV peak to peak at
+       0.2 V/us, ss_cold, no load).
    * - External load capacitance
      - 0 to 100 pF
      - The 150 pF output capacitor is on chip; phase margin and gain margin
@@ -93,12 +99,13 @@ Block diagram
      ┌────┴────┐  BN, BP  │ pt_ea                            │ source
      │ pt_bias │─────────►│ ┌────────┐ DN1 DN2  ┌─────────┐  │
      │ start-up│  SUN     │ │ pt_cgm │ DP1 DP2  │ pt_gain │  G  ┌─────────┐
-     └────┬────┘─────────►│ │        │─────────►│ G hold  ├────►│ pt_pass │
+     └────┬────┘─────────►│ │        │─────────►│ G hold  ├──┬─►│ pt_pass │
           │        VSNS ──┼►│ INP    │          └─────────┘  │  └────┬────┘
-          │        VREF ──┼►│ INN    │   DN2, DP2 ── Cc ── VOUT     │ drain
-          │               │ └────────┘                             ├──── VOUT
-          │               │                            pt_cout ────┤
-          │               │                            pt_load ────┘
+          │        VREF ──┼►│ INN    │   ┌──────────┐ pull-up│       │ drain
+          │               │ └────────┘   │ pt_drive ├────────┘       ├──── VOUT
+          │               │  VSNS, VREF ►│          │     pt_cout ───┤
+          │               │              └──────────┘     pt_load ───┘
+          │               │   DN2, DP2 ── Cc ── VOUT
     VSS ──┴───────────────┴─────────────────────────────────────────────
 
 .. list-table::
@@ -116,7 +123,16 @@ Block diagram
        is drawn and extracted.
    * - pt_gain
      - MOS-R mirror gain stage with rppd source resistors. It sums the two
-       pairs' currents into the gate G and holds G at VIN while SUN is low.
+       pairs' currents into the gate G. The n mirror's output is cascoded
+       from a gate leg referred to VSS, which is held off while SUN is low,
+       so that a hold device keeps G at VIN.
+   * - pt_drive
+     - Gate drive out of dropout. A sense n pair on VSNS and VREF compares
+       its two currents, and the excess of the VSNS side beyond a dead band
+       of 16 to 25 mV (cold to hot) is mirrored 20 times into G, up to about
+       100 uA at tt.
+       A diode of the pass's length between the drive and G lets the
+       pull-up fade before the pass turns off. It draws 2 I0 (5 uA at tt).
    * - Cc
      - 1.84 pF MIM from VOUT to each output-mirror source (DN2, DP2),
        current-buffer compensation.
@@ -142,24 +158,36 @@ The crossover is therefore set by the input stage's gm over Cc and stays
 between 1.0 MHz and 2.2 MHz at every load, reference and corner.
 
 At power-up SUN holds the gate at VIN, so the pass stays off until the bias
-runs. With VREF near VIN - 0.4 V the regulator sits in dropout while VIN
-ramps, and the gate must then swing back on the gain stage's class-A current,
-which causes the start-up overshoot listed under *What is not met*.
+runs, on a 10 us ramp and on a 1 ms ramp alike. With VREF near VIN - 0.4 V the
+regulator sits in dropout while VIN ramps, or while VIN dips, and the gate
+winds down near VSS. When VOUT reaches VREF the gate must climb about 2.5 V
+while VIN still rises. The gain stage's class-A current alone moved it at
+4 to 7 V/us, and VOUT overshot by 177 mV to 217 mV. Once VSNS exceeds VREF by
+more than the dead band, pt_drive adds a pull-up that grows with the error,
+and the overshoot stays below 66 mV at start-up and 81 mV on recovery from a
+dip. The drive carries nothing at the operating point (at most 21 nA, which
+is leakage at ff_hot), because a drive that is on there would be a second
+path from the input to the gate around the compensation.
 
 Results
 -------
 
-Every figure below comes from ``.ci/run`` on a fresh clone of commit 7496872,
-the last commit that changed a cell, bench, model or configuration. The
-whole-regulator figures were simulated with the input stage extracted from
-its layout (capacitance only) and the other blocks as schematic (transistor
-netlists with junction areas and estimated wire loads), by ``signoff run
-signoff/protrack.toml``; each is the worst over the five corners (tt 3.3 V
-27 C; ss at 2.4 V, -40 C and 125 C; ff at 3.6 V, -40 C and 125 C). Figures
-marked *model* are printed by the model bench at the same corners, and the
-last row comes from ``signoff run signoff/protrack_core.toml``, which judges
-the extracted input stage alone. Rows marked *own* are the project's
-additions to the specification's rows.
+Every figure below comes from ``.ci/run`` on a fresh clone of commit 1bc1319,
+where every configuration ended SIGNOFF PASS, except the two rows of the
+VREF ramp marked 0fe4301. That commit, the last that changed a bench, rated
+the VREF slew at 0.05 V/us instead of 0.1 V/us, and those two rows come from
+the vramp bench at each corner in a fresh clone of it, where ``.ci/run``
+passed too. The whole-regulator figures were simulated with the input stage
+extracted from its layout (capacitance only) and the other blocks as
+schematic (transistor netlists with junction areas and estimated wire loads),
+by ``signoff run signoff/protrack.toml``; each is the worst over the five
+corners (tt 3.3 V 27 C; ss at 2.4 V, -40 C and 125 C; ff at 3.6 V, -40 C and
+125 C). Figures marked *model* are printed by the model bench at the same
+corners. Rows marked *own* are the project's additions to the
+specification's rows. The input stage alone (``signoff run
+signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
+3.6 V, and its two drains of each pair differ by at most 1.04 % (n pair) and
+1.75 % (p pair) in extracted capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -174,164 +202,236 @@ additions to the specification's rows.
    * - gm flatness, deviation from the mean
      - <= 15 %
      - 10.02 %
-     - ff_hot, 3.6 V
+     - ff_hot vdd=3.6
      - extracted core
      - met
    * - gm flatness (stretch)
      - <= 8 %
      - 10.02 %
-     - ff_hot, 3.6 V
+     - ff_hot vdd=3.6
      - extracted core
-     - missed
+     - missed (stretch)
    * - Phase margin, 0 to 5 mA, both reference ends
      - >= 45 deg
-     - 65.6 deg
-     - ff_hot, 0 mA, VIN - 0.4 V
+     - 63.56 deg
+     - ff_hot iload=0 refpos=1
      - extracted core
      - met
    * - Dropout at 5 mA, VIN 2.4 V
      - <= 300 mV
-     - 152.1 mV
-     - ss_hot
+     - 151.3 mV
+     - ss_hot vdd=2.4
      - extracted core
      - met
    * - Tracking error at 1 mA, 3 sigma of 30 mismatch samples
      - +-15 mV
-     - 11.76 mV
-     - ff_cold, VREF 0.4 V
+     - 8.794 mV
+     - ff_hot refpos=1, 3sigma of 30 samples
      - extracted core
      - met
    * - Quiescent current at no load, tt
      - <= 120 uA
-     - 94.6 uA
+     - 100.4 uA
      - tt
      - extracted core
      - met
    * - Undershoot, 0.1 to 5 mA in 1 us
      - <= 200 mV
-     - 37.8 mV
-     - ss_hot, VIN - 0.4 V
+     - 37.81 mV
+     - ss_hot refpos=1
      - extracted core
      - met
    * - PSRR at 10 kHz, 1 mA
      - >= 40 dB
-     - 42.9 dB
-     - ff_hot, VREF 0.4 V
+     - 45.86 dB
+     - ss_hot refpos=0
      - extracted core
      - met
    * - PSRR at 1 MHz, 1 mA (stretch)
      - >= 25 dB
-     - 9.67 dB
-     - ss_hot, VREF 0.4 V
+     - 9.864 dB
+     - ss_hot refpos=0
      - extracted core
-     - missed
+     - missed (stretch)
    * - Bias current after start-up
      - >= 0.5 uA
      - 1.98 uA
-     - ss_cold, VIN - 0.4 V
+     - ss_cold refpos=1
      - extracted core
      - met
    * - VOUT - VREF at the end of start-up
      - +-15 mV
-     - 4.84 mV
-     - ff_cold, VIN - 0.4 V
+     - 2.297 mV
+     - ff_hot refpos=1
      - extracted core
      - met
    * - Start-up overshoot, 1 mA
      - <= 100 mV
-     - 177.0 mV
-     - ff_hot, VIN - 0.4 V
+     - 52.41 mV
+     - ff_hot refpos=1
      - extracted core
-     - missed, open
+     - met
    * - Function at tt (VREF ramped over its range and back)
      - <= 15 mV
-     - 3.49 mV
+     - 2.502 mV
      - tt
      - extracted core
      - met
    * - Function at every corner
      - <= 15 mV
-     - 5.89 mV
-     - ff_cold
+     - 3.368 mV
+     - ff_hot
      - extracted core
      - met
    * - Model agreement, systematic tracking error at 1 mA
      - <= 3 mV
-     - 0.18 mV
-     - ff_hot
+     - 0.0667 mV
+     - ss_cold
      - model and extracted core
      - met
    * - Model's systematic tracking error (own)
      - +-15 mV
-     - 4.81 mV
-     - ff_cold
+     - 2.256 mV
+     - ff_hot
      - model
      - met
    * - Phase margin with 100 pF (own)
      - >= 45 deg
-     - 54.5 deg
-     - ff_hot, 0 mA, VIN - 0.4 V
+     - 51.92 deg
+     - ff_hot cload=1e-10 iload=0 refpos=1
      - extracted core
      - met
    * - Gain margin (own)
      - >= 10 dB
-     - 14.5 dB
-     - ff_cold, 1 mA, VIN - 0.4 V
+     - 13.12 dB
+     - ss_cold iload=0.005 refpos=0
      - extracted core
      - met
    * - Gain margin with 100 pF (own)
      - >= 10 dB
-     - 15.3 dB
-     - ff_cold, 5 mA, VREF 0.4 V
+     - 13.66 dB
+     - ss_cold cload=1e-10 iload=0.005 refpos=0
      - extracted core
      - met
    * - Undershoot with 100 pF (own)
      - <= 200 mV
-     - 40.8 mV
-     - ss_hot, VIN - 0.4 V
+     - 40.67 mV
+     - ss_hot cload=1e-10 refpos=1
      - extracted core
      - met
    * - Release overshoot, 5 mA to 0 in 1 us (own)
      - <= 200 mV
-     - 59.5 mV
-     - ss_hot, VREF 0.4 V
+     - 59.64 mV
+     - ss_hot refpos=0
      - extracted core
      - met
    * - Ripple 50 to 100 us after the release (own)
      - <= 1 mV
-     - 1.1e-7 mV
-     - ff_cold, VIN - 0.4 V
+     - 0.0002231 mV
+     - ss_cold refpos=1
      - extracted core
      - met
    * - Tracking without mismatch at 0 and 5 mA (own)
      - +-15 mV
-     - 7.17 mV
-     - ff_hot, 0 mA, VIN - 0.4 V
+     - 3.149 mV
+     - ff_hot iload=0 refpos=1
+     - extracted core
+     - met
+   * - PSRR at 10 kHz, 5 mA (own)
+     - >= 40 dB
+     - 43.39 dB
+     - ss_hot iload=0.005 refpos=1
      - extracted core
      - met
    * - VOUT - VREF after start-up, no load (own)
      - +-15 mV
-     - 7.17 mV
-     - ff_hot, VIN - 0.4 V
+     - 3.149 mV
+     - ff_hot loaded=0 refpos=1
      - extracted core
      - met
    * - Start-up overshoot, no load (own)
      - <= 100 mV
-     - 216.7 mV
-     - ff_hot, VIN - 0.4 V
+     - 65.94 mV
+     - ff_hot loaded=0 refpos=1
      - extracted core
-     - missed, open
+     - met
    * - Start-up overshoot with 100 pF (own)
      - <= 100 mV
-     - 177.5 mV
-     - ff_hot, VIN - 0.4 V
+     - 52.84 mV
+     - ff_hot cload=1e-10 refpos=1
      - extracted core
-     - missed, open
-   * - gm flatness of the input stage alone
-     - <= 15 %
-     - 10.02 %
-     - ff_hot, 3.6 V
-     - extracted core alone
+     - met
+   * - Start-up ring, 1 mA (own)
+     - <= 300 mV
+     - 127.2 mV
+     - ff_cold refpos=1
+     - extracted core
+     - met
+   * - Start-up ring, no load (own)
+     - <= 300 mV
+     - 62.06 mV
+     - ff_hot loaded=0 refpos=1
+     - extracted core
+     - met
+   * - Start-up ring with 100 pF (own)
+     - <= 300 mV
+     - 148.5 mV
+     - ff_cold cload=1e-10 refpos=1
+     - extracted core
+     - met
+   * - Recovery overshoot after a 0.6 V dip, 0 to 5 mA (own)
+     - <= 100 mV
+     - 80.9 mV
+     - ff_hot iload=0 refpos=1
+     - extracted core
+     - met
+   * - VOUT - VREF after the recovery (own)
+     - +-15 mV
+     - 3.149 mV
+     - ff_hot iload=0 refpos=1
+     - extracted core
+     - met
+   * - VOUT while SUN is low, 1 ms ramp (own)
+     - <= 50 mV
+     - 1.222 mV
+     - ff_hot refpos=1
+     - extracted core
+     - met
+   * - VIN where SUN rises, 1 ms ramp (own)
+     - >= 1500 mV
+     - 1613 mV
+     - ff_hot refpos=0
+     - extracted core
+     - met
+   * - Start-up overshoot, 1 ms ramp (own)
+     - <= 100 mV
+     - 9.243 mV
+     - ff_cold refpos=1
+     - extracted core
+     - met
+   * - VOUT - VREF after the 1 ms ramp (own)
+     - +-15 mV
+     - 2.297 mV
+     - ff_hot refpos=1
+     - extracted core
+     - met
+   * - Ring during a 0.05 V/us VREF ramp (own)
+     - <= 5 mV
+     - 0.599 mV
+     - ss_hot iload=0
+     - extracted core, 0fe4301
+     - met
+   * - Lag during a 0.05 V/us VREF ramp (own)
+     - <= 15 mV
+     - 7.488 mV
+     - ss_hot iload=0
+     - extracted core, 0fe4301
+     - met
+   * - Gate drive current at the operating point, 30 samples (own)
+     - <= 100 nA
+     - 20.8 nA
+     - ff_hot refpos=1 sample 27
+     - extracted core
      - met
 
 The own rows op_bias_* and op_gate_* hold each bench's operating point to
@@ -347,20 +447,33 @@ Further figures of the same run, which no row bounds:
    * - Figure
      - Value
      - Source
-   * - Load regulation, 0 to 5 mA, at the five reference points
-     - -2.9 mV to -5.5 mV
-     - extracted core, the track deck of the model bench at every corner, no mismatch
+   * - Quiescent current at no load, each corner
+     - 100.4 uA (tt), 68.7 uA (ss_cold), 105.0 uA (ss_hot), 101.2 uA
+       (ff_cold), 147.1 uA (ff_hot)
+     - extracted core, iq bench at each corner on commit 1bc1319
+   * - Load regulation, 0 to 5 mA, both reference ends
+     - -0.70 mV to -1.57 mV
+     - extracted core, track bench at every corner, no mismatch
    * - Line regulation (rejection at 100 Hz, 1 mA)
-     - 43.8 dB to 47.6 dB, so 4.2 mV/V to 6.5 mV/V
+     - 55.4 dB to 73.7 dB, so 0.21 mV/V to 1.7 mV/V
      - extracted core, psrr bench at every corner, both reference ends
+   * - Supply rejection at its worst, above the crossover
+     - -1.9 dB near 14 MHz at 1 mA and -6.1 dB near 22 MHz at 5 mA
+       (ss_cold, VREF 0.4 V), so supply ripple there reaches VOUT amplified
+     - extracted core, psrr bench
    * - Output noise, 10 Hz to 100 kHz, 1 mA
-     - 35.7 uV to 57.2 uV rms (ss_hot, VREF 0.4 V)
+     - 36.1 uV to 57.6 uV rms
      - extracted core; the model gives the same within 0.02 uV
    * - Crossover, 0 to 5 mA, with and without 100 pF
-     - 1.04 MHz to 2.19 MHz
+     - 1.03 MHz to 2.21 MHz
      - extracted core, loop bench
+   * - Dip below the final value right after the drive's pull-up
+     - 8.8 mV at tt with 1 mA, 22.5 mV at tt with 100 pF, for about 0.1 us
+     - schematic blocks and extracted core, start bench rerun by the second
+       reviewer of the output stage
    * - Input-stage gm
-     - 32 uS to 52 uS over corners, 38.4 uS (2.4 V) and 41.0 uS (3.6 V) mean at tt
+     - mean 33.5 uS to 47.4 uS over corners and supplies, 38.4 uS (2.4 V) and
+       41.0 uS (3.6 V) at tt
      - extracted core, gm bench
 
 Curves
@@ -379,15 +492,15 @@ flatness row bounds.
 
 Loop gain and phase, broken at VSNS, at 0 and 5 mA and both reference ends.
 At 5 mA with VREF = VIN - 0.4 V the pass device works in its linear region,
-so the DC loop gain falls to 56.8 dB at tt (50.6 dB at ss_hot), while the
+so the DC loop gain falls to 68.7 dB at tt (62.3 dB at ss_hot), while the
 crossover does not move.
 
 .. image:: img/psrr.png
 
 Supply rejection at 1 mA. Above the crossover the output capacitor alone
-holds VOUT, and near 14 MHz the rejection touches 0 dB at ss_cold (the psrr
-bench's minimum is -1.2 dB there), so supply ripple near 14 MHz passes to
-VOUT unattenuated.
+holds VOUT, and near 14 MHz the rejection falls to -1.9 dB at ss_cold (the
+psrr bench's minimum), so supply ripple near 14 MHz passes to VOUT slightly
+amplified. At 5 mA the minimum is -6.1 dB near 22 MHz.
 
 .. image:: img/noise.png
 
@@ -398,7 +511,14 @@ about 10 kHz; the model's curves lie on the transistors'.
 
 Start-up from a 10 us VIN ramp with a 1 mA resistive load. VOUT stays at
 zero until SUN rises near VIN 1.7 V. At VREF = VIN - 0.4 V the regulator
-leaves dropout late in the ramp and overshoots.
+leaves dropout late in the ramp, and the gate drive brings the gate back
+before VIN has risen much further.
+
+.. image:: img/recovery.png
+
+Recovery from dropout at VREF = VIN - 0.4 V, with VIN back from a 0.6 V dip
+in 1 us, at 0, 1 and 5 mA. The overshoot is largest with no load, where the
+pass must come back to the minimum load's current alone.
 
 .. image:: img/step.png
 
@@ -406,9 +526,13 @@ A 0.1 to 5 mA load step and its release, both with 1 us edges, at tt.
 
 .. image:: img/pt_cgm_layout.png
 
-The drawn input stage, 97.9 um by 50.0 um. Each pair shares one row with its
-selector devices, common-centroid with dummies at both ends; the p row sits
-in an n-well tied to CSP, the p tail in its own n-well on VIN, and a
+The drawn input stage, 109.7 um by 51.1 um. Each pair shares one row with
+its selector devices, common-centroid, and each row is two PCells that end in
+dummies on their own drains, so both halves of a pair have the same
+neighbours and sit equally far from the diffusion ends. The drain buses run
+CSN, DN1, SEL, DN2 below the row, with the SEL straps over both drains, so
+the extracted drain capacitances of each pair agree within 1.7 %. The p row
+sits in an n-well tied to CSP, the p tail in its own n-well on VIN, and a
 substrate tie ring surrounds the n rows. It has zero DRC errors and matches
 its schematic in LVS. The other blocks are not drawn.
 
@@ -464,16 +588,19 @@ The model
 ---------
 
 ``model/`` holds a Python model of the regulator. It takes its parameters
-from simulations of the blocks alone at the same corner (the amplifier's
-open-loop curve, its small-signal gains from VOUT and from VIN and its
-``.noise``, the pass device's current curves, the minimum load and the output
-capacitor), and computes the systematic tracking error, the PSRR against
-frequency and the output noise. The model bench (``model`` in
-``signoff/protrack.toml``) prints them beside the whole regulator's figures
-at the same corner. The systematic tracking errors agree within 0.18 mV, the
-PSRR at 10 kHz and 1 MHz within 0.15 dB, and the integrated noise within
-0.1 %. ``make records`` runs it over 10 Hz to 10 MHz at every corner, and
-the gm bench at every crossing, and writes ``doc/records.rst``.
+from simulations of the blocks alone at the same corner and joins them by its
+equations: the amplifier with its bias and gate drive (its open-loop curve,
+its small-signal gains from VOUT and from VIN and its ``.noise``, with G
+loaded by the pass gate's capacitances), the pass device's current curves and
+admittances, the minimum load and the output capacitor, each simulated apart.
+It computes the systematic tracking error, the PSRR against frequency and
+the output noise. The model bench (``model`` in ``signoff/protrack.toml``)
+prints them beside the whole regulator's figures at the same corner. The
+systematic tracking errors agree within 0.067 mV (ss_cold) at every corner, and the model's tests
+show the agreement exceeding 3 mV when one of its terms is dropped or one
+block parameter is off by a factor of 2. ``make records`` runs the model over
+10 Hz to 10 MHz at every corner, and the gm bench at every crossing, and
+writes ``doc/records.rst``.
 
 Planted faults
 --------------
@@ -499,29 +626,24 @@ to fail the check that guards it:
 What is not met
 ---------------
 
+Every row of the specification is met at the five corners. Two stretch rows
+are missed:
+
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Best figure
      - Reason
-   * - Start-up overshoot, 1 mA, no load and with 100 pF
-     - 177.0 mV, 216.7 mV and 177.5 mV at ff_hot, VREF = VIN - 0.4 V (at
-       most 33 mV at 2.4 V and at VREF 0.4 V)
-     - After dropout the gate must climb about 2.5 V on the gain stage's
-       class-A current while VIN still rises. The slew boost that would carry
-       it is not built; three attempts are recorded in the design notes.
-   * - Recovery from dropout
-     - 216 mV to 261 mV of overshoot (VREF 2.9 V, VIN 3.3 V to 2.7 V and
-       back in 1 us), from a review run; no bench holds it yet
-     - the same missing slew boost
    * - PSRR at 1 MHz (stretch)
-     - 9.67 dB at ss_hot
+     - 9.86 dB at ss_hot, VREF 0.4 V
      - Above the 1 to 2 MHz crossover only the output capacitor holds VOUT.
    * - gm flatness within 8 % (stretch)
      - 10.02 % at ff_hot, 3.6 V
      - the hand-over bumps of this topology
 
-Keep these in mind when you use protrack: with VREF near the top of its range,
-ramp VREF after VIN, or allow about 0.2 V of overshoot at start-up and when
-VIN returns from a dip into dropout.
+Keep these limits in mind when you use protrack: VREF may slew at up to
+0.05 V/us, the external load capacitance must not exceed 100 pF, and VOUT must
+not be driven back into the regulator. The quiescent current, which the
+specification bounds at tt, is 147.1 uA at ff_hot, because the minimum load
+follows the bias current.

@@ -406,9 +406,15 @@ Drive against a ramping reference
    it can no longer turn the pass off. At 0.3 V/us the ring fell to 12.4 mV
    at 0 mA and 6.2 mV at 1 mA, still not clean, with 65.9 mV of start-up
    and 80.8 mV of recovery overshoot at ff_hot (same benches). The VREF
-   slew rate is therefore rated at 0.1 V/us, where the loop lags about
-   10 mV and the ring is 0.5 to 0.7 mV at tt (vramp bench at tt), and the
-   rows ``vramp_ring`` and ``vramp_lag`` hold it at every corner.
+   slew rate was then rated at 0.1 V/us, where the loop lags about 10 mV
+   and the ring was 0.5 to 1.2 mV at every corner (sign-off run of commit
+   1bc1319). The second review found the drive firing there in one
+   mismatch sample at ss_cold (5.37 mV), because the dead band is only 16
+   to 17 mV at -40 C. The rating is now 0.05 V/us. There, 12 mismatch
+   samples at ss_cold with no load, the failing one among them, give at
+   most 1.49 mV of ring and 9.6 mV of lag (vramp bench at ss_cold, 12
+   samples), and the rows ``vramp_ring`` and ``vramp_lag`` hold it at every
+   corner without mismatch.
 
 Gate hold on a slow supply ramp
    On a 1 ms ramp at tt, VREF 2.9 V, VOUT rose to 577 mV while SUN was low
@@ -625,9 +631,11 @@ Agreement that could not fail
    block parameter is off by a factor of 2 (5.0 to 42.5 mV, on a low-gain
    case whose error of 34.648 mV is worked by hand).
 
-   The figures below are the model bench at each corner, on the schematic
-   with the extracted input stage. PSRR is the lower of the two reference
-   ends and noise (10 Hz to 100 kHz) the higher, model against transistors.
+   The figures below are the model bench at each corner in the sign-off run
+   of commit 1bc1319 (``.ci/run`` on a fresh clone), with the gate drive and
+   the cascode in place, on the schematic with the extracted input stage.
+   PSRR is the lower of the two reference ends and noise (10 Hz to 100 kHz)
+   the higher, model against transistors.
 
    .. list-table::
       :header-rows: 1
@@ -639,53 +647,54 @@ Agreement that could not fail
         - PSRR 1 MHz (dB)
         - Noise (uV rms)
       * - tt
-        - 0.0089
-        - +2.290 / +2.299
-        - 44.77 / 44.77
-        - 11.56 / 11.56
-        - 44.80 / 44.79
+        - 0.0027
+        - +1.312 / +1.313
+        - 48.18 / 48.18
+        - 11.70 / 11.70
+        - 45.23 / 45.23
       * - ss_cold
-        - 0.0041
-        - -1.502 / -1.506
-        - 43.90 / 43.90
-        - 10.17 / 10.17
-        - 40.21 / 40.20
+        - 0.0667
+        - +0.668 / +0.668
+        - 46.61 / 46.61
+        - 10.36 / 10.36
+        - 40.59 / 40.58
       * - ss_hot
-        - 0.0058
-        - -3.310 / -3.316
-        - 43.39 / 43.39
-        - 9.67 / 9.67
-        - 57.20 / 57.20
+        - 0.0044
+        - +1.053 / +1.057
+        - 45.86 / 45.86
+        - 9.86 / 9.86
+        - 57.62 / 57.62
       * - ff_cold
-        - 0.0305
-        - +4.816 / +4.842
-        - 44.12 / 44.09
-        - 13.65 / 13.65
-        - 35.72 / 35.71
+        - 0.0059
+        - +1.513 / +1.517
+        - 50.44 / 50.44
+        - 13.77 / 13.77
+        - 36.08 / 36.07
       * - ff_hot
-        - 0.1725
-        - +4.221 / +4.379
-        - 43.08 / 42.94
-        - 13.00 / 13.00
-        - 49.30 / 49.29
+        - 0.0466
+        - +2.256 / +2.299
+        - 49.53 / 49.54
+        - 13.13 / 13.13
+        - 49.45 / 49.45
 
    The pass gate draws no DC current, so the split moved the tracking error
-   by less than 0.01 mV (model bench at tt before and after). The largest
-   term is the amplifier's own offset (-4.0 to +4.1 mV), followed by the
-   input that the amplifier needs to move the gate from 1 V to where the pass
-   carries 1 mA plus the minimum load (up to +1.5 mV at ff_hot). The gap at
-   ff_hot comes from the curve's bend, because the gate sits 0.25 V from the
-   linearisation point there.
+   by less than 0.01 mV (model bench at tt before and after, on the circuit
+   before the drive). In the run above the largest term is the amplifier's
+   own offset (-0.12 to +1.91 mV), followed by the input that the amplifier
+   needs to move the gate from 1 V to where the pass carries 1 mA plus the
+   minimum load (up to +0.38 mV).
 
    The planted fault of the p diode's sink still agrees, within 0.010 mV
    (-85.567 mV from the model against -85.556 mV from the transistors; model
-   bench at tt on a copy with the fault's patch). Its error is an offset of
+   bench at tt on a copy with the fault's patch, on the circuit before the
+   drive, and the sign-off of commit 1bc1319 catches it again). Its error is an offset of
    the amplifier itself, which the amplifier block alone gives (V_os -77.7 to
    -86.2 mV over the reference range), so the model_systematic row catches
    it and the agreement must not. A slip that the blocks do not share moves
    the agreement: the minimum load biased from BP instead of BN in the top
    level gives 2.44 mV at tt, and its PSRR at 1 MHz falls to 1.76 dB against
-   the model's 11.56 dB (model bench at tt with that change made by hand).
+   the model's 11.56 dB (model bench at tt with that change made by hand, on
+   the circuit before the drive).
 
 Planted circuit faults
    Three slips were tried as faults. The p pair and its selector halves with

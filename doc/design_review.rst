@@ -431,3 +431,183 @@ in triode at VOUT 0.4 V, the pair devices' comment gives 0.69 I0 at gm/ID
 ``pass_gm_over_cout_hz`` where it printed ``pole_out_hz``, and the README
 says why the sign-off's table reads "schematic" where the input stage ran
 extracted.
+
+Review of the gate drive
+------------------------
+
+The gate drive out of dropout changed the architecture, so the
+specification, the section of the plan on the output stage and the changed
+cells were given to a reviewer with no part in the design. The reviewer ran
+every case below in ngspice on the schematic blocks with the extracted input
+stage, at the five corners and at the fifteen crossings of the crossings run.
+The drive then had a 1.5 times dead band, a 20 times output straight onto G
+and a series switch gated by SUN in place of the cascode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - G1
+     - One mismatch sample of the track bench (ss_cold, refpos 1, sample 20)
+       found no operating point at 0 and 5 mA with the drive and the switch
+       together, so the locked tracking row could not be measured. Raising
+       ``itl1`` to 500 did not mend it.
+     - blocks the design
+     - Confirmed, with two more cases in sign-off runs. Every
+       whole-regulator deck seeds the drive's node SX at VIN, its idle
+       state, the recover bench seeds G by its load, and ``itl1`` is 500.
+       A run that finds no operating point fails its rows.
+     - rows ``tracking`` (750 runs), ``op_bias_*``, ``op_gate_*`` and
+       ``drive_idle``
+   * - G2
+     - A downward VREF ramp of 0.3 V/us at 0 mA (tt) lags by 28 to 31 mV,
+       above the dead band, so the drive fires again and again and VOUT -
+       VREF swings 35 mV peak to peak at 1.5 MHz. With the drive forced to
+       75 nA at equilibrium the phase margin at tt is -15 deg.
+     - blocks the design
+     - Confirmed with the new vramp bench (35.5 mV). The drive now reaches G
+       through a diode of the pass's length, which cuts its pull-up before
+       the pass turns off (12.4 mV at 0.3 V/us), and the VREF slew rate is
+       rated, first at 0.1 V/us and after case H1 below at 0.05 V/us. A
+       wider dead band gave 3.5 mV at 0.3 V/us but 97.5 mV of recovery
+       overshoot and was not kept. A drive partly on at the
+       operating point stays excluded by ``drive_idle``.
+     - own rows ``vramp_ring``, ``vramp_lag`` and ``drive_idle``; the
+       datasheet's rating of the VREF slew
+   * - G3
+     - On recovery at 5 mA the drive fires five times at a 104 ns period
+       (tt), and VOUT swings from +6 to +50 mV. The recovery rows still pass.
+     - margin
+     - The diode before G damps it. The recovery overshoot is at most
+       80.9 mV (ff_hot, 0 mA) and its settling within 3.2 mV.
+     - own rows ``dropout_recovery`` and ``dropout_recovery_settle``
+   * - G4
+     - After the boost, G reached VIN - 0.05 V at tt with no load, the pass
+       turned off, and VOUT fell from +59 mV to -52 mV against VREF within
+       0.3 us.
+     - a user would be surprised
+     - The diode before G stops the pull-up near the pass's threshold. The
+       dip after the overshoot is about 37 mV below the final value at
+       ff_cold with 100 pF, the worst ring, and the start-up ring, which
+       counts such dips twice, is at most 149 mV.
+     - own rows ``startup_ring``, ``startup_ring_noload`` and
+       ``startup_ring_cload``
+   * - G5
+     - G reached its regulating value 0.196 us after the crossing at tt with
+       no load and 0.178 us at ff_hot with 1 mA, against the plan's 0.15 us.
+       The largest pull-up seen was 34.7 uA at tt and 27.5 uA at ff_hot,
+       because the error stays under 60 mV.
+     - margin
+     - Accepted. The plan's time budget was a means to the 100 mV limit,
+       which every overshoot row meets with at least 19 mV to spare. The
+       drive's 100 uA is its ceiling, not the current it reaches.
+     - rows ``startup_overshoot``, ``startup_overshoot_noload``,
+       ``startup_overshoot_cload`` and ``dropout_recovery``
+   * - G6
+     - The comments of pt_drive gave a 2 times dead band, two thirds of the
+       tail and a 10 times output, where the devices are 1.5 times, 60 %
+       and 20 times.
+     - a user would be surprised
+     - Mended.
+     - none needed
+   * - G7
+     - The slowstart bench's window ended at SUN's first rise, which at
+       ff_hot is at VIN 0.30 V, because SUN is high from 0.3 V to 0.8 V with
+       the bias dead, so the figure covered none of the glitch's range. VOUT
+       stayed at most 0.8 mV up to SUN's final rise there.
+     - margin
+     - Mended. The window ends at SUN's last rise through half of VIN, and
+       the own row ``slowstart_sun`` holds that rise above 1.5 V of VIN,
+       which the first window would have failed (302.75 mV at ff_hot).
+     - own rows ``slowstart_hold`` and ``slowstart_sun``
+
+The reviewer found no fault in the dead band against the equilibrium error
+over 30 mismatch samples at every corner (the drive's largest current at an
+operating point was 20.8 nA, leakage at ff_hot), at the bottom of the
+reference range, in the loop at the five corners and fifteen crossings
+(phase margin at least 52.8 deg, gain margin at least 13.0 dB), in the PSRR
+at 1 mA, dropout, the quiescent current, the load step and release, start-up
+with VREF above VIN during the ramp, or a VREF ramp of 0.1 V/us.
+
+Review of the finished output stage
+-----------------------------------
+
+The fixes above added a cascode with its own gate leg to the gain stage and
+a diode between the drive and G, so the specification, the same section of
+the plan and the changed cells went to a second reviewer with no part in the
+design. The reviewer ran the cases below in ngspice on the schematic blocks
+with the extracted input stage, with mismatch where stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - H1
+     - With mismatch (ss_cold, no load, seed 11) the drive fired during a
+       0.1 V/us VREF ramp, 5.37 mV peak to peak against the 5 mV row. The
+       dead band is 15.8 to 17 mV at every -40 C corner (sigma 1.99 mV over
+       30 samples), not the 20 to 25 mV first written, and the lag was
+       12.9 mV.
+     - misses a row with mismatch
+     - Confirmed. The VREF slew is rated at 0.05 V/us, where 12 mismatch
+       samples at ss_cold, no load, seed 11 among them, give at most 1.49 mV
+       of ring and 9.6 mV of lag (vramp bench at ss_cold with 12 samples).
+       The comment of pt_drive now gives 16 to 25 mV.
+     - own rows ``vramp_ring`` and ``vramp_lag``, without mismatch in CI;
+       the run with samples is recorded in the design notes
+   * - H2
+     - At 0.2 V/us with no load the drive is active at ss_cold (5.80 mV
+       peak to peak) and ss_hot (4.36 mV), not only from 0.3 V/us up.
+     - a user would be surprised
+     - The README and datasheet give the rating and what happens above it.
+     - the datasheet's operating conditions
+   * - H3
+     - Every operating point at ss_cold falls back to ngspice's transient
+       operating point after Newton, gmin and source stepping fail, so the
+       plan's claim that 500 iterations converge is false there. The point
+       it lands on is right (a 300 us transient gives 1.000 mV against
+       1.0002 mV).
+     - margin
+     - Stated in the README. The sign-off prints the fallback as a note for
+       each bench, and the ``op_*`` rows hold each operating point to the
+       running state.
+     - own rows ``op_bias_*`` and ``op_gate_*``
+   * - H4
+     - ``signoff sim`` at ss_cold alone reports ``drive_idle``,
+       ``startup_ring`` and ``startup_ring_cload`` as not measured, because
+       their figures there are far below the limits and the sign-off's unit
+       check doubts them.
+     - blocks a clean sign-off run
+     - The track and start benches declare ``drive_na`` and ``ring_mv`` as
+       printed, as slowstart does for ``sunlow_mv`` and step for
+       ``ripple_mv``.
+     - ``signoff run signoff/protrack.toml``
+   * - H5
+     - Right after the drive's pull-up VOUT dips below its final value, by
+       22.5 mV at tt with 100 pF, 8.8 mV at 1 mA and 14.1 mV at ff_hot with
+       100 pF, about 0.1 us after the peak, briefly outside the tracking
+       band.
+     - a user would be surprised
+     - Stated in the datasheet. The ring rows count such a dip twice and
+       stay below 150 mV.
+     - own rows ``startup_ring``, ``startup_ring_noload`` and
+       ``startup_ring_cload``
+
+The reviewer found no fault in the cascode's headroom at 5 mA (ss_cold: G at
+1.03 V, VDS 224 mV against a Vdsat of 92 mV), in dropout (106 mV at ss_cold,
+151 mV at ss_hot, the cascode then a triode switch), in the phase and gain
+margin at ss_cold, ss_hot and ff_cold (at least 53.8 deg with 100 pF and
+13.1 dB), in the PSRR at 10 kHz at 1 and 5 mA at every corner (at least
+43.4 dB), start-up at 5 mA, the slow ramp at ss_cold, recovery at ff_hot and
+tt (at most 80.9 mV), tracking with 30 samples at ss_cold, or the drive's
+idle current (13 to 15 nA at ff_hot, below 2 nA elsewhere).

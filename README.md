@@ -37,9 +37,10 @@ and holds the voltage at VSNS equal to VREF. The external load capacitance on
 VOUT must not exceed 100 pF, and VOUT must not be driven back into the
 regulator: above about 200 pF, or with current pushed into VOUT at no load,
 the phase margin falls below 45 deg. The 150 pF output capacitor is on chip.
-VREF may slew at up to 0.1 V/us, where VOUT lags it by about 10 mV. Above
-about 0.2 V/us the lag reaches the gate drive's dead band, and VOUT rings by
-up to 12 mV peak to peak while VREF falls (0.3 V/us, tt, no load).
+VREF may slew at up to 0.05 V/us, where VOUT lags it by at most 10 mV. From
+about 0.2 V/us the lag reaches the gate drive's dead band, and VOUT rings by a
+few millivolts while VREF falls (5.8 mV peak to peak at 0.2 V/us, ss_cold, no
+load).
 
 The circuit is hand-written SPICE, one block a file in `cells/`, on the
 kit's sg13_hv devices, rppd resistors and MIM capacitors. Devices are sized
@@ -71,14 +72,23 @@ current.
 ![pt_cgm layout](doc/img/pt_cgm_layout.png)
 
 The input stage is drawn as the figure shows: each pair shares one row with
-its selector devices, common-centroid with dummies at both ends, the p row in
-an n-well tied to CSP, the p tail in its own n-well on VIN, and a substrate
-tie ring around the n rows. It is 97.9 um by 50.0 um.
+its selector devices, common-centroid, and each row is two PCells that end in
+dummies on their own drains, so both halves of a pair have the same
+neighbours. The drain buses run CSN, DN1, SEL, DN2 with the selector's straps
+over both drains, so each pair's two drains carry the same extracted
+capacitance within 1.7 %. The p row sits in an n-well tied to CSP, the p tail
+in its own n-well on VIN, and a substrate tie ring surrounds the n rows. It
+is 109.7 um by 51.1 um.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 7496872, the
-last commit that changed a cell, bench, model or configuration. The
+The figures below come from `.ci/run` on a fresh clone of commit 1bc1319,
+where it passed with every configuration at SIGNOFF PASS. The next commit,
+0fe4301, is the last that changed a cell, bench or configuration: it rated
+the VREF slew at 0.05 V/us instead of 0.1 V/us in the vramp bench, and
+changed only comments and the sign-off's unit keys besides. The two vramp
+rows marked 0fe4301 come from `signoff sim signoff/protrack.toml vramp` at
+each corner in a fresh clone of 0fe4301, where `.ci/run` also passed. The
 [datasheet](doc/datasheet.rst) gives the same figures with the main curves, the
 pins and operating conditions, and the changes from the published input
 stage.
@@ -86,67 +96,93 @@ Every whole-regulator figure was simulated with the input stage extracted from
 its layout (capacitance only) and the other blocks as schematic (transistor
 netlists with junction areas and estimated wire loads), and is the worst over
 the five corners of `signoff/protrack.limits.toml`, as printed by `signoff run
-signoff/protrack.toml`. The row gm_flat (core) comes from `signoff run
-signoff/protrack_core.toml`, which judges the extracted input stage alone, with
-the gain stage and the bias as schematic around it. The bench that makes each
-figure is named in the row's figure (bench.figure).
+signoff/protrack.toml`. The sign-off's own table says "met on the schematic"
+for these rows, because it names a configuration that holds any schematic
+block that way; the input stage in those runs is still its extracted layout
+(the cell's `layout` key in `signoff/protrack.toml`, and the sign-off's note
+that lists only the other blocks as simulated from their netlists). The rows
+marked (core) come from `signoff run signoff/protrack_core.toml`, which judges
+the extracted input stage alone, with the gain stage and the bias as
+schematic around it. The bench that makes each figure is named in the row's
+figure (bench.figure).
 
 | row | figure | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
 | gm_flat | gm.dev_pct | <= 15 % | 10.02 % | ff_hot vdd=3.6 | extracted core | met |
 | gm_flat_stretch | gm.dev_pct | <= 8 % | 10.02 % | ff_hot vdd=3.6 | extracted core | missed (stretch) |
-| phase_margin | loop.pm_deg | >= 45 deg | 65.59 deg | ff_hot iload=0 refpos=1 | extracted core | met |
-| dropout | dropout.dropout_mv | <= 300 mV | 152.1 mV | ss_hot vdd=2.4 | extracted core | met |
-| tracking | track.err_mv | -15 to 15 mV | 11.76 mV | ff_cold refpos=0 3 sigma of 30 samples | extracted core | met |
-| quiescent | iq.iq_ua | <= 120 uA | 94.61 uA | tt | extracted core | met |
-| undershoot | step.undershoot_mv | <= 200 mV | 37.79 mV | ss_hot refpos=1 | extracted core | met |
-| psrr_10k | psrr.psrr_10k_db | >= 40 dB | 42.94 dB | ff_hot refpos=0 | extracted core | met |
-| psrr_1m_stretch | psrr.psrr_1m_db | >= 25 dB | 9.673 dB | ss_hot refpos=0 | extracted core | missed (stretch) |
+| phase_margin | loop.pm_deg | >= 45 deg | 63.56 deg | ff_hot iload=0 refpos=1 | extracted core | met |
+| dropout | dropout.dropout_mv | <= 300 mV | 151.3 mV | ss_hot vdd=2.4 | extracted core | met |
+| tracking | track.err_mv | -15 to 15 mV | 8.794 mV | ff_hot refpos=1, 3sigma of 30 samples | extracted core | met |
+| quiescent | iq.iq_ua | <= 120 uA | 100.4 uA | tt | extracted core | met |
+| undershoot | step.undershoot_mv | <= 200 mV | 37.81 mV | ss_hot refpos=1 | extracted core | met |
+| psrr_10k | psrr.psrr_10k_db | >= 40 dB | 45.86 dB | ss_hot refpos=0 | extracted core | met |
+| psrr_1m_stretch | psrr.psrr_1m_db | >= 25 dB | 9.864 dB | ss_hot refpos=0 | extracted core | missed (stretch) |
 | startup_bias | start.bias_ua | >= 0.5 uA | 1.98 uA | ss_cold refpos=1 | extracted core | met |
-| startup_settle | start.settle_mv | -15 to 15 mV | 4.841 mV | ff_cold refpos=1 | extracted core | met |
-| startup_overshoot | start.overshoot_mv | <= 100 mV | 177 mV | ff_hot refpos=1 | extracted core | missed, open |
-| function_typical | func.err_mv | <= 15 mV | 3.489 mV | tt | extracted core | met |
-| function | func.err_mv | <= 15 mV | 5.89 mV | ff_cold | extracted core | met |
-| model_agreement | model.agree_mv | <= 3 mV | 0.1785 mV | ff_hot | model and extracted core | met |
-| release_ripple (own) | step.ripple_mv | <= 1 mV | 1.127e-07 mV | ff_cold refpos=1 | extracted core | met |
-| startup_settle_noload (own) | start.settle_mv | -15 to 15 mV | 7.168 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
-| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 216.7 mV | ff_hot loaded=0 refpos=1 | extracted core | missed, open |
-| phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 54.48 deg | ff_hot 100 pF iload=0 refpos=1 | extracted core | met |
-| undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 40.75 mV | ss_hot 100 pF refpos=1 | extracted core | met |
-| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 177.5 mV | ff_hot 100 pF refpos=1 | extracted core | missed, open |
-| gain_margin (own) | loop.gain_margin_db | >= 10 dB | 14.52 dB | ff_cold iload=0.001 refpos=1 | extracted core | met |
-| gain_margin_cload (own) | loop.gain_margin_db | >= 10 dB | 15.35 dB | ff_cold 100 pF iload=0.005 refpos=0 | extracted core | met |
-| release_overshoot (own) | step.release_overshoot_mv | <= 200 mV | 59.51 mV | ss_hot refpos=0 | extracted core | met |
-| tracking_load (own) | track.err_mv | -15 to 15 mV | 7.167 mV | ff_hot iload=0 refpos=1 | extracted core | met |
-| model_systematic (own) | model.sys_mv | -15 to 15 mV | 4.811 mV | ff_cold | model | met |
-| op_bias_loop (own) | loop.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 refpos=1 | extracted core | met |
-| op_gate_loop (own) | loop.vsg_mv | 300 to 2000 mV | 459.3 mV | ff_hot iload=0 refpos=0 | extracted core | met |
+| startup_settle | start.settle_mv | -15 to 15 mV | 2.297 mV | ff_hot refpos=1 | extracted core | met |
+| startup_overshoot | start.overshoot_mv | <= 100 mV | 52.41 mV | ff_hot refpos=1 | extracted core | met |
+| function_typical | func.err_mv | <= 15 mV | 2.502 mV | tt | extracted core | met |
+| function | func.err_mv | <= 15 mV | 3.368 mV | ff_hot | extracted core | met |
+| model_agreement | model.agree_mv | <= 3 mV | 0.0667 mV | ss_cold | model and extracted core | met |
+| release_ripple (own) | step.ripple_mv | <= 1 mV | 0.0002231 mV | ss_cold refpos=1 | extracted core | met |
+| startup_settle_noload (own) | start.settle_mv | -15 to 15 mV | 3.149 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
+| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 65.94 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
+| phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 51.92 deg | ff_hot cload=1e-10 iload=0 refpos=1 | extracted core | met |
+| undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 40.67 mV | ss_hot cload=1e-10 refpos=1 | extracted core | met |
+| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 52.84 mV | ff_hot cload=1e-10 refpos=1 | extracted core | met |
+| gain_margin (own) | loop.gain_margin_db | >= 10 dB | 13.12 dB | ss_cold iload=0.005 refpos=0 | extracted core | met |
+| gain_margin_cload (own) | loop.gain_margin_db | >= 10 dB | 13.66 dB | ss_cold cload=1e-10 iload=0.005 refpos=0 | extracted core | met |
+| release_overshoot (own) | step.release_overshoot_mv | <= 200 mV | 59.64 mV | ss_hot refpos=0 | extracted core | met |
+| tracking_load (own) | track.err_mv | -15 to 15 mV | 3.149 mV | ff_hot iload=0 refpos=1 | extracted core | met |
+| dropout_recovery (own) | recover.overshoot_mv | <= 100 mV | 80.9 mV | ff_hot iload=0 refpos=1 | extracted core | met |
+| op_bias_recover (own) | recover.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 refpos=1 | extracted core | met |
+| op_gate_recover (own) | recover.vsg_mv | 300 to 2000 mV | 471.1 mV | ff_hot iload=0 refpos=1 | extracted core | met |
+| dropout_recovery_settle (own) | recover.settle_mv | -15 to 15 mV | 3.149 mV | ff_hot iload=0 refpos=1 | extracted core | met |
+| startup_ring (own) | start.ring_mv | <= 300 mV | 127.2 mV | ff_cold refpos=1 | extracted core | met |
+| startup_ring_noload (own) | start.ring_mv | <= 300 mV | 62.06 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
+| startup_ring_cload (own) | start.ring_mv | <= 300 mV | 148.5 mV | ff_cold cload=1e-10 refpos=1 | extracted core | met |
+| slowstart_hold (own) | slowstart.sunlow_mv | <= 50 mV | 1.222 mV | ff_hot refpos=1 | extracted core | met |
+| slowstart_sun (own) | slowstart.sun_vin_mv | >= 1500 mV | 1613 mV | ff_hot refpos=0 | extracted core | met |
+| slowstart_overshoot (own) | slowstart.overshoot_mv | <= 100 mV | 9.243 mV | ff_cold refpos=1 | extracted core | met |
+| slowstart_settle (own) | slowstart.settle_mv | -15 to 15 mV | 2.297 mV | ff_hot refpos=1 | extracted core | met |
+| psrr_10k_5ma (own) | psrr.psrr_10k_db | >= 40 dB | 43.39 dB | ss_hot iload=0.005 refpos=1 | extracted core | met |
+| drive_idle (own) | track.drive_na | <= 100 nA | 20.8 nA | ff_hot refpos=1 sample 27 | extracted core | met |
+| vramp_ring (own) | vramp.ramp_pp_mv | <= 5 mV | 0.5992 mV | ss_hot iload=0 | extracted core, commit 0fe4301 | met |
+| vramp_lag (own) | vramp.lag_mv | <= 15 mV | 7.488 mV | ss_hot iload=0 | extracted core, commit 0fe4301 | met |
+| op_bias_vramp (own) | vramp.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 | extracted core | met |
+| op_gate_vramp (own) | vramp.vsg_mv | 300 to 2000 mV | 471.1 mV | ff_hot iload=0 | extracted core | met |
+| model_systematic (own) | model.sys_mv | -15 to 15 mV | 2.256 mV | ff_hot | model | met |
+| op_bias_loop (own) | loop.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold cload=1e-10 iload=0.005 refpos=1 | extracted core | met |
+| op_gate_loop (own) | loop.vsg_mv | 300 to 2000 mV | 459.3 mV | ff_hot cload=0 iload=0 refpos=0 | extracted core | met |
 | op_bias_track (own) | track.op_bias_ua | >= 0.5 uA | 1.626 uA | ss_cold refpos=0.5 sample 11 | extracted core | met |
-| op_gate_track (own) | track.vsg_mv | 300 to 2000 mV | 746 mV | ff_hot refpos=0 sample 14 | extracted core | met |
-| op_bias_psrr (own) | psrr.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold refpos=1 | extracted core | met |
-| op_gate_psrr (own) | psrr.vsg_mv | 300 to 2000 mV | 749.4 mV | ff_hot refpos=0 | extracted core | met |
+| op_gate_track (own) | track.vsg_mv | 300 to 2000 mV | 745.5 mV | ff_hot refpos=0 sample 17 | extracted core | met |
+| op_bias_psrr (own) | psrr.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 refpos=1 | extracted core | met |
+| op_gate_psrr (own) | psrr.vsg_mv | 300 to 2000 mV | 749.3 mV | ff_hot iload=0.001 refpos=0 | extracted core | met |
 | op_bias_step (own) | step.op_bias_ua | >= 0.5 uA | 1.752 uA | ss_cold refpos=1 | extracted core | met |
 | op_gate_step (own) | step.vsg_mv | 300 to 2000 mV | 523.8 mV | ff_hot refpos=0 | extracted core | met |
 | op_bias_func (own) | func.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold | extracted core | met |
-| op_gate_func (own) | func.vsg_mv | 300 to 2000 mV | 749.4 mV | ff_hot | extracted core | met |
+| op_gate_func (own) | func.vsg_mv | 300 to 2000 mV | 749.3 mV | ff_hot | extracted core | met |
 | gm_flat (core) | gm.dev_pct | <= 15 % | 10.02 % | ff_hot vdd=3.6 | extracted core alone | met |
+| dn_cap_match (core) | drain_cap.dn_mismatch_pct | <= 10 % | 1.038 % | ss_hot | extracted core alone | met |
+| dp_cap_match (core) | drain_cap.dp_mismatch_pct | <= 10 % | 1.745 % | ff_cold | extracted core alone | met |
 
 Rows marked "own" belong to the project's configuration, not to the
-specification's locked limits. The open rows are listed with their reasons in
-`signoff/pending`. The design notes record each attempt at them. The rows
-op_bias_* and op_gate_* hold the bias current and VIN - G at each bench's
-operating point to the running state, because ngspice still finds some
-operating points only through its transient fallback, which the sign-off
-prints as a note for the track bench (14 of its 770 runs) and the func bench
-(1 of 5).
+specification's locked limits. No row is open, and `signoff/pending` is
+empty. The rows op_bias_* and op_gate_* hold the bias current and VIN - G at
+each bench's operating point to the running state, because ngspice still
+finds some operating points only through its transient fallback, which the
+sign-off prints as a note for each such bench (every operating point at
+ss_cold among them). The row drive_idle holds the gate drive's current at
+every operating point of the track bench, 30 mismatch samples included, to
+show that the drive rests there.
 
-At the crossings that the specification's ranges allow, every loop row, the
-PSRR, dropout, undershoot, tracking at the load ends and gm flatness hold;
-the start-up overshoot at VREF = VIN - 0.4 V misses there as at the locked
-corners ([crossings run](doc/crossings.rst)). The two crossings where the
-first, Miller-compensated circuit lost its phase margin are kept as rows in
-`signoff/protrack_crossings.toml`.
+The quiescent current, which the specification bounds at tt only, is 100.4 uA at tt, 68.7 uA at ss_cold, 105.0 uA at ss_hot, 101.2 uA at
+ff_cold and 147.1 uA at ff_hot
+(iq bench at each corner on the same commit). The minimum load follows the
+bias current, so it is largest at ff_hot.
 
+CROSSINGS
+
+## Running it
 ## Running it
 
 You need the IHP SG13G2 PDK with `PDK_ROOT` set to its root (`.ci/run` sets
@@ -191,27 +227,33 @@ kit-rule script, and then `signoff run` on each configuration in `signoff/`.
 The project needs the sign-off command `signoff`, installed on the machine.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`, with its best figure and the
-reason. There are three configurations:
+reason. Every configuration ends SIGNOFF PASS now. There are three
+configurations:
 
 | configuration | kind | what it judges |
 |---|---|---|
 | `signoff/protrack.toml` | models | every row of the specification and the project's own rows on the whole regulator, with the extracted input stage, the model bench, and the fault of the p diode's bias sink |
-| `signoff/protrack_core.toml` | analog | the drawn input stage alone: DRC, LVS, gm flatness on its extraction, the layout fault and the fault of the selector at the published ratio |
+| `signoff/protrack_core.toml` | analog | the drawn input stage alone: DRC, LVS, gm flatness on its extraction, the match of each pair's two drain capacitances (drain_cap bench), the layout fault and the fault of the selector at the published ratio |
 | `signoff/protrack_crossings.toml` | models | the loop rows at the two crossings where the first circuit missed |
 
-In the run of `.ci/run` on a fresh clone of commit 7496872 with an empty HOME,
-the three sign-offs took 276 s, 10 s and 3 s on 8 cores, and the whole of
-`.ci/run` 5 minutes 36 seconds. The configuration `crossings/crossings.toml`
-sits outside `signoff/` on purpose, so that CI does not run it.
+In the run of `.ci/run` on a fresh clone of commit 0fe4301 with an empty HOME,
+the three sign-offs took 1214 s, 20 s and 6 s on 8 cores, and the whole of
+`.ci/run` 22 minutes, within its 30-minute aim (25 minutes 29 seconds for
+1bc1319). The crossings run shared the machine during both. The start bench's 1 ns steps, the
+recovery and slow-ramp benches and the 750 mismatch runs of the track bench
+take most of it. The configuration `crossings/crossings.toml` sits outside
+`signoff/` on purpose, so that CI does not run it.
 
 ## Not met
 
-Every part of the specification is built. The start-up overshoot at
-VREF = VIN - 0.4 V misses its limit at 3.3 V and 3.6 V, as the table shows,
-and recovery from dropout overshoots the same way (216 to 261 mV in a review
-run, with no bench yet). The slew boost that would carry both is not built.
-Both stand in `signoff/pending` with their best figures and reasons, and the
-design notes record three attempts at the start-up overshoot.
+Every row of the specification and every own row is met at the five
+corners. The two stretch rows are missed: PSRR at 1 MHz (9.86 dB at ss_hot), because
+above the 1 to 2 MHz crossover only the output capacitor holds VOUT, and gm
+within 8 % (10.02 % at ff_hot), from the hand-over bumps of this topology.
+The design notes record each attempt, the four at the start-up overshoot
+among them.
+
+RELEASE
 
 ## Licence
 
