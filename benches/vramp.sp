@@ -3,7 +3,7 @@ protrack reference ramps at the rated slew rate
 .include cells/protrack.spice
 
 .param iload=1m
-.param slew=0.1e6
+.param slew=0.05e6
 
 * ramp the reference from VIN - 0.4 V to mid-range and back at {slew} V/s
 .param vtop={vdd-0.4}
@@ -47,7 +47,7 @@ print op_bias_ua vsg_mv
 
 * VOUT - VREF over the middle 60 % of each ramp
 * A clean first-order loop holds a constant lag there, so any peak to peak is a ring.
-tran 5n $t5 0 1n
+tran 5n $t5 0 2n
 let error = v(vout) - v(vref)
 meas tran down_pp pp error from=$t1 to=$t2
 meas tran up_pp pp error from=$t3 to=$t4

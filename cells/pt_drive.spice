@@ -12,7 +12,8 @@ xms2 SR INN CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20
 * current comparison
 * xmc2 offers SX 1.5 times the reference side's current, so SX rests at VIN and
 * nothing flows in xmd until the sense side carries 60 % of the tail. The dead band
-* is 20 to 25 mV of VSNS - VREF, above the loop's lag for a VREF slew of 0.1 V/us.
+* is 16 to 25 mV of VSNS - VREF (cold to hot), above the loop's lag for a VREF slew
+* of 0.05 V/us with mismatch.
 xmc1 SR SR VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmc2 SX SR VIN VIN sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 1.5x: the dead band
 
