@@ -174,10 +174,11 @@ Results
 
 Every figure below comes from ``.ci/run`` on a fresh clone of commit 1bc1319,
 where every configuration ended SIGNOFF PASS, except the two rows of the
-VREF ramp marked 0fe4301. That commit, the last that changed a bench, rated
+VREF ramp marked 6a4e432. That commit, the last that changed a bench, rated
 the VREF slew at 0.05 V/us instead of 0.1 V/us, and those two rows come from
-the vramp bench at each corner in a fresh clone of it, where ``.ci/run``
-passed too. The whole-regulator figures were simulated with the input stage
+the vramp bench at each corner in a fresh clone of it (made and run as
+0fe4301 before it was placed on top of the documentation commits), where
+``.ci/run`` passed too. The whole-regulator figures were simulated with the input stage
 extracted from its layout (capacitance only) and the other blocks as
 schematic (transistor netlists with junction areas and estimated wire loads),
 by ``signoff run signoff/protrack.toml``; each is the worst over the five
@@ -419,13 +420,13 @@ signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
      - <= 5 mV
      - 0.599 mV
      - ss_hot iload=0
-     - extracted core, 0fe4301
+     - extracted core, 6a4e432
      - met
    * - Lag during a 0.05 V/us VREF ramp (own)
      - <= 15 mV
      - 7.488 mV
      - ss_hot iload=0
-     - extracted core, 0fe4301
+     - extracted core, 6a4e432
      - met
    * - Gate drive current at the operating point, 30 samples (own)
      - <= 100 nA

@@ -506,6 +506,16 @@ Attempt 2, a cascode on xmn2
    A gate leg from an inverter of SUN holds the cascode off while SUN is
    low, which also keeps G at VIN on a slow ramp. Kept.
 
+Wire loads of the cascode's nets
+   The cascode's drain NO and its gate CG carry no estimated wire load. 5 fF
+   on each made the 1 ms ramp's transient stop at ff_cold, refpos 1, with
+   "Timestep too small" at 462 us, where VIN is 1.66 V and SUN rises
+   (``.ci/run`` on a fresh clone of commit 472e1a2, not kept). Both nets are
+   short and local, and the devices on them already put several times that
+   on each (xmn2's and xmcas's drains on NO, xmcas's gate on CG), so they
+   were left as they were, and the figures of the README come from the
+   circuit without them.
+
 Open-loop amplifier decks of the model
    With the cascode, G sees several hundred megohms, and the default
    tolerances left the open-loop amplifier's operating point loose by a

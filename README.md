@@ -83,11 +83,13 @@ is 109.7 um by 51.1 um.
 ## Results
 
 The figures below come from `.ci/run` on a fresh clone of commit 1bc1319,
-where it passed with every configuration at SIGNOFF PASS. The next commit,
-0fe4301, is the last that changed a cell, bench or configuration: it rated
+where it passed with every configuration at SIGNOFF PASS. Commit 6a4e432,
+first made and run as 0fe4301 and then placed unchanged on top of the
+documentation commits, is the last that changed a cell, bench or
+configuration: it rated
 the VREF slew at 0.05 V/us instead of 0.1 V/us in the vramp bench, and
 changed only comments and the sign-off's unit keys besides. The two vramp
-rows marked 0fe4301 come from `signoff sim signoff/protrack.toml vramp` at
+rows marked 6a4e432 come from `signoff sim signoff/protrack.toml vramp` at
 each corner in a fresh clone of 0fe4301, where `.ci/run` also passed. The
 [datasheet](doc/datasheet.rst) gives the same figures with the main curves, the
 pins and operating conditions, and the changes from the published input
@@ -146,8 +148,8 @@ figure (bench.figure).
 | slowstart_settle (own) | slowstart.settle_mv | -15 to 15 mV | 2.297 mV | ff_hot refpos=1 | extracted core | met |
 | psrr_10k_5ma (own) | psrr.psrr_10k_db | >= 40 dB | 43.39 dB | ss_hot iload=0.005 refpos=1 | extracted core | met |
 | drive_idle (own) | track.drive_na | <= 100 nA | 20.8 nA | ff_hot refpos=1 sample 27 | extracted core | met |
-| vramp_ring (own) | vramp.ramp_pp_mv | <= 5 mV | 0.5992 mV | ss_hot iload=0 | extracted core, commit 0fe4301 | met |
-| vramp_lag (own) | vramp.lag_mv | <= 15 mV | 7.488 mV | ss_hot iload=0 | extracted core, commit 0fe4301 | met |
+| vramp_ring (own) | vramp.ramp_pp_mv | <= 5 mV | 0.5992 mV | ss_hot iload=0 | extracted core, commit 6a4e432 | met |
+| vramp_lag (own) | vramp.lag_mv | <= 15 mV | 7.488 mV | ss_hot iload=0 | extracted core, commit 6a4e432 | met |
 | op_bias_vramp (own) | vramp.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 | extracted core | met |
 | op_gate_vramp (own) | vramp.vsg_mv | 300 to 2000 mV | 471.1 mV | ff_hot iload=0 | extracted core | met |
 | model_systematic (own) | model.sys_mv | -15 to 15 mV | 2.256 mV | ff_hot | model | met |
@@ -236,7 +238,7 @@ configurations:
 | `signoff/protrack_core.toml` | analog | the drawn input stage alone: DRC, LVS, gm flatness on its extraction, the match of each pair's two drain capacitances (drain_cap bench), the layout fault and the fault of the selector at the published ratio |
 | `signoff/protrack_crossings.toml` | models | the loop rows at the two crossings where the first circuit missed |
 
-In the run of `.ci/run` on a fresh clone of commit 0fe4301 with an empty HOME,
+In the run of `.ci/run` on a fresh clone of commit 0fe4301 (now 6a4e432) with an empty HOME,
 the three sign-offs took 1214 s, 20 s and 6 s on 8 cores, and the whole of
 `.ci/run` 22 minutes, within its 30-minute aim (25 minutes 29 seconds for
 1bc1319). The crossings run shared the machine during both. The start bench's 1 ns steps, the
@@ -253,7 +255,11 @@ within 8 % (10.02 % at ff_hot), from the hand-over bumps of this topology.
 The design notes record each attempt, the four at the start-up overshoot
 among them.
 
-RELEASE
+`signoff run signoff/protrack.toml --release` was run once, in a fresh clone
+of the code of commit 6a4e432 (run before that commit was placed on top of
+the documentation commits; its cells, benches and configuration are the
+same). It ended SIGNOFF PASS with all 51 rows and the planted fault passed
+and nothing open, in 28 minutes while other runs shared the machine.
 
 ## Licence
 
