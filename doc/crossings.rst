@@ -60,10 +60,12 @@ Results
 -------
 
 The table below is the one that ``make crossings`` printed into
-``build/crossings/table.rst`` on commit a70e243, the crossings run. For each
-row it gives the worst figure over the fifteen crossing corners, where it
-falls and the corners where the row missed. All 405 row verdicts were
-measured, and no run failed.
+``build/crossings/table.rst`` on commit 1bc1319, with the gate drive, the
+cascode and the benches recover, vramp and slowstart added to the run. For
+each row it gives the worst figure over the fifteen crossing corners, where
+it falls and the corners where the row missed. The vramp bench ran there at
+0.1 V/us, twice the rating that commit 6a4e432 later set. The run printed 637
+row verdicts and took 113 minutes while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -85,22 +87,22 @@ measured, and no run failed.
      - ss_cold_3v6, ss_hot_3v6, ff_hot_2v4, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold_2v4, sf_hot_2v4, sf_cold_3v6, sf_hot_3v6, fs_hot_2v4, fs_hot_3v6
    * - phase_margin
      - at least 45
-     - 64.47 deg
+     - 63.24 deg
      - ff_hot_2v4
      - none
    * - phase_margin_cload
      - at least 45
-     - 53.05 deg
+     - 51.59 deg
      - ff_hot_2v4
      - none
    * - gain_margin
      - at least 10
-     - 14.03 dB
+     - 12.48 dB
      - ff_cold_wcs
      - none
    * - gain_margin_cload
      - at least 10
-     - 14.58 dB
+     - 13 dB
      - ff_cold_wcs
      - none
    * - op_bias_loop
@@ -115,48 +117,53 @@ measured, and no run failed.
      - none
    * - psrr_10k
      - at least 40
-     - 41.95 dB
+     - 46.39 dB
      - ss_hot_3v6
      - none
    * - psrr_1m_stretch
      - at least 25
-     - 10.12 dB
+     - 10.23 dB
      - ss_hot_3v6
      - ss_cold_3v6, ss_hot_3v6, ff_hot_2v4, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold_2v4, sf_hot_2v4, sf_cold_3v6, sf_hot_3v6, fs_cold_2v4, fs_hot_2v4, fs_cold_3v6, fs_hot_3v6
+   * - psrr_10k_5ma
+     - at least 40
+     - 43.57 dB
+     - ss_hot_3v6
+     - none
    * - op_bias_psrr
      - at least 0.5
-     - 1.907 uA
+     - 1.906 uA
      - ff_cold_wcs
      - none
    * - op_gate_psrr
      - at least 300, at most 2000
-     - 994.7 mV
+     - 1367 mV
      - ss_cold_bcs
      - none
    * - undershoot
      - at most 200
-     - 37.43 mV
+     - 37.37 mV
      - ss_hot_bcs
      - none
    * - release_ripple
      - at most 1
-     - 1.041e-07 mV
-     - ss_hot_3v6
+     - 0.0001983 mV
+     - ss_cold_3v6
      - none
    * - undershoot_cload
      - at most 200
-     - 40.98 mV
+     - 40.86 mV
      - ss_hot_bcs
      - none
    * - release_overshoot
      - at most 200
-     - 56 mV
-     - sf_hot_2v4
+     - 55.86 mV
+     - ss_hot_bcs
      - none
    * - op_bias_step
      - at least 0.5
-     - 1.907 uA
-     - ff_cold_wcs
+     - 1.914 uA
+     - ss_cold_3v6
      - none
    * - op_gate_step
      - at least 300, at most 2000
@@ -170,56 +177,143 @@ measured, and no run failed.
      - none
    * - startup_settle
      - at least -15, at most 15
-     - 4.547 mV
-     - ff_cold_wcs
+     - 2.326 mV
+     - fs_hot_3v6
      - none
    * - startup_overshoot
      - at most 100
-     - 191.1 mV
-     - ff_hot_wcs
-     - ss_cold_3v6, ss_hot_3v6, ff_cold_wcs, ff_hot_wcs, sf_cold_3v6, sf_hot_3v6, fs_cold_3v6, fs_hot_3v6
+     - 56.65 mV
+     - ss_hot_3v6
+     - none
    * - startup_settle_noload
      - at least -15, at most 15
-     - 6.904 mV
-     - ff_hot_wcs
+     - 3.027 mV
+     - fs_hot_3v6
      - none
    * - startup_overshoot_noload
      - at most 100
-     - 233.3 mV
-     - ff_hot_wcs
-     - ss_cold_3v6, ss_hot_3v6, ff_hot_2v4, ff_cold_wcs, ff_hot_wcs, sf_cold_3v6, sf_hot_3v6, fs_cold_3v6, fs_hot_3v6
+     - 70.17 mV
+     - ss_hot_3v6
+     - none
    * - startup_overshoot_cload
      - at most 100
-     - 191.6 mV
+     - 57.23 mV
+     - ss_hot_3v6
+     - none
+   * - startup_ring
+     - at most 300
+     - 256.9 mV
+     - ss_cold_3v6
+     - none
+   * - startup_ring_noload
+     - at most 300
+     - 90.54 mV
+     - ss_cold_bcs
+     - none
+   * - startup_ring_cload
+     - at most 300
+     - 256.8 mV
+     - ss_cold_3v6
+     - none
+   * - dropout_recovery
+     - at most 100
+     - 86.36 mV
+     - ss_hot_3v6
+     - none
+   * - op_bias_recover
+     - at least 0.5
+     - 1.906 uA
+     - ff_cold_wcs
+     - none
+   * - op_gate_recover
+     - at least 300, at most 2000
+     - 753.8 mV
+     - ss_cold_bcs
+     - none
+   * - dropout_recovery_settle
+     - at least -15, at most 15
+     - 3.027 mV
+     - fs_hot_3v6
+     - none
+   * - vramp_ring
+     - at most 5
+     - 1.216 mV
+     - sf_cold_2v4
+     - none
+   * - vramp_lag
+     - at most 15
+     - 13.76 mV
+     - ss_hot_3v6
+     - none
+   * - op_bias_vramp
+     - at least 0.5
+     - 1.906 uA
+     - ff_cold_wcs
+     - none
+   * - op_gate_vramp
+     - at least 300, at most 2000
+     - 753.8 mV
+     - ss_cold_bcs
+     - none
+   * - slowstart_hold
+     - at most 50
+     - 0.3551 mV
      - ff_hot_wcs
-     - ss_cold_3v6, ss_hot_3v6, ff_cold_wcs, ff_hot_wcs, sf_cold_3v6, sf_hot_3v6, fs_cold_3v6, fs_hot_3v6
+     - none
+   * - slowstart_sun
+     - at least 1500
+     - 1519 mV
+     - ff_hot_wcs
+     - none
+   * - slowstart_overshoot
+     - at most 100
+     - 10.88 mV
+     - ff_cold_wcs
+     - none
+   * - slowstart_settle
+     - at least -15, at most 15
+     - 2.326 mV
+     - fs_hot_3v6
+     - none
    * - tracking_load
      - at least -15, at most 15
-     - 6.904 mV
-     - ff_hot_wcs
+     - 3.027 mV
+     - fs_hot_3v6
      - none
    * - dropout
      - at most 300
-     - 153.3 mV
+     - 152.4 mV
      - ss_hot_bcs
      - none
    * - quiescent
      - at most 120
-     - 127.6 uA
+     - 135.5 uA
      - ff_hot_2v4
      - ff_hot_2v4, ss_hot_bcs, sf_hot_3v6, fs_hot_3v6
 
-Only the start-up overshoot at VREF = VIN - 0.4 V misses among the binding
-rows, as it does at the locked corners, and it stays open in
-``signoff/pending``. The quiescent row is bounded by the specification at
-the typical corner only, so its figures at the crossings (up to 127.6 uA at
-ff, 2.4 V, 125 C, where the minimum load follows the higher bias current) are
-recorded here and gate nothing. The two stretch rows miss as they do at the
-locked corners.
+No binding row of the specification or of the project misses at a crossing.
+The four misses that the run lists are the quiescent row, which the
+specification bounds at the typical corner only: 135.5 uA at ff, 2.4 V,
+125 C, 134.8 uA at ss, 2.4 V, 125 C with bcs passives, and 129.1 uA and
+128.1 uA at sf and fs, 3.6 V, 125 C, where the minimum load follows the
+higher bias current. The two stretch rows miss as they do at the locked
+corners.
 
-The gm flatness at the n-against-p crossings, which the pairs' beta matching
-sets, is 8.86 % at sf and 10.05 % at fs (125 C, 3.6 V), against 10.02 % at
-ff_hot.
+Eight rows were not measured, and they are listed here as misses of the run:
+
+- The step bench at ff with wcs passives, -40 C, 3.6 V, VREF 0.4 V (with and
+  without 100 pF) found no operating point ("Transient op failed, timestep
+  too small"), so undershoot, undershoot_cload, release_overshoot,
+  release_ripple, op_bias_step and op_gate_step have no figure there. The
+  step bench's seed has the gate at VIN - 0.9 V, and the operating point at
+  these corners is not found from it. Not mended.
+- startup_ring and startup_ring_cload at ss with bcs passives, 2.4 V, 125 C
+  printed 5.7 mV and 5.6 mV, which the sign-off's unit check doubted at
+  that commit. The start bench now declares ``ring_mv`` as printed
+  (commit 6a4e432).
+
+The largest start-up ring with 100 pF, 256.8 mV at ss, 3.6 V, -40 C, is
+within its 300 mV row but close to it.
 
 Earlier runs
 ------------
@@ -230,6 +324,14 @@ Earlier runs
 
    * - Run
      - Result
+   * - ``make crossings`` on commit a70e243, the circuit before the gate
+       drive
+     - All 405 row verdicts were measured and no run failed. Only the
+       start-up overshoot at VREF = VIN - 0.4 V missed among the binding
+       rows, as at the locked corners. PSRR at 10 kHz was 41.95 dB at ss,
+       3.6 V, 125 C, the phase margin at least 64.47 deg and the gain margin
+       at least 14.03 dB. The gm flatness at the n-against-p crossings was
+       8.86 % at sf and 10.05 % at fs (125 C, 3.6 V).
    * - Loop bench at every crossing on commit 362aabf (the Miller-compensated
        circuit, with the current loop deck), by hand
      - The phase margin missed at ff with wcs passives, -40 C, 3.6 V, 5 mA,

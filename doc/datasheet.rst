@@ -552,7 +552,7 @@ n-to-p beta matching over this kit's corners
    the area that their offset needs. The kit's sf and fs corners move the
    n-to-p ratio as the paper's study does: the gm flatness is 8.86 % at sf
    and 10.05 % at fs (125 C, 3.6 V), against 10.02 % at the locked ff_hot
-   corner (the crossings run recorded in ``doc/crossings.rst``). The gain
+   corner (the crossings run of commit a70e243 recorded in ``doc/crossings.rst``). The gain
    stage's MOS-R mirrors at g_m R near 1.5 lower this sensitivity, as the
    paper's section III describes.
 

@@ -86,9 +86,9 @@ The figures below come from `.ci/run` on a fresh clone of commit 1bc1319,
 where it passed with every configuration at SIGNOFF PASS. Commit 6a4e432,
 first made and run as 0fe4301 and then placed unchanged on top of the
 documentation commits, is the last that changed a cell, bench or
-configuration: it rated
-the VREF slew at 0.05 V/us instead of 0.1 V/us in the vramp bench, and
-changed only comments and the sign-off's unit keys besides. The two vramp
+configuration: it rated the VREF slew at 0.05 V/us instead of 0.1 V/us in
+the vramp bench, and changed only comments and the sign-off's unit keys
+besides. The two vramp
 rows marked 6a4e432 come from `signoff sim signoff/protrack.toml vramp` at
 each corner in a fresh clone of 0fe4301, where `.ci/run` also passed. The
 [datasheet](doc/datasheet.rst) gives the same figures with the main curves, the
@@ -177,14 +177,24 @@ ss_cold among them). The row drive_idle holds the gate drive's current at
 every operating point of the track bench, 30 mismatch samples included, to
 show that the drive rests there.
 
-The quiescent current, which the specification bounds at tt only, is 100.4 uA at tt, 68.7 uA at ss_cold, 105.0 uA at ss_hot, 101.2 uA at
-ff_cold and 147.1 uA at ff_hot
-(iq bench at each corner on the same commit). The minimum load follows the
-bias current, so it is largest at ff_hot.
+The quiescent current, which the specification bounds at tt only, is
+100.4 uA at tt, 68.7 uA at ss_cold, 105.0 uA at ss_hot, 101.2 uA at ff_cold
+and 147.1 uA at ff_hot (`signoff sim` of the iq bench at each corner on
+commit 1bc1319). The minimum load follows the bias current, so it is largest
+at ff_hot.
 
-CROSSINGS
+At the fifteen crossings that the specification's ranges allow, every
+binding row that was measured holds ([crossings run](doc/crossings.rst) on
+commit 1bc1319): phase margin at least 63.2 deg (51.6 deg with 100 pF), gain
+margin at least 12.5 dB, PSRR at 10 kHz at least 46.4 dB, start-up overshoot
+at most 70.2 mV and recovery overshoot at most 86.4 mV (both at ss, 3.6 V,
+125 C), and the VREF ramp at 0.1 V/us rings by at most 1.2 mV. The step
+bench found no operating point at ff with wcs passives, -40 C, VREF 0.4 V,
+so its six rows have no figure at that crossing; this is listed in the
+crossings record and not mended. The two crossings where the first,
+Miller-compensated circuit lost its phase margin are kept as rows in
+`signoff/protrack_crossings.toml`.
 
-## Running it
 ## Running it
 
 You need the IHP SG13G2 PDK with `PDK_ROOT` set to its root (`.ci/run` sets
