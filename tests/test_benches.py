@@ -176,6 +176,15 @@ def test_slowstart_window_ends_at_the_last_rise_of_sun(tmp_path):
     assert figures["sunlow_mv"] == pytest.approx(1500.0, abs=5.0)
 
 
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_vramp_lag_and_ring(tmp_path, offset):
+    # The stub follows VREF with a fixed offset and a 1 MHz ripple of 2 mV amplitude.
+    params = regulator(stub_offset=offset, stub_ripple=2e-3, stub_ripple_at=0)
+    figures = run_bench("vramp", "stub_regulator.spice", params, tmp_path)
+    assert figures["lag_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["ramp_pp_mv"] == pytest.approx(4.0, rel=0.02)
+
+
 def test_slowstart_fails_where_sun_never_rises(tmp_path):
     with pytest.raises((RuntimeError, KeyError)):
         figures = run_bench("slowstart", "stub_regulator.spice", regulator(stub_sun_vin=5.0), tmp_path)
