@@ -5,7 +5,7 @@ protrack input stage drain capacitance
 
 * supply and bias
 vsup vin 0 {vdd}
-xbias vin 0 bn bp sun pt_bias
+xbias vin 0 bn bp sun vin 0 pt_bias
 
 * inputs through 1 kohm from the common mode
 vcm cm 0 {vdd/2}
@@ -14,7 +14,7 @@ rinn cm inn 1k
 
 * twin stage into the gain stage, for the drain voltages
 xtwin vin 0 inp inn bn bp tn1 tn2 tp1 tp2 pt_cgm
-xgain vin 0 bn bp sun tn1 tn2 tp1 tp2 out pt_gain
+xgain vin 0 bn bp sun vin tn1 tn2 tp1 tp2 out pt_gain
 vout out 0 {vdd-1}
 
 * measured stage, each drain held by a source

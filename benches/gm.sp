@@ -5,7 +5,7 @@ protrack input stage gm over the reference range
 
 * supply and bias
 vsup vin 0 {vdd}
-xbias vin 0 bn bp sun pt_bias
+xbias vin 0 bn bp sun vin 0 pt_bias
 
 * inputs through 1 kohm, differential split evenly
 vcm cm 0 1
@@ -21,7 +21,7 @@ vadn2 dn2g dn2 0
 vadp1 dp1 dp1g 0
 vadp2 dp2 dp2g 0
 vagain vin vgain 0
-xgain vgain 0 bn bp sun dn1g dn2g dp1g dp2g out pt_gain
+xgain vgain 0 bn bp sun vgain dn1g dn2g dp1g dp2g out pt_gain
 vout out 0 {vdd-1}
 
 .control

@@ -10,8 +10,20 @@ rsup vsup vin 1
 vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
 rref vrefs vref 1k
 
+* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM code 0
+vdvdd dvdds 0 {dvdd}
+rdvdd dvdds dvdd 10
+ven ens 0 {dvdd}
+ren ens en 500
+rt0 trim0 0 500
+rt1 trim1 0 500
+rt2 trim2 0 500
+rt3 trim3 0 500
+rt4 trim4 0 500
+rt5 trim5 0 500
+
 * load 1 mA at the final output
-xdut vin 0 vref vout vout protrack
+xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
 rload vout 0 {(0.4 + refpos*(vdd-0.8))/1m}
 
 * copy the bias current with one NMOS unit
@@ -36,6 +48,10 @@ meas tran vout_low max v(vout) from=0 to=$&sun_rise
 meas tran vin_sun find v(vin) at=$&sun_rise
 let sunlow_mv = 1000*vout_low
 let sun_vin_mv = 1000*vin_sun
-print bias_ua settle_mv overshoot_mv sunlow_mv sun_vin_mv
+
+* highest SUN while the bias copy carries less than 0.5 uA, where SUN must stay low
+let bias_dead = i(vbias) lt 0.5u
+let sun_dead_mv = 1000*vecmax(v(xdut.sun)*bias_dead)
+print bias_ua settle_mv overshoot_mv sunlow_mv sun_vin_mv sun_dead_mv
 .endc
 .end

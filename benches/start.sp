@@ -12,8 +12,20 @@ rsup vsup vin 1
 vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
 rref vrefs vref 1k
 
+* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM code 0
+vdvdd dvdds 0 {dvdd}
+rdvdd dvdds dvdd 10
+ven ens 0 {dvdd}
+ren ens en 500
+rt0 trim0 0 500
+rt1 trim1 0 500
+rt2 trim2 0 500
+rt3 trim3 0 500
+rt4 trim4 0 500
+rt5 trim5 0 500
+
 * load 1 mA at the final output, or nothing
-xdut vin 0 vref vout vout protrack
+xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
 rload vout 0 {loaded > 0.5 ? (0.4 + refpos*(vdd-0.8))/1m : 1e12}
 cext vout 0 {cload + 1e-18}
 

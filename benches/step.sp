@@ -11,13 +11,25 @@ rsup vsup vin 1
 vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
 rref vrefs vref 1k
 
+* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM code 0
+vdvdd dvdds 0 {dvdd}
+rdvdd dvdds dvdd 10
+ven ens 0 {dvdd}
+ren ens en 500
+rt0 trim0 0 500
+rt1 trim1 0 500
+rt2 trim2 0 500
+rt3 trim3 0 500
+rt4 trim4 0 500
+rt5 trim5 0 500
+
 * step the load 0.1 to 5 mA, then release it to 0
-xdut vin 0 vref vout vout protrack
+xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
 iload vout 0 pwl(0 0.1m 40u 0.1m 41u 5m 100u 5m 101u 0 200u 0)
 cext vout 0 {cload + 1e-18}
 
 * seed the operating point at the running state, with the gate drive idle
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+.nodeset v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 * prove that the operating point is the running state

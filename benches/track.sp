@@ -11,12 +11,24 @@ rsup vsup vin 1
 vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
 rref vrefs vref 1k
 
+* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM code 0
+vdvdd dvdds 0 {dvdd}
+rdvdd dvdds dvdd 10
+ven ens 0 {dvdd}
+ren ens en 500
+rt0 trim0 0 500
+rt1 trim1 0 500
+rt2 trim2 0 500
+rt3 trim3 0 500
+rt4 trim4 0 500
+rt5 trim5 0 500
+
 * tie the sense input to VOUT at the load
-xdut vin 0 vref vout vout protrack
+xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
 iload vout 0 {iload}
 
 * seed the operating point at the running state, with the gate drive idle
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+.nodeset v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 op

@@ -1,5 +1,5 @@
 * protrack bias reference
-.subckt pt_bias VIN VSS BN BP SUN
+.subckt pt_bias VIN VSS BN BP SUN ENH ENL
 
 * beta multiplier core
 * xm1 and xm3 are the NMOS and PMOS units themselves, so BN and BP are exact unit gate voltages.
@@ -12,10 +12,19 @@ xr RS VSS VSS rppd w=1u l=92u $ 24 kohm, 57 mV at I0 = 2.5 uA, tt
 xm3 BP BP VIN VIN sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u $ PMOS unit, gm/ID 15.9 at L 2u, tt
 xm4 BN BP VIN VIN sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 
+* shutdown
+* ENL stops the core and holds START and DET low, so that neither the start-up nor a
+* floating detector can wake the bias; xpwen cuts the pull-up's path as well.
+xbnoff BN ENL VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbpoff BP ENH VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstoff START ENL VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdtoff DET ENL VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * start-up
 * The MIM capacitor lifts START with a fast VIN ramp, because the weak pull-up alone is
 * too slow below threshold. xns holds START low once the core conducts.
-xpw START BN VIN VIN sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ under 0.35 uA at 3.6 V, ff_cold
+xpwen PWS ENL VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpw START BN PWS VIN sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ under 0.35 uA at 3.6 V, ff_cold
 xcs VIN START cap_cmim w=10u l=10u $ 150 fF
 xns START BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sinks I0, 8x the pull-up
 xinj BP START VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls BP low while START is high
@@ -27,6 +36,14 @@ xpt DET BN MID VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 
 xnx DET BN VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I0/8 sink
 xnh HYS BN VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I0/8 more while DET is low, 0.15 V hysteresis
 xsw DET DETB HYS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dead-bias hold
+* With the bias dead at a low VIN, the leakage of xpu beats xnx at hot corners and DET
+* floats high. DEAD rises whenever BN cannot sink a bias unit's current, and then holds
+* DET low, so SUN means that the bias runs.
+xdp DEAD VSS VIN VIN sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.1 to 0.5 uA, a fifth of I0 at most
+xdn DEAD BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ one bias unit
+xdh DET DEAD VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * detector inverter
 xi1p DETB DET VIN VIN sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

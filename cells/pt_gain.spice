@@ -1,6 +1,6 @@
 * protrack MOS-R mirror gain stage
 
-.subckt pt_gain VIN VSS BN BP SUN DN1 DN2 DP1 DP2 OUT
+.subckt pt_gain VIN VSS BN BP SUN ENH DN1 DN2 DP1 DP2 OUT
 
 * p mirror source resistors, 15 kohm
 xrp1 VIN DN1 VSS rppd w=2u l=116u
@@ -11,9 +11,15 @@ xrp2 VIN DN2 VSS rppd w=2u l=116u
 xmp1 GP GP DN1 VIN sg13_hv_pmos w=144u l=1u ng=8 as=32.76p ad=27.36p ps=183.6u pd=147u
 xmp2 OUT GP DN2 VIN sg13_hv_pmos w=144u l=1u ng=8 as=32.76p ad=27.36p ps=183.6u pd=147u
 
+* n mirror ground switch
+* In shutdown the tails are off, but with VREF high and VSNS discharged the n pair, the
+* selector and the p pair still form a path from DN2 to DP1 (28 uA at tt). The switch
+* opens it, and drops a few millivolts, the same for both resistors, while running.
+xmbot VSSM ENH VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
 * n mirror source resistors, 15 kohm
-xrn1 DP1 VSS VSS rppd w=2u l=116u
-xrn2 DP2 VSS VSS rppd w=2u l=116u
+xrn1 DP1 VSSM VSS rppd w=2u l=116u
+xrn2 DP2 VSSM VSS rppd w=2u l=116u
 
 * n mirror
 * gm/ID 21 at 2 I0, L 2u, tt; gm R 1.5
@@ -36,8 +42,9 @@ xmbr PR BN VSS VSS sg13_hv_nmos w=44u l=8u ng=4 as=11.66p ad=8.36p ps=70.24u pd=
 xmpr PR PR VIN VIN sg13_hv_pmos w=192u l=8u ng=8 as=36.48p ad=32.64p ps=220.6u pd=197.28u
 xmbp GN PR VIN VIN sg13_hv_pmos w=384u l=8u ng=16 as=69.77p ad=65.28p ps=427.5u pd=394.4u
 
-* gate hold while SUN is low
+* gate holds while SUN is low and in shutdown
 xmhold OUT SUN VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoff OUT ENH VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * n mirror output cascode
 * Its gate sits two diode drops above VSS, so xmn2's drain stays still while VIN moves.

@@ -39,7 +39,7 @@ def run_bench(bench, stub, params, tmp_path):
 
 
 def regulator(**changes):
-    params = dict(REGULATOR, vdd=3.3, refpos=0.5)
+    params = dict(REGULATOR, vdd=3.3, dvdd=1.2, refpos=0.5)
     params.update(changes)
     return params
 
@@ -77,11 +77,18 @@ def test_func_takes_largest_error_either_sign(tmp_path):
 
 @pytest.mark.parametrize("offset, bump", [(3e-3, 9e-3), (-9e-3, 3e-3)])
 def test_func_picks_worst_in_both_orders(tmp_path, offset, bump):
-    # The bump adds +bump between 20 us and 30 us; the offset holds throughout.
-    params = regulator(stub_offset=offset, stub_bump_scale=bump)
+    # The bump adds +bump between 150 us and 160 us; the offset holds throughout.
+    params = regulator(stub_offset=offset, stub_bump_scale=bump, stub_bump_at=150e-6)
     figures = run_bench("func", "stub_regulator.spice", params, tmp_path)
     worst = max(abs(offset), abs(offset + bump))
     assert figures["err_mv"] == pytest.approx(1000 * worst, rel=0.02)
+
+
+def test_func_leaves_out_the_shutdown_and_restart(tmp_path):
+    # EN is low from 10 us to 30 us; a bump there is not the regulator's error.
+    params = regulator(stub_offset=2e-3, stub_bump_scale=9e-3, stub_bump_at=20e-6)
+    figures = run_bench("func", "stub_regulator.spice", params, tmp_path)
+    assert figures["err_mv"] == pytest.approx(2.0, rel=0.02)
 
 
 def test_dropout_is_the_clip(tmp_path):

@@ -13,8 +13,8 @@ vdiff vout vrefs {vd}
 vcc vout sense 0
 
 * the amplifier with its bias
-xbias vin 0 bn bp sun pt_bias
-xea vin 0 sense vref bn bp sun g sense pt_ea
+xbias vin 0 bn bp sun vin 0 pt_bias
+xea vin 0 sense vref bn bp sun vin g sense 0 0 0 0 0 0 pt_ea
 
 * pass gate load
 * The pass device is not in this block. Its gate is the capacitance that the pass
@@ -26,7 +26,7 @@ cgd g vout {cgd}
 * minimum load as the neighbour of BN
 * Its gate loads BN as in the regulator. Its drain current goes into vdiff unmeasured,
 * because the load block gives that current from BN, VIN and VOUT.
-xload vin 0 vout bn pt_load
+xload vin 0 vout bn 0 pt_load
 
 * estimated wire loads, as in the regulator
 xw1 bn 0 cparasitic c=20f

@@ -6,7 +6,7 @@ vin vin 0 {vdd}
 vbn bn 0 {vbn}
 vout vout 0 {0.4 + refpos*(vdd-0.8)}
 vml vout loadin 0
-xload vin 0 loadin bn pt_load
+xload vin 0 loadin bn 0 pt_load
 
 .control
 set wr_singlescale

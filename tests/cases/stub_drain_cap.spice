@@ -16,7 +16,7 @@ rdp2 DP2 VSS 1meg
 ldn1 DN1 VSS {stub_ldn1}
 .ends pt_cgm
 
-.subckt pt_gain VIN VSS BN BP SUN DN1 DN2 DP1 DP2 OUT
+.subckt pt_gain VIN VSS BN BP SUN ENH DN1 DN2 DP1 DP2 OUT
 r1 VIN DN1 1k
 r2 VIN DN2 1k
 r3 DP1 VSS 1k
@@ -24,7 +24,7 @@ r4 DP2 VSS 1k
 r5 VIN VSS 100k
 .ends pt_gain
 
-.subckt pt_bias VIN VSS BN BP SUN
+.subckt pt_bias VIN VSS BN BP SUN ENH ENL
 r1 VIN BN 100k
 r2 BN VSS 100k
 r3 VIN BP 100k

@@ -11,7 +11,7 @@ bp1 VSS DP1 i = -(stub_gm_p + stub_gm_slope * (v(INP) + v(INN)) / 2) / 2 * (v(IN
 bp2 VSS DP2 i = (stub_gm_p + stub_gm_slope * (v(INP) + v(INN)) / 2) / 2 * (v(INP) - v(INN))
 .ends pt_cgm
 
-.subckt pt_gain VIN VSS BN BP SUN DN1 DN2 DP1 DP2 OUT
+.subckt pt_gain VIN VSS BN BP SUN ENH DN1 DN2 DP1 DP2 OUT
 r1 VIN DN1 1k
 r2 VIN DN2 1k
 r3 DP1 VSS 1k
@@ -19,7 +19,7 @@ r4 DP2 VSS 1k
 r5 VIN VSS 100k
 .ends pt_gain
 
-.subckt pt_bias VIN VSS BN BP SUN
+.subckt pt_bias VIN VSS BN BP SUN ENH ENL
 r1 VIN BN 100k
 r2 BN VSS 100k
 r3 VIN BP 100k

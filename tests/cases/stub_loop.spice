@@ -3,7 +3,7 @@
 * crossing; further poles sit at 1 MHz and 10 MHz, so the phase reaches -180 deg
 * near 3.2 MHz.
 
-.subckt protrack VIN VSS VREF VOUT VSNS
+.subckt protrack VIN VSS VREF VOUT VSNS DVDD EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 g1 VSS X VREF VSNS 1m
 r1 X VSS 1meg
 c1 X VSS 159.15p
@@ -17,6 +17,8 @@ e4 VOUT VSS V VSS 1
 * nets that the bench seeds and probes
 rbp BP VSS 1meg
 rsun SUN VSS 1meg
+renh ENH VSS 1meg
+renl ENL VSS 1meg
 rg G VSS 1meg
 xbias VIN VSS BN stub_bias_unit
 xpass VIN stub_pass

@@ -2,7 +2,7 @@
 * gm 1 mS into 1 Mohm and 159.15 pF gives a 1 MHz integrator crossing, and a second
 * pole at 1 MHz moves the crossing to 786 kHz with 51.8 deg of phase margin.
 
-.subckt protrack VIN VSS VREF VOUT VSNS
+.subckt protrack VIN VSS VREF VOUT VSNS DVDD EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 g1 VSS X VREF VSNS 1m
 r1 X VSS 1meg
 c1 X VSS 159.15p
@@ -13,6 +13,8 @@ e3 VOUT VSS Z VSS 1
 * nets that the bench seeds and probes
 rbp BP VSS 1meg
 rsun SUN VSS 1meg
+renh ENH VSS 1meg
+renl ENL VSS 1meg
 rg G VSS 1meg
 xbias VIN VSS BN stub_bias_unit
 xpass VIN stub_pass

@@ -6,7 +6,7 @@
 * xea.xdrive.xmo carries {stub_drive}. The bump starts at {stub_bump_at} and the
 * ripple at {stub_ripple_at}.
 
-.subckt protrack VIN VSS VREF VOUT VSNS
+.subckt protrack VIN VSS VREF VOUT VSNS DVDD EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 * target and clip
 bt T VSS v = min(v(VREF) + stub_offset + stub_supply_gain * v(VIN) + stub_bump_scale * v(BUMP) + v(BUMP2), v(VIN) - stub_drop)
 rt T VSS 1g
@@ -24,6 +24,8 @@ rbump2 BUMP2 VSS 1g
 rbp BP VSS 1meg
 bsun SUN VSS v = (v(VIN) > stub_sun_vin || (v(VIN) > 0.3 && v(VIN) < stub_sun_glitch)) ? v(VIN) : 0
 rsun SUN VSS 1meg
+renh ENH VSS 1meg
+renl ENL VSS 1meg
 rg G VSS 1meg
 xbias VIN VSS BN stub_bias_unit
 xpass VIN stub_pass

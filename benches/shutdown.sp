@@ -1,0 +1,57 @@
+protrack shutdown from the running state
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param refpos=1
+.param cload=0
+
+* drive supply and reference through their source impedances
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
+rref vrefs vref 1k
+
+* drive the core-domain pins as a 1.2 V CMOS output would: EN falls at 5 us, TRIM code 0
+vdvdd dvdds 0 {dvdd}
+rdvdd dvdds dvdd 10
+ven ens 0 pwl(0 {dvdd} 5u {dvdd} 5.002u 0)
+ren ens en 500
+rt0 trim0 0 500
+rt1 trim1 0 500
+rt2 trim2 0 500
+rt3 trim3 0 500
+rt4 trim4 0 500
+rt5 trim5 0 500
+
+* tie the sense input to VOUT, with the external capacitance and no load
+xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
+cext vout 0 {cload + 1e-18}
+
+* seed the operating point at the running state, with the gate drive idle
+.nodeset v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+
+.control
+* prove that the operating point is the running state
+op
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print op_bias_ua vsg_mv
+
+tran 10n 100u 0 50n
+
+* discharge time from the EN edge to VOUT below 50 mV
+meas tran t_off when v(vout)=50m fall=last
+let off_us = 1e6*(t_off - 5u)
+
+* supply current from VIN and DVDD, the gate and VOUT once shut down
+meas tran i_vin avg i(vsup) from=80u to=100u
+meas tran i_dvdd avg i(vdvdd) from=80u to=100u
+meas tran vout_end avg v(vout) from=80u to=100u
+meas tran g_end avg v(xdut.g) from=80u to=100u
+meas tran vin_end avg v(vin) from=80u to=100u
+let off_ua = -1e6*(i_vin + i_dvdd)
+let vout_off_mv = 1000*vout_end
+let gate_mv = 1000*(vin_end - g_end)
+print off_us off_ua vout_off_mv gate_mv
+.endc
+.end

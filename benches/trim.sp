@@ -1,0 +1,155 @@
+protrack trimmed tracking error at 1 mA
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param iload=1m
+.param drift=0
+
+* drive supply and reference through their source impedances, reference at mid-range
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + 0.5*(vdd-0.8)}
+rref vrefs vref 1k
+
+* drive the core-domain pins as a 1.2 V CMOS output would, TRIM from sources
+vdvdd dvdds 0 {dvdd}
+rdvdd dvdds dvdd 10
+ven ens 0 {dvdd}
+ren ens en 500
+vt0 t0s 0 0
+rt0 t0s trim0 500
+vt1 t1s 0 0
+rt1 t1s trim1 500
+vt2 t2s 0 0
+rt2 t2s trim2 500
+vt3 t3s 0 0
+rt3 t3s trim3 500
+vt4 t4s 0 0
+rt4 t4s trim4 500
+vt5 t5s 0 0
+rt5 t5s trim5 500
+
+* tie the sense input to VOUT at the load
+xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
+iload vout 0 {iload}
+
+* carry the drift switch to the control block
+vdrift ndrift 0 {drift}
+rdrift ndrift 0 1meg
+
+* seed the operating point at the running state, with the gate drive idle
+.nodeset v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+0.5*(vdd-0.8)}
+
+.control
+* keep the search state in the constants plot, which outlives each analysis
+let lo = -32
+let hi = 31
+let code = 0
+let word = 0
+let bit = 0
+let err = 0
+let err_lo = 0
+let err_hi = 0
+let step = 0
+let dvdd_v = 0
+let drift_v = 0
+let vmid = 0
+let vtop = 0
+let vstep = 0
+let vdown = 0
+let trim_code = 0
+let mid_mv = 0
+let cold_mv = 0
+let hot_mv = 0
+
+* untrimmed operating point at mid-range
+op
+let dvdd_v = v(dvdds)
+let drift_v = v(ndrift)
+let vmid = v(vrefs)
+let vtop = v(vsup) - 0.4
+let vstep = (v(vsup) - 0.8)/40
+let vdown = -vstep
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+let untrimmed_mv = 1000*(v(vout)-v(vrefs))
+print op_bias_ua vsg_mv untrimmed_mv
+
+* search the code at mid-range, then try both neighbours and keep the better
+* VOUT rises with the code, so the error is negative below the best code.
+repeat 9
+  let step = step + 1
+  if step le 6
+    let code = floor((lo + hi)/2)
+  end
+  if step eq 7
+    let code = lo
+  end
+  if step eq 8
+    let code = hi
+  end
+  if step eq 9
+    let code = hi
+    if abs(err_lo) le abs(err_hi)
+      let code = lo
+    end
+  end
+
+  * write the code onto the pins as two's complement
+  let word = code + 64*(code lt 0)
+  let bit = word - 2*floor(word/2)
+  alter vt0 dc = dvdd_v*bit
+  let bit = floor(word/2) - 2*floor(word/4)
+  alter vt1 dc = dvdd_v*bit
+  let bit = floor(word/4) - 2*floor(word/8)
+  alter vt2 dc = dvdd_v*bit
+  let bit = floor(word/8) - 2*floor(word/16)
+  alter vt3 dc = dvdd_v*bit
+  let bit = floor(word/16) - 2*floor(word/32)
+  alter vt4 dc = dvdd_v*bit
+  let bit = floor(word/32)
+  alter vt5 dc = dvdd_v*bit
+  op
+  let err = v(vout) - v(vrefs)
+  echo trim step $&step code $&code error $&err
+
+  if step le 6
+    if err lt 0
+      let lo = code
+    else
+      let hi = code
+    end
+  end
+  if step eq 7
+    let err_lo = err
+  end
+  if step eq 8
+    let err_hi = err
+  end
+end
+let trim_code = code
+let mid_mv = 1000*err
+
+* sweep the reference from mid-range to each end with the code kept
+* Both sweeps start where the seeds hold, so neither needs a fresh operating point.
+dc vrefs $&vmid 0.4 $&vdown
+set downplot = $curplot
+dc vrefs $&vmid $&vtop $&vstep
+let err_mv = 1000*max(vecmax(abs(v(vout)-v(vrefs))), vecmax(abs({$downplot}.v(vout)-{$downplot}.v(vrefs))))
+let bottom_mv = 1000*({$downplot}.v(vout)[20]-{$downplot}.v(vrefs)[20])
+let top_mv = 1000*(v(vout)[20]-v(vrefs)[20])
+print trim_code mid_mv bottom_mv top_mv err_mv
+
+* sweep the trimmed part's temperature from 27 C to each end, reference at mid-range
+* Temperature steps keep each point near the last, where one jump loses the operating point.
+if drift_v gt 0.5
+  alter vrefs dc = vmid
+  dc temp 27 -40 -8.375
+  let cold_mv = 1000*(v(vout)[8]-v(vrefs)[8]) - mid_mv
+  dc temp 27 125 12.25
+  let hot_mv = 1000*(v(vout)[8]-v(vrefs)[8]) - mid_mv
+  let drift_mv = max(abs(cold_mv), abs(hot_mv))
+  print cold_mv hot_mv drift_mv
+end
+.endc
+.end

@@ -1,0 +1,72 @@
+protrack trim steps over all 64 codes at 1 mA
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param iload=1m
+
+* drive supply and reference through their source impedances, reference at mid-range
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + 0.5*(vdd-0.8)}
+rref vrefs vref 1k
+
+* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM counting
+* The bits count from 100000 (-32) up to 011111 (31), one code every 4 us from 10 us.
+vdvdd dvdds 0 {dvdd}
+rdvdd dvdds dvdd 10
+ven ens 0 {dvdd}
+ren ens en 500
+vt0 t0s 0 pulse(0 {dvdd} 14u 2n 2n 3.998u 8u)
+rt0 t0s trim0 500
+vt1 t1s 0 pulse(0 {dvdd} 18u 2n 2n 7.998u 16u)
+rt1 t1s trim1 500
+vt2 t2s 0 pulse(0 {dvdd} 26u 2n 2n 15.998u 32u)
+rt2 t2s trim2 500
+vt3 t3s 0 pulse(0 {dvdd} 42u 2n 2n 31.998u 64u)
+rt3 t3s trim3 500
+vt4 t4s 0 pulse(0 {dvdd} 74u 2n 2n 63.998u 128u)
+rt4 t4s trim4 500
+vt5 t5s 0 pwl(0 0 10u 0 10.002u {dvdd} 138u {dvdd} 138.002u 0)
+rt5 t5s trim5 500
+
+* tie the sense input to VOUT at the load
+xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
+iload vout 0 {iload}
+
+* seed the operating point at the running state, with the gate drive idle
+.nodeset v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+0.5*(vdd-0.8)}
+
+.control
+* prove that the operating point is the running state
+op
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print op_bias_ua vsg_mv
+
+tran 20n 266u
+
+* VOUT over the last microsecond of each code, code -32 first
+let level = vector(64)
+let index = 0
+let t_start = 0
+let t_end = 0
+repeat 64
+  let t_end = 14u + 4u*index
+  let t_start = t_end - 1u
+  meas tran v_code avg v(vout) from=$&t_start to=$&t_end
+  let level[index] = v_code
+  let index = index + 1
+end
+
+* steps from one code to the next, and the LSB from the middle codes
+* Beyond VREF by the gate drive's dead band the drive clamps VOUT, so the end codes
+* give smaller steps there, and the range is printed as it is.
+let steps = level[1,63] - level[0,62]
+let step_min_mv = 1000*vecmin(steps)
+let step_max_mv = 1000*vecmax(steps)
+let lsb_mv = 1000*(level[40] - level[24])/16
+let range_low_mv = 1000*(level[0] - level[32])
+let range_high_mv = 1000*(level[63] - level[32])
+print lsb_mv step_min_mv step_max_mv range_low_mv range_high_mv
+.endc
+.end
