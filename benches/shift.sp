@@ -65,7 +65,7 @@ xct4_run t4_run 0 cparasitic c=50f
 xct5_run t5_run 0 cparasitic c=50f
 
 .control
-tran 50n 95u
+tran 100n 95u
 
 * highest ENH or T while VIN ramps with DVDD at 0 V, and ENL after the ramp
 let off_outputs = vector(7)

@@ -7,8 +7,11 @@
 
 .subckt pt_shift VIN VSS DVDD EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ENH ENL T0 T1 T2 T3 T4 T5
 * detector with hysteresis from its own delayed output
-bready READY VSS v = v(VIN) * (((v(DVDD) > stub_det_on) || (v(DVDD) > stub_det_off && v(LAST) > 0.5 * v(VIN))) ? 1 : 0)
-rlast READY LAST 1k
+* The edges are tanh steps 0.2 mV wide, so that the solver resolves the crossings.
+* LAST lags READY by 1 us, far longer than a time step, so that the solver cannot
+* jump to the other state of the loop within one step.
+bready READY VSS v = v(VIN) * 0.5 * (1 + tanh((v(DVDD) - (v(LAST) > 0.5 * v(VIN) ? stub_det_off : stub_det_on)) / 0.2m))
+rlast READY LAST 1meg
 clast LAST VSS 1p
 
 * enable with separate rise and fall delays
@@ -45,7 +48,7 @@ bidvdd DVDD VSS i = v(ENH) > 0.5 * v(VIN) ? stub_iq_dvdd_high : stub_iq_dvdd_low
 .ends pt_shift
 
 .subckt pt_shift_latch VIN VSS DVDD IN READY HOLD Q QB
-bq Q VSS v = v(VIN) * ((v(READY) > 0.5 * v(VIN) && v(HOLD) < 0.5 * v(VIN) && v(IN) > stub_write) ? 1 : 0)
+bq Q VSS v = v(VIN) * ((v(READY) > 0.5 * v(VIN) && v(HOLD) < 0.5 * v(VIN)) ? 0.5 * (1 + tanh((v(IN) - stub_write) / 0.2m)) : 0)
 bqb QB VSS v = v(VIN) - v(Q)
 .ends pt_shift_latch
 
