@@ -5,15 +5,15 @@ protrack with the core domain absent or ramping
 .param refpos=1
 .param ramp=1
 
-* drive supply and reference through their source impedances
-vsup vsup 0 {vdd}
+* ramp the supply over 10 us with DVDD absent, reference already present
+vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vin 1
 vrefs vrefs 0 {0.4 + refpos*(vdd-0.8)}
 rref vrefs vref 1k
 
-* hold DVDD at 0 V, or ramp it from 0 V over 10 us from 5 us
+* hold DVDD at 0 V, or ramp it from 0 V over 10 us from 30 us
 * EN stays low, and TRIM[5] follows DVDD, so the pins ask for shutdown at code -32.
-vdvdd dvdds 0 pwl(0 0 5u 0 15u {ramp > 0.5 ? dvdd : 0})
+vdvdd dvdds 0 pwl(0 0 30u 0 40u {ramp > 0.5 ? dvdd : 0})
 rdvdd dvdds dvdd 10
 ren en 0 500
 rt0 trim0 0 500
@@ -27,18 +27,16 @@ rt5 dvdd trim5 500
 xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
 rload vout 0 {(0.4 + refpos*(vdd-0.8))/1m}
 
-* seed the operating point in shutdown
-.nodeset v(xdut.enh)=0 v(xdut.enl)={vdd} v(xdut.sun)=0 v(xdut.g)={vdd} v(vout)=0
-
 .control
-tran 10n 60u 0 50n
+* start from zero, where the operating point is plain
+tran 10n 80u 0 50n
 
-* VOUT and the gate over the whole run, and the supply current once DVDD is up
-meas tran vout_max max v(vout) from=0 to=60u
+* VOUT over the whole run, the gate once VIN is up, and the supply current once DVDD is up
+meas tran vout_max max v(vout) from=0 to=80u
 let vsg = v(vin) - v(xdut.g)
-meas tran vsg_max max vsg from=0 to=60u
-meas tran i_vin avg i(vsup) from=40u to=60u
-meas tran i_dvdd avg i(vdvdd) from=40u to=60u
+meas tran vsg_max max vsg from=10u to=80u
+meas tran i_vin avg i(vsup) from=60u to=80u
+meas tran i_dvdd avg i(vdvdd) from=60u to=80u
 let vout_max_mv = 1000*vout_max
 let gate_mv = 1000*vsg_max
 let off_ua = -1e6*(i_vin + i_dvdd)

@@ -50,6 +50,9 @@ let bit = 0
 let err = 0
 let err_lo = 0
 let err_hi = 0
+let lo_known = 0
+let hi_known = 0
+let tried = 0
 let step = 0
 let dvdd_v = 0
 let drift_v = 0
@@ -75,13 +78,13 @@ let vsg_mv = 1000*(v(vin)-v(xdut.g))
 let untrimmed_mv = 1000*(v(vout)-v(vrefs))
 print op_bias_ua vsg_mv untrimmed_mv
 
-* search the code at mid-range, then try both neighbours and keep the better
-* VOUT rises with the code, so the error is negative below the best code.
+* search the code at mid-range, binary, keeping the error on each side
+* VOUT rises with the code, so the error is negative below the best code. The ends
+* -32 and 31 are tried only where the search ends beside one of them, and the last
+* step writes the better neighbour without a new operating point.
 repeat 9
   let step = step + 1
-  if step le 6
-    let code = floor((lo + hi)/2)
-  end
+  let code = floor((lo + hi)/2)
   if step eq 7
     let code = lo
   end
@@ -94,46 +97,47 @@ repeat 9
       let code = lo
     end
   end
+  let tried = (step le 6) + (step eq 7)*(lo_known lt 0.5) + (step eq 8)*(hi_known lt 0.5)
 
   * write the code onto the pins as two's complement
-  let word = code + 64*(code lt 0)
-  let bit = word - 2*floor(word/2)
-  alter vt0 dc = dvdd_v*bit
-  let bit = floor(word/2) - 2*floor(word/4)
-  alter vt1 dc = dvdd_v*bit
-  let bit = floor(word/4) - 2*floor(word/8)
-  alter vt2 dc = dvdd_v*bit
-  let bit = floor(word/8) - 2*floor(word/16)
-  alter vt3 dc = dvdd_v*bit
-  let bit = floor(word/16) - 2*floor(word/32)
-  alter vt4 dc = dvdd_v*bit
-  let bit = floor(word/32)
-  alter vt5 dc = dvdd_v*bit
-  op
-  let err = v(vout) - v(vrefs)
-  echo trim step $&step code $&code error $&err
+  if (tried gt 0.5) + (step eq 9)
+    let word = code + 64*(code lt 0)
+    let bit = word - 2*floor(word/2)
+    alter vt0 dc = dvdd_v*bit
+    let bit = floor(word/2) - 2*floor(word/4)
+    alter vt1 dc = dvdd_v*bit
+    let bit = floor(word/4) - 2*floor(word/8)
+    alter vt2 dc = dvdd_v*bit
+    let bit = floor(word/8) - 2*floor(word/16)
+    alter vt3 dc = dvdd_v*bit
+    let bit = floor(word/16) - 2*floor(word/32)
+    alter vt4 dc = dvdd_v*bit
+    let bit = floor(word/32)
+    alter vt5 dc = dvdd_v*bit
+  end
 
-  if step le 6
+  if tried gt 0.5
+    op
+    let err = v(vout) - v(vrefs)
+    echo trim step $&step code $&code error $&err
     if err lt 0
       let lo = code
+      let err_lo = err
+      let lo_known = 1
     else
       let hi = code
+      let err_hi = err
+      let hi_known = 1
     end
-  end
-  if step eq 7
-    let err_lo = err
-  end
-  if step eq 8
-    let err_hi = err
   end
 end
 let trim_code = code
-let mid_mv = 1000*err
 
 * sweep the reference from mid-range to each end with the code kept
 * Both sweeps start where the seeds hold, so neither needs a fresh operating point.
 dc vrefs $&vmid 0.4 $&vdown
 set downplot = $curplot
+let mid_mv = 1000*(v(vout)[0]-v(vrefs)[0])
 dc vrefs $&vmid $&vtop $&vstep
 let err_mv = 1000*max(vecmax(abs(v(vout)-v(vrefs))), vecmax(abs({$downplot}.v(vout)-{$downplot}.v(vrefs))))
 let bottom_mv = 1000*({$downplot}.v(vout)[20]-{$downplot}.v(vrefs)[20])

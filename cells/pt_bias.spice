@@ -37,13 +37,6 @@ xnx DET BN VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 
 xnh HYS BN VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I0/8 more while DET is low, 0.15 V hysteresis
 xsw DET DETB HYS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dead-bias hold
-* With the bias dead at a low VIN, the leakage of xpu beats xnx at hot corners and DET
-* floats high. DEAD rises whenever BN cannot sink a bias unit's current, and then holds
-* DET low, so SUN means that the bias runs.
-xdp DEAD VSS VIN VIN sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.1 to 0.5 uA, a fifth of I0 at most
-xdn DEAD BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ one bias unit
-xdh DET DEAD VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * detector inverter
 xi1p DETB DET VIN VIN sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -51,7 +44,18 @@ xi1n DETB DET VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output NOR of START and DETB
 xo1p SUNP START VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xo2p SUN DETB SUNP VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xo1n SUN START VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xo2n SUN DETB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo2p SUNR DETB SUNP VIN sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow rise into xcsun
+xo1n SUNR START VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo2n SUNR DETB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* rise filter and buffer
+* Below about 0.9 V of VIN the detector's decision rests on leakage and on a bias that is
+* still starting, and DET can rise for a few microseconds at hot corners. The long pull-up
+* charges 1 pF too slowly for such a glitch at that VIN, while at full VIN SUN rises within
+* about 2 us; the fall stays fast.
+xcsun SUNR VSS cap_cmim w=25.8u l=25.8u $ 1 pF
+xb1p SUNRB SUNR VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb1n SUNRB SUNR VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb2p SUN SUNRB VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb2n SUN SUNRB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pt_bias

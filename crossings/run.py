@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
-BENCHES = ["gm", "loop", "psrr", "step", "start", "recover", "vramp", "slowstart", "track", "dropout", "iq"]
+BENCHES = ["gm", "loop", "psrr", "step", "start", "recover", "vramp", "slowstart", "track", "dropout", "iq",
+           "shift", "shutdown", "dvdd", "enable"]
 OUT = Path("build/crossings")
 
 
