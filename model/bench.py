@@ -17,6 +17,17 @@ BENCHES = ROOT / "benches"
 
 REFPOS = [0, 0.25, 0.5, 0.75, 1]
 ENDS = [0, 1]
+ENDS_AND_MIDDLE = [0, 0.5, 1]
+
+# codes at which the amplifier block runs with the DAC's currents, TRIM[5] off and on
+# Above code 8 the gate drive bends F_0, so it gets more knots than F_1, which stays straight.
+TRIM_KNOTS = ([0, 8, 16, 24, 31], [-32, -1])
+
+# sweep steps of those runs
+# The gate swings rail to rail over about 4 mV of input, so 0.5 mV finds the crossing
+# well inside the fine window, and 5 uV still leaves about 20 points for the fit of the offset.
+TRIM_STEPS = (0.5e-3, 5e-6)
+
 LOAD = 1e-3
 VSG0 = 1.0
 STEP = 10e-3
@@ -35,19 +46,29 @@ def complex_column(data, real, imaginary):
     return data[real] + 1j * data[imaginary]
 
 
-def amplifier_dc(work, header, netlist, refpos):
-    """The EA's open-loop curve at VCM = VREF, and the BN that its bias sets."""
+def amplifier_dc(work, header, netlist, refpos, sunk=None, centre=0.0, span=0.3, steps=(100e-6, 2e-6)):
+    """The EA's open-loop curve at VCM = VREF, the BN that its bias sets, and DN1 and DN2 along it.
+
+    sunk is None, or a label and the test currents sunk from DN1 and DN2. steps are those of
+    the coarse sweep over centre +- span and of the fine sweep over 3 mV around its crossing.
+    """
+    params = {"refpos": refpos}
+    tag = ""
+    if sunk:
+        label, params["idn1"], params["idn2"] = sunk
+        tag = f"_{label}"
+
     # find the crossing coarsely, then sweep finely around it
-    centre = 0.0
-    for name, span, step in (("coarse", 0.3, 100e-6), ("fine", 1.5e-3, 2e-6)):
-        folder = work / f"ea_dc_{name}_refpos_{refpos}"
-        params = {"refpos": refpos, "low": centre - span, "high": centre + span, "step": step}
-        log = spice.run(DECKS / "ea_dc.sp", folder, header, netlist, params)
+    for name, width, step in (("coarse", span, steps[0]), ("fine", 1.5e-3, steps[1])):
+        folder = work / f"ea_dc_{name}{tag}_refpos_{refpos}"
+        sweep = {"low": centre - width, "high": centre + width, "step": step}
+        log = spice.run(DECKS / "ea_dc.sp", folder, header, netlist, {**params, **sweep})
         values = spice.figures(log, ["op_bias_ua", "bn_v"])
         check_bias(folder.name, values)
-        curve = spice.table(folder / "ea_dc.txt", ["v-sweep", "vsg"])
+        curve = spice.table(folder / "ea_dc.txt", ["v-sweep", "vsg", "dn1", "dn2"])
         centre = model.input_for_gate(curve["v-sweep"], curve["vsg"], VSG0)
-    return {"vd": curve["v-sweep"], "vsg": curve["vsg"], "bn": values["bn_v"]}
+    return {"vd": curve["v-sweep"], "vsg": curve["vsg"], "bn": values["bn_v"], "dn1": curve["dn1"],
+            "dn2": curve["dn2"]}
 
 
 def load_block(work, header, netlist, refpos, bn):
@@ -79,6 +100,8 @@ def solve_dc(work, header, netlist, refpos):
     swept, swept_up = pass_dc(work, header, netlist, refpos)
     dc = model.solve_tracking(amplifier, swept, swept_up, load["imin"], load["imin_up"], LOAD, STEP, VSG0)
     dc["vd_need"] = model.input_for_gate(amplifier["vd"], amplifier["vsg"], dc["need"])
+    dc["dn1"] = float(np.interp(dc["vd_need"], amplifier["vd"], amplifier["dn1"]))
+    dc["dn2"] = float(np.interp(dc["vd_need"], amplifier["vd"], amplifier["dn2"]))
     order = np.argsort(swept["vsg"])
     dc["vin"] = float(np.interp(dc["need"], swept["vsg"][order], swept["vin_v"][order]))
     dc["load"] = load
@@ -92,6 +115,97 @@ def transistor_track(work, header, netlist, refpos):
     values = spice.figures(log, ["err_mv", "op_bias_ua", "vsg_mv"])
     check_bias(folder.name, values, gate=True)
     return values["err_mv"] * 1e-3
+
+
+def read_dac(log):
+    """The trim DAC's bit currents into DN1 and DN2, in A, less what every bit off leaves there."""
+    names = ["off_dn1_na", "off_dn2_na"] + [f"bit{bit}_{node}_na" for bit in range(6) for node in ("dn1", "dn2")]
+    values = spice.figures(log, names)
+    currents = [[values[f"bit{bit}_{node}_na"] - values[f"off_{node}_na"] for node in ("dn1", "dn2")]
+                for bit in range(6)]
+    return model.bit_currents(1e-9 * np.array(currents))
+
+
+def trim_dac(work, header, netlist, dc):
+    """The DAC block's bit currents with DN1 and DN2 held where the EA block puts them."""
+    folder = work / "trim_dac"
+    log = spice.run(DECKS / "trim_dac.sp", folder, header, netlist, {"vdn1": dc["dn1"], "vdn2": dc["dn2"]})
+    check_bias(folder.name, spice.figures(log, ["op_bias_ua"]))
+    return read_dac(log)
+
+
+def trim_responses(work, header, netlist, refpos, dc, currents):
+    """F_0 and F_1 at one reference point, from the EA block with the DAC's currents at a few codes."""
+    shifts = {0: 0.0}
+    for code in TRIM_KNOTS[0][1:] + TRIM_KNOTS[1]:
+        dn1, dn2 = model.dac_currents(code, currents)
+        amplifier = amplifier_dc(work, header, netlist, refpos, (f"code{code:+d}", dn1, dn2), centre=dc["vos"],
+                                 span=0.08, steps=TRIM_STEPS)
+        vos, _ = model.amplifier_offset(amplifier["vd"], amplifier["vsg"], VSG0)
+        shifts[code] = vos - dc["vos"]
+    return tuple(model.trim_response([model.dac_currents(code, currents)[1] for code in codes],
+                                     [shifts[code] for code in codes]) for codes in TRIM_KNOTS)
+
+
+def trim_gains(currents, responses):
+    """G_DN1, and G_DN2 with TRIM[5] off and on, from the ends of F_0 and F_1 near code 0."""
+    (off_currents, off_shifts), (on_currents, on_shifts) = responses
+    dn1, _ = model.dac_currents(-32, currents)
+    return (model.injection_gain(0.0, on_shifts[0], dn1),
+            model.injection_gain(0.0, off_shifts[1], off_currents[1]),
+            model.injection_gain(on_shifts[0], on_shifts[-1], on_currents[-1] - on_currents[0]))
+
+
+def transistor_trim(work, header, netlist):
+    """The trim bench's search and residual, and the LSB and range of the model's own deck, no mismatch."""
+    folder = work / "trim"
+    log = spice.run(BENCHES / "trim.sp", folder, header, netlist, {"drift": 0})
+    search = spice.figures(log, ["trim_code", "mid_mv", "bottom_mv", "top_mv", "err_mv", "op_bias_ua", "vsg_mv"])
+    check_bias(folder.name, search, gate=True)
+
+    folder = work / "reg_trim"
+    log = spice.run(DECKS / "reg_trim.sp", folder, header, netlist)
+    steps = spice.figures(log, ["lsb_mv", "range_low_mv", "range_high_mv", "op_bias_ua", "vsg_mv"])
+    check_bias(folder.name, steps, gate=True)
+    return {**search, "lsb_mv": steps["lsb_mv"], "range_low_mv": steps["range_low_mv"],
+            "range_high_mv": steps["range_high_mv"]}
+
+
+def solve_trim(work, header, netlist, errors):
+    """The model's trim: LSB and range at mid-range, the code a trim there picks, and its residuals."""
+    by_refpos = {refpos: dc for refpos, dc, _ in errors}
+    mid = by_refpos[0.5]
+    currents = trim_dac(work, header, netlist, mid)
+    points = {refpos: (dc["eps"], dc["t0"], trim_responses(work, header, netlist, refpos, dc, currents))
+              for refpos, dc in by_refpos.items()}
+    levels = model.trim_levels(currents, points[0.5][2], mid["t0"])
+
+    # search the code at mid-range, then keep it over the whole range
+    code, residuals = model.predict_trim(points, currents)
+    return {"currents": currents, "unit": model.unit_current(currents), "points": points,
+            "gains": {refpos: trim_gains(currents, point[2]) for refpos, point in points.items()},
+            "levels": levels, "lsb": model.trim_lsb(levels), "range": model.trim_range(levels),
+            "steps": model.trim_steps(levels), "code": code, "residuals": residuals}
+
+
+def report_trim(trim, trim_tr):
+    """Progress lines of the trim: the DAC, the gains, and each residual beside the transistors'."""
+    currents = trim["currents"]
+    bits = ", ".join(f"{1e9 * dn1:.2f}/{1e9 * dn2:.2f}" for dn1, dn2 in currents)
+    net = [model.net_dac_current(int(code), currents) / trim["unit"] for code in model.CODES]
+    print(f"model: trim DAC: bit currents into DN1/DN2 {bits} nA, unit {trim['unit'] * 1e9:.2f} nA, "
+          f"range {net[0]:+.2f} to {net[-1]:+.2f} units, steps {min(np.diff(net)):.3f} to "
+          f"{max(np.diff(net)):.3f} units", flush=True)
+    for refpos, (gain_dn1, gain_dn2, gain_dn2_on) in trim["gains"].items():
+        print(f"model: refpos {refpos}: G_DN1 {gain_dn1 * 1e-3:+.3f} mV/uA, G_DN2 {gain_dn2 * 1e-3:+.3f} mV/uA "
+              f"({gain_dn2_on * 1e-3:+.3f} with TRIM[5] on), residual {trim['residuals'][refpos] * 1e3:+.3f} mV "
+              f"at code {trim['code']}", flush=True)
+    residuals = ", ".join(f"{trim['residuals'][refpos] * 1e3:+.3f}" for refpos in ENDS_AND_MIDDLE)
+    residuals_tr = ", ".join(f"{trim_tr[name]:+.3f}" for name in ("bottom_mv", "mid_mv", "top_mv"))
+    print(f"model: trim: LSB {trim['lsb'] * 1e3:.4f} mV (transistors {trim_tr['lsb_mv']:.4f}), "
+          f"range {trim['range'][0] * 1e3:+.2f} to {trim['range'][1] * 1e3:+.2f} mV "
+          f"({trim_tr['range_low_mv']:+.2f} to {trim_tr['range_high_mv']:+.2f}), code {trim['code']} "
+          f"({trim_tr['trim_code']:.0f}), residual at refpos 0, 0.5, 1 {residuals} mV ({residuals_tr})", flush=True)
 
 
 def pass_ac(work, header, netlist, refpos, dc):
@@ -214,6 +328,24 @@ def main():
                   f"model {dc['eps'] * 1e3:+.3f} mV, transistors {measured * 1e3:+.3f} mV", flush=True)
         worst = model.agreement([item[1]["eps"] for item in errors], [item[2] for item in errors])
 
+        # offset trim: the model at mid-range and over the reference points, the transistors beside it
+        trim = solve_trim(work, header, netlist, errors)
+        trim_tr = transistor_trim(work, header, netlist)
+        report_trim(trim, trim_tr)
+        np.savetxt(work / "trim_levels.txt", np.column_stack([model.CODES, 1e3 * trim["levels"]]), fmt="%.6e",
+                   header="code model_mv")
+        code_tr = int(round(trim_tr["trim_code"]))
+        if code_tr != trim_tr["trim_code"]:
+            raise spice.SimulationError(f"the trim bench printed the code {trim_tr['trim_code']}")
+        at_code_tr = {refpos: model.trimmed_error(eps, code_tr, trim["currents"], responses, t0)
+                      for refpos, (eps, t0, responses) in trim["points"].items()}
+        trim_agree = model.agreement([at_code_tr[refpos] for refpos in ENDS_AND_MIDDLE],
+                                     [1e-3 * trim_tr[name] for name in ("bottom_mv", "mid_mv", "top_mv")])
+        trimmed = model.worst_magnitude(list(trim["residuals"].values()))
+        if not trim_tr["lsb_mv"] > 0:
+            raise spice.SimulationError(f"the transistors' trim LSB is {trim_tr['lsb_mv']} mV")
+        lsb_gap = trim["lsb"] * 1e3 / trim_tr["lsb_mv"] - 1
+
         # small signal at both reference ends
         psrr_10k, psrr_1m, noise = [], [], []
         psrr_10k_tr, psrr_1m_tr, noise_tr = [], [], []
@@ -249,6 +381,23 @@ def main():
     print(f"psrr_1m_tr_db = {min(psrr_1m_tr):.3f}")
     print(f"noise_uv = {max(noise):.3f}")
     print(f"noise_tr_uv = {max(noise_tr):.3f}")
+
+    # trim, model and transistors
+    print(f"trim_lsb_mv = {trim['lsb'] * 1e3:.4f}")
+    print(f"trim_lsb_tr_mv = {trim_tr['lsb_mv']:.4f}")
+    print(f"trim_lsb_gap_pct = {100 * lsb_gap:.3f}")
+    print(f"trim_range_low_mv = {trim['range'][0] * 1e3:.3f}")
+    print(f"trim_range_low_tr_mv = {trim_tr['range_low_mv']:.3f}")
+    print(f"trim_range_high_mv = {trim['range'][1] * 1e3:.3f}")
+    print(f"trim_range_high_tr_mv = {trim_tr['range_high_mv']:.3f}")
+    print(f"trim_step_min_mv = {trim['steps'][0] * 1e3:.4f}")
+    print(f"trim_step_max_mv = {trim['steps'][1] * 1e3:.4f}")
+    print(f"trim_code = {trim['code']}")
+    print(f"trim_code_tr = {code_tr}")
+    print(f"trim_code_gap = {abs(trim['code'] - code_tr)}")
+    print(f"trimmed_mv = {trimmed * 1e3:.4f}")
+    print(f"trimmed_tr_mv = {trim_tr['err_mv']:.4f}")
+    print(f"trim_agree_mv = {trim_agree * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -44,6 +44,26 @@ mirrors, their resistors and the bias, from .noise):
 
 The pass device's and the minimum load's own current noise are left out: below the
 crossover the loop divides them by T, and above it the output capacitor shunts them.
+
+Offset trim. The DAC block gives the current that each bit k sinks from DN1 and
+from DN2 (TRIM[4:0] 1 to 16 units from DN2, TRIM[5] 32 units from DN1), and code c
+sinks the sums I_DN1(c) and I_DN2(c) of the bits that it switches on. The amplifier
+block, run with those currents sunk from DN1 and DN2 at a few codes, gives the shift
+of its offset V_os against I_DN2, once with TRIM[5] off (F_0, codes 0 to 31) and
+once with it on (F_1, codes -32 to -1). TRIM[5]'s current moves the mirror's
+operating point as well as its offset, so the five low bits do not act alike in the
+two halves of the code range. The loop passes a shift of V_os to VOUT as it passes
+V_os itself:
+
+    dV_os(c)  = F_s(I_DN2(c)),  s = TRIM[5] of c, straight between the codes run
+    eps(c)    = eps + dV_os(c) T_0 / (1 + T_0)
+    LSB       = [eps(8) - eps(-8)] / 16
+
+Near code 0 the gains are G_DN2 = dV_os/dI_DN2 (positive) and G_DN1 = dV_os/dI_DN1
+(negative). From about 10 mV of VOUT - VREF the gate drive starts to hold VOUT
+back, so F_0 bends where F_1 stays straight. A trim at mid-range picks c by the trim
+bench's binary search on eps(c) there, and the residual at each reference point is
+eps(c) with that point's own eps, F_s and T_0.
 """
 
 import numpy as np
@@ -94,9 +114,14 @@ def pass_conductance(vsg, current, vsg_up, current_up, need, step):
     return (at_need(vsg, current) - at_need(vsg_up, current_up)) / step
 
 
+def dc_loop_gain(a0, gm, gds, gl):
+    """T_0 = g_m A_0 / (g_ds + g_L)."""
+    return gm * a0 / (gds + gl)
+
+
 def tracking_terms(vos, a0, vsg0, vsg_need, gm, gds, gl):
     """The three terms of eps: the EA's offset, its gate drive, and the finite loop gain."""
-    t0 = gm * a0 / (gds + gl)
+    t0 = dc_loop_gain(a0, gm, gds, gl)
     offset = vos
     gate_drive = (vsg0 - vsg_need) / a0
     return {"offset": offset, "gate_drive": gate_drive, "loop_gain": -(offset + gate_drive) / (1 + t0)}
@@ -119,7 +144,7 @@ def solve_tracking(amplifier, swept, swept_up, imin, imin_up, load, step, vsg0):
     gds = pass_conductance(swept["vsg"], swept["ipass"], swept_up["vsg"], swept_up["ipass"], need, step)
     terms = tracking_terms(vos, a0, vsg0, need, gm, gds, gl)
     return {"eps": sum(terms.values()), "terms": terms, "vos": vos, "a0": a0, "need": need,
-            "gm": gm, "gds": gds, "gl": gl, "imin": imin}
+            "gm": gm, "gds": gds, "gl": gl, "imin": imin, "t0": dc_loop_gain(a0, gm, gds, gl)}
 
 
 def agreement(model_errors, transistor_errors):
@@ -132,6 +157,172 @@ def agreement(model_errors, transistor_errors):
     if not np.all(np.isfinite(gap)):
         raise ValueError("a tracking error is not finite")
     return float(gap.max())
+
+
+CODES = np.arange(-32, 32)
+
+
+def trim_bits(code):
+    """TRIM[5:0] of a code, two's complement, TRIM[0] first."""
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not -32 <= code <= 31:
+        raise ValueError(f"trim code {code!r} is not an integer from -32 to 31")
+    word = int(code) % 64
+    return [(word >> bit) & 1 for bit in range(6)]
+
+
+def bit_currents(currents):
+    """The trim DAC's table of bit currents, I_DN1,k and I_DN2,k for k = 0 to 5.
+
+    Each row is the current that bit k alone sinks from DN1 and from DN2. Every value
+    must be finite and every bit must sink a positive current in all.
+    """
+    currents = np.asarray(currents, float)
+    if currents.shape != (6, 2) or not np.all(np.isfinite(currents)):
+        raise ValueError(f"the trim DAC needs a finite current into DN1 and DN2 for each of six bits, "
+                         f"not {currents!r}")
+    if not np.all(currents.sum(axis=1) > 0):
+        raise ValueError("a trim bit sinks no current")
+    return currents
+
+
+def unit_current(currents):
+    """I_u, the least-squares fit of I_k = 2^k I_u over the six bits' currents."""
+    weights = 2.0 ** np.arange(6)
+    return float(weights @ bit_currents(currents).sum(axis=1) / (weights @ weights))
+
+
+def dac_currents(code, currents):
+    """I_DN1(c) and I_DN2(c), the sum of the bit currents that the code switches on."""
+    bits = np.array(trim_bits(code), float)
+    dn1, dn2 = bits @ bit_currents(currents)
+    return float(dn1), float(dn2)
+
+
+def net_dac_current(code, currents):
+    """I_DN2(c) - I_DN1(c), the current that raises VOUT; c units on an exact DAC."""
+    dn1, dn2 = dac_currents(code, currents)
+    return dn2 - dn1
+
+
+def injection_gain(vos, vos_sunk, current):
+    """G = dV_os/dI from the EA's offset without and with a current sunk from one node."""
+    if not np.isfinite(vos) or not np.isfinite(vos_sunk) or not (np.isfinite(current) and current > 0):
+        raise ValueError("an injection gain needs two finite offsets and a positive current")
+    return (vos_sunk - vos) / current
+
+
+def trim_response(dn2_currents, shifts):
+    """F_s as its knots: the shift of V_os at each I_DN2 at which the amplifier block was run."""
+    dn2_currents, shifts = np.asarray(dn2_currents, float), np.asarray(shifts, float)
+    if dn2_currents.shape != shifts.shape or dn2_currents.ndim != 1 or len(shifts) < 2:
+        raise ValueError("a trim response needs two knots or more, a shift for each current")
+    if not np.all(np.isfinite(dn2_currents)) or not np.all(np.isfinite(shifts)):
+        raise ValueError("a trim response holds a value that is not finite")
+    if np.any(np.diff(dn2_currents) <= 0):
+        raise ValueError("the knots of a trim response must rise in I_DN2")
+    return dn2_currents, shifts
+
+
+def offset_shift(code, currents, responses):
+    """dV_os(c) = F_s(I_DN2(c)), with responses = (F_0, F_1) and s = TRIM[5] of c."""
+    dn2_currents, shifts = trim_response(*responses[trim_bits(code)[5]])
+    _, dn2 = dac_currents(code, currents)
+    slack = 1e-6 * dn2_currents[-1]
+    if not dn2_currents[0] - slack <= dn2 <= dn2_currents[-1] + slack:
+        raise ValueError(f"code {code} sinks {dn2:.4g} A from DN2, outside the codes that the amplifier ran")
+    return float(np.interp(dn2, dn2_currents, shifts))
+
+
+def closed_loop_share(t0):
+    """T_0 / (1 + T_0), the part of an input offset that reaches VOUT."""
+    if not np.isfinite(t0) or t0 <= 0:
+        raise ValueError(f"the DC loop gain {t0!r} is not finite and positive")
+    return t0 / (1 + t0)
+
+
+def trimmed_error(eps, code, currents, responses, t0):
+    """eps(c) = eps + dV_os(c) T_0 / (1 + T_0)."""
+    if not np.isfinite(eps):
+        raise ValueError("the untrimmed tracking error is not finite")
+    return eps + offset_shift(code, currents, responses) * closed_loop_share(t0)
+
+
+def trim_levels(currents, responses, t0):
+    """The shift of VOUT at every code from -32 to 31, in the order of CODES."""
+    return np.array([trimmed_error(0.0, int(code), currents, responses, t0) for code in CODES])
+
+
+def checked_levels(levels):
+    levels = np.asarray(levels, float)
+    if levels.shape != CODES.shape or not np.all(np.isfinite(levels)):
+        raise ValueError("the trim needs a finite level at each of the 64 codes")
+    return levels
+
+
+def level_at(levels, code):
+    return checked_levels(levels)[int(code) + 32]
+
+
+def trim_lsb(levels):
+    """The mean step from code -8 to 8, as the trimstep bench takes it."""
+    return (level_at(levels, 8) - level_at(levels, -8)) / 16
+
+
+def trim_range(levels):
+    """VOUT at codes -32 and 31 less VOUT at code 0."""
+    return level_at(levels, -32) - level_at(levels, 0), level_at(levels, 31) - level_at(levels, 0)
+
+
+def trim_steps(levels):
+    """The smallest and the largest step from one code to the next."""
+    steps = np.diff(checked_levels(levels))
+    return float(steps.min()), float(steps.max())
+
+
+def trim_search(error_at):
+    """The code that the trim bench's search at mid-range picks for VOUT - VREF = error_at(code).
+
+    Six halvings of -32 to 31 leave two neighbouring codes, and the one with the smaller
+    |error| is kept (the lower on a tie). VOUT rises with the code.
+    """
+    def error(code):
+        value = error_at(code)
+        if not np.isfinite(value):
+            raise ValueError(f"the error at trim code {code} is not finite")
+        return value
+
+    low, high = -32, 31
+    for _ in range(6):
+        code = (low + high) // 2
+        if error(code) < 0:
+            low = code
+        else:
+            high = code
+    return low if abs(error(low)) <= abs(error(high)) else high
+
+
+def predict_trim(points, currents, mid=0.5):
+    """The code that a trim at mid-range picks, and the residual that it leaves at every point.
+
+    points maps each reference point to its eps, T_0 and (F_0, F_1).
+    """
+    if mid not in points:
+        raise ValueError(f"no reference point at {mid} to trim at")
+
+    def residual(point, code):
+        eps, t0, responses = points[point]
+        return trimmed_error(eps, code, currents, responses, t0)
+
+    code = trim_search(lambda c: residual(mid, c))
+    return code, {point: residual(point, code) for point in points}
+
+
+def worst_magnitude(errors):
+    """The largest |error|; no point or a non-finite one fails."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("the residuals are missing or not finite")
+    return float(np.max(np.abs(errors)))
 
 
 def gate_capacitance(frequency, y_gate_gate, y_gate_out, spread=0.02):

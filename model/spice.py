@@ -11,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# ngspice prefixes a vector of another plot with its plot's name (const.trim_code)
+FIGURE = re.compile(r"^\s*(?:[A-Za-z_][A-Za-z0-9_]*\.)?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b|\berror:|simulation interrupted|timestep too small", re.IGNORECASE)
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench  # noqa: E402
 import protrack_model as model  # noqa: E402
 import spice  # noqa: E402
 
@@ -181,7 +182,10 @@ def test_figures_from_a_log():
                                                            "op_bias_ua": pytest.approx(2.487589)}
     with pytest.raises(spice.SimulationError):
         spice.figures(log, ["vsg_mv", "imin_ua"])
-    for broken in ("vsg_mv = nan\n", "vsg_mv = high\n", "vsg_mv = 1\nvsg_mv = 2\n"):
+    assert spice.figures("const.trim_code = -1.000000e+00\ndc11.top_mv = 7.025686e-01\n",
+                         ["trim_code", "top_mv"]) == {"trim_code": -1.0, "top_mv": pytest.approx(0.7025686)}
+    for broken in ("vsg_mv = nan\n", "vsg_mv = high\n", "vsg_mv = 1\nvsg_mv = 2\n", "const.vsg_mv = 1\nvsg_mv = 2\n",
+                   "v(vsg_mv) = 1\n"):
         with pytest.raises(spice.SimulationError):
             spice.figures(broken, ["vsg_mv"])
 
@@ -340,3 +344,262 @@ def test_drain_capacitance_divides_the_supply():
     omega = 2j * np.pi * FREQUENCY
     gain = model.supply_gain(0.0, omega * 1e-12, 0.0, 0.0, 0.0, 0.0, omega * 100e-12)
     assert model.psrr_db(gain) == pytest.approx(np.full_like(FREQUENCY, 40.0), abs=1e-9)
+
+
+# offset trim: a DAC worked by hand
+
+UNIT = 25e-9
+SHARE = 0.75
+T0 = 3.0
+
+
+def exact_dac():
+    """Bits of 1 to 16 units into DN2 and 32 units into DN1, as the DAC is wired."""
+    table = np.zeros((6, 2))
+    table[:5, 1] = UNIT * 2.0 ** np.arange(5)
+    table[5, 0] = 32 * UNIT
+    return table
+
+
+def hand_responses(dn1_gain=-20e3, dn2_gain=30e3, dn2_gain_on=31e3, clamped_gain=20e3):
+    """F_0 rises 30 mV/uA to code 8 and 20 mV/uA beyond; F_1 starts at 800 nA times G_DN1."""
+    off = model.trim_response([0.0, 8 * UNIT, 31 * UNIT], [0.0, dn2_gain * 8 * UNIT,
+                                                         dn2_gain * 8 * UNIT + clamped_gain * 23 * UNIT])
+    start = dn1_gain * 32 * UNIT
+    on = model.trim_response([0.0, 31 * UNIT], [start, start + dn2_gain_on * 31 * UNIT])
+    return off, on
+
+
+def test_trim_bits_are_twos_complement():
+    assert model.trim_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert model.trim_bits(5) == [1, 0, 1, 0, 0, 0]
+    assert model.trim_bits(31) == [1, 1, 1, 1, 1, 0]
+    assert model.trim_bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert model.trim_bits(-8) == [0, 0, 0, 1, 1, 1]
+    assert model.trim_bits(-32) == [0, 0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("code", [32, -33, 1.5, True, "3", np.nan])
+def test_code_outside_the_dac_fails(code):
+    with pytest.raises(ValueError):
+        model.trim_bits(code)
+
+
+def test_dac_currents_of_each_side():
+    assert model.dac_currents(8, exact_dac()) == pytest.approx((0.0, 8 * UNIT))
+    assert model.dac_currents(-8, exact_dac()) == pytest.approx((32 * UNIT, 24 * UNIT))
+    assert model.dac_currents(-32, exact_dac()) == pytest.approx((32 * UNIT, 0.0))
+    for code in model.CODES:
+        assert model.net_dac_current(int(code), exact_dac()) == pytest.approx(code * UNIT, abs=1e-18)
+
+
+def test_unit_current_of_the_dac():
+    assert model.unit_current(exact_dac()) == pytest.approx(UNIT, rel=1e-12)
+
+    # the fit weighs each bit by its units, so the 32-unit bit 10 % high moves the unit by 7.5 %
+    table = exact_dac()
+    table[5, 0] *= 1.1
+    assert model.unit_current(table) == pytest.approx(UNIT * (1 + 0.1 * 1024 / 1365), rel=1e-12)
+
+
+def test_lsb_range_and_steps_by_hand():
+    # code 8 sinks 200 nA from DN2: +6 mV. Code -8 sinks 800 nA from DN1 and 600 nA from DN2:
+    # -16 + 31 * 0.6 = +2.6 mV. LSB = (6 - 2.6) / 16 = 0.2125 mV, times T_0 / (1 + T_0) = 0.75.
+    levels = model.trim_levels(exact_dac(), hand_responses(), T0)
+    assert model.trim_lsb(levels) == pytest.approx(0.2125e-3 * SHARE, rel=1e-9)
+
+    # code -32 is F_1's first knot, code 31 F_0's last: 6 + 20 * 0.575 = 17.5 mV
+    assert model.trim_range(levels) == pytest.approx((-16e-3 * SHARE, 17.5e-3 * SHARE), rel=1e-9)
+
+    # TRIM[5] on, each unit 0.775 mV; the carry from -1 to 0 falls from 8.025 mV to 0
+    assert model.trim_steps(levels) == pytest.approx((-8.025e-3 * SHARE, 0.775e-3 * SHARE), rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["DN1 doubled", "DN1 sign", "DN2 doubled", "DN2 sign", "branches swapped"])
+def test_either_side_off_moves_the_lsb(case):
+    right = model.trim_lsb(model.trim_levels(exact_dac(), hand_responses(), T0))
+    if case == "DN1 doubled":
+        responses = hand_responses(dn1_gain=-40e3)
+    elif case == "DN1 sign":
+        responses = hand_responses(dn1_gain=20e3)
+    elif case == "DN2 doubled":
+        responses = hand_responses(dn2_gain=60e3, dn2_gain_on=62e3, clamped_gain=40e3)
+    elif case == "DN2 sign":
+        responses = hand_responses(dn2_gain=-30e3, dn2_gain_on=-31e3, clamped_gain=-20e3)
+    else:
+        responses = hand_responses()[::-1]
+    wrong = model.trim_lsb(model.trim_levels(exact_dac(), responses, T0))
+    print(f"{case}: LSB {wrong * 1e3:+.4f} mV against {right * 1e3:+.4f} mV")
+    assert abs(wrong - right) > 0.5 * abs(right)
+
+
+def test_dac_beyond_the_codes_run_fails():
+    # DN2's bits doubled sink up to 1.55 uA, where the responses end at 775 nA
+    table = exact_dac()
+    table[:5, 1] *= 2
+    with pytest.raises(ValueError):
+        model.trim_levels(table, hand_responses(), T0)
+
+
+def test_sign_bit_on_the_wrong_node():
+    # TRIM[5] into DN2 instead of DN1: the amplifier run at code -32 sees 800 nA at DN2
+    table = exact_dac()
+    table[5] = [0.0, 32 * UNIT]
+    off, _ = hand_responses()
+    on = model.trim_response([32 * UNIT, 63 * UNIT], [24e-3, 47.25e-3])
+    levels = model.trim_levels(table, (off, on), T0)
+    assert model.trim_range(levels)[0] == pytest.approx(24e-3 * SHARE, rel=1e-9)
+    assert model.trim_lsb(levels) < 0
+
+
+@pytest.mark.parametrize("knots", [([0.0], [0.0]), ([0.0, 1e-7], [0.0]), ([0.0, 1e-7, 5e-8], [0.0, 1e-3, 2e-3]),
+                                   ([0.0, 1e-7], [0.0, np.nan]), ([np.inf, 1e-7], [0.0, 1e-3])])
+def test_broken_response_fails(knots):
+    with pytest.raises(ValueError):
+        model.trim_response(*knots)
+
+
+def test_injection_gain_and_its_sign():
+    assert model.injection_gain(1e-3, 7e-3, 200e-9) == pytest.approx(30e3)
+    assert model.injection_gain(1e-3, -3e-3, 200e-9) == pytest.approx(-20e3)
+    for broken in ((1e-3, np.nan, 200e-9), (np.inf, 1e-3, 200e-9), (1e-3, 2e-3, 0.0), (1e-3, 2e-3, -1e-9)):
+        with pytest.raises(ValueError):
+            model.injection_gain(*broken)
+
+
+def test_loop_passes_its_share_of_a_trim():
+    assert model.closed_loop_share(1.0) == pytest.approx(0.5)
+    assert model.trimmed_error(1e-3, 8, exact_dac(), hand_responses(), 1.0) == pytest.approx(4e-3)
+    for t0 in (0.0, -1.0, np.nan):
+        with pytest.raises(ValueError):
+            model.closed_loop_share(t0)
+    with pytest.raises(ValueError):
+        model.trimmed_error(np.nan, 8, exact_dac(), hand_responses(), 1.0)
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "short", "no current"])
+def test_broken_dac_table_fails(case):
+    table = exact_dac()
+    if case == "nan":
+        table[2, 1] = np.nan
+    elif case == "short":
+        table = table[:5]
+    elif case == "no current":
+        table[4] = 0.0
+    with pytest.raises(ValueError):
+        model.bit_currents(None if case == "missing" else table)
+
+
+def ramp(eps, lsb):
+    return lambda code: eps + code * lsb
+
+
+@pytest.mark.parametrize("eps, lsb, code", [(0.9e-3, 0.7e-3, -1), (-0.9e-3, 0.7e-3, 1),
+                                             (0.25e-3, 0.7e-3, 0), (0.45e-3, 0.7e-3, -1),
+                                             (0.35e-3, 0.7e-3, -1), (100e-3, 0.7e-3, -32),
+                                             (-100e-3, 0.7e-3, 31)])
+def test_trim_search_by_hand(eps, lsb, code):
+    # 0.25 mV keeps the upper neighbour (0.25 against -0.45), 0.45 mV the lower (-0.25 against 0.45),
+    # and the tie at 0.35 mV the lower
+    assert model.trim_search(ramp(eps, lsb)) == code
+
+
+def test_trim_search_finds_the_nearest_code():
+    for eps in np.linspace(-20e-3, 20e-3, 401):
+        errors = [abs(eps + code * 0.71e-3) for code in model.CODES]
+        best = model.CODES[int(np.argmin(errors))]
+        assert model.trim_search(ramp(eps, 0.71e-3)) == best
+
+
+def test_trim_search_with_a_missing_error_fails():
+    with pytest.raises(ValueError):
+        model.trim_search(lambda code: np.nan if code == -1 else code * 1e-3)
+
+
+def test_predicted_trim_by_hand():
+    # F_0 and F_1 give 0.75 mV a unit on both halves, and T_0 is so large that its share is 1.
+    # At mid-range eps 0.9 mV: code -1 leaves +0.15 mV and code -2 leaves -0.6 mV.
+    off = model.trim_response([0.0, 8 * UNIT, 31 * UNIT], [0.0, 6e-3, 23.25e-3])
+    on = model.trim_response([0.0, 31 * UNIT], [-24e-3, -0.75e-3])
+    scaled = (model.trim_response(off[0], 0.9 * off[1]), model.trim_response(on[0], 0.9 * on[1]))
+    points = {0: (0.4e-3, 1e12, (off, on)), 0.5: (0.9e-3, 1e12, (off, on)), 1: (1.3e-3, 1e12, scaled)}
+    code, residuals = model.predict_trim(points, exact_dac())
+    assert code == -1
+    assert residuals[0] == pytest.approx(-0.35e-3, abs=1e-12)
+    assert residuals[0.5] == pytest.approx(0.15e-3, abs=1e-12)
+    assert residuals[1] == pytest.approx(1.3e-3 - 0.9 * 0.75e-3, abs=1e-12)
+    assert model.worst_magnitude(list(residuals.values())) == pytest.approx(0.625e-3, abs=1e-12)
+    with pytest.raises(ValueError):
+        model.predict_trim({0: points[0], 1: points[1]}, exact_dac())
+
+
+def test_worst_residual_in_both_orders():
+    assert model.worst_magnitude([0.3e-3, -0.6e-3, 0.5e-3]) == pytest.approx(0.6e-3)
+    assert model.worst_magnitude([0.5e-3, -0.6e-3, 0.3e-3]) == pytest.approx(0.6e-3)
+    assert model.worst_magnitude([-0.2e-3, 0.7e-3]) == pytest.approx(0.7e-3)
+    assert model.worst_magnitude([0.7e-3, -0.2e-3]) == pytest.approx(0.7e-3)
+    for broken in ([], [1e-3, np.nan]):
+        with pytest.raises(ValueError):
+            model.worst_magnitude(broken)
+
+
+def test_trim_steps_in_both_orders():
+    levels = model.CODES * 1e-3
+    low, high = levels.copy(), levels.copy()
+    low[10:] += 0.5e-3
+    high[10:] -= 0.5e-3
+    assert model.trim_steps(low) == pytest.approx((1e-3, 1.5e-3))
+    assert model.trim_steps(high) == pytest.approx((0.5e-3, 1e-3))
+    assert model.trim_steps(low[::-1]) == pytest.approx((-1.5e-3, -1e-3))
+    with pytest.raises(ValueError):
+        model.trim_steps(levels[:63])
+    with pytest.raises(ValueError):
+        model.trim_lsb(np.where(model.CODES == 8, np.nan, levels))
+
+
+# trim block outputs
+
+def test_trim_responses_from_a_straight_amplifier(tmp_path, monkeypatch):
+    # an amplifier block whose offset moves -20 mV/uA with DN1's current and +30 mV/uA with DN2's
+    def amplifier(work, header, netlist, refpos, sunk=None, centre=0.0, span=0.3, steps=None):
+        _, dn1, dn2 = sunk
+        vos = 1e-3 - 20e3 * dn1 + 30e3 * dn2
+        vd = np.linspace(centre - span, centre + span, 40001)
+        return {"vd": vd, "vsg": 1.0 - 800 * (vd - vos)}
+
+    monkeypatch.setattr(bench, "amplifier_dc", amplifier)
+    responses = bench.trim_responses(tmp_path, "header.spice", "cells.spice", 0.5, {"vos": 1e-3}, exact_dac())
+    (off_currents, off_shifts), (on_currents, on_shifts) = responses
+    assert off_currents == pytest.approx([0.0, 8 * UNIT, 16 * UNIT, 24 * UNIT, 31 * UNIT])
+    assert off_shifts == pytest.approx([0.0, 6e-3, 12e-3, 18e-3, 23.25e-3], abs=1e-9)
+    assert on_currents == pytest.approx([0.0, 31 * UNIT])
+    assert on_shifts == pytest.approx([-16e-3, 7.25e-3], abs=1e-9)
+    assert bench.trim_gains(exact_dac(), responses) == pytest.approx((-20e3, 30e3, 30e3), rel=1e-6)
+    lsb = model.trim_lsb(model.trim_levels(exact_dac(), responses, T0))
+    print(f"straight amplifier: LSB {lsb * 1e3:.4f} mV")
+    assert lsb == pytest.approx((6e-3 + 16e-3 - 18e-3) / 16 * SHARE, rel=1e-6)
+
+
+
+def test_dac_log_by_hand():
+    currents = bench.read_dac((CASES / "model_trim_dac_valid.log").read_text())
+    assert currents == pytest.approx(exact_dac(), abs=1e-15)
+
+
+@pytest.mark.parametrize("name", ["model_trim_dac_missing.log", "model_trim_dac_garbled.log",
+                                  "model_trim_dac_nan.log"])
+def test_broken_dac_log_fails(name):
+    with pytest.raises(spice.SimulationError):
+        bench.read_dac((CASES / name).read_text())
+
+
+def test_dac_that_sinks_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.read_dac((CASES / "model_trim_dac_dead.log").read_text())
+
+
+def test_trim_bench_without_its_residual_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("MODEL_NGSPICE", f"sh {CASES / 'fake_ngspice_prints.sh'}")
+    monkeypatch.setenv("FAKE_NGSPICE_LOG", str(CASES / "model_trim_bench_missing.log"))
+    with pytest.raises(spice.SimulationError, match="err_mv"):
+        bench.transistor_trim(tmp_path, "header.spice", "cells.spice")

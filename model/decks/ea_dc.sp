@@ -18,6 +18,13 @@ protrack error amplifier, gate drive against input difference
 
 .include model/decks/ea_block.inc
 
+* sink test currents from the input pair's drains, where the trim DAC injects
+* They stand in for pt_trim's sinks, whose own switches stay off in this block.
+.param idn1=0
+.param idn2=0
+itest1 xea.dn1 0 {idn1}
+itest2 xea.dn2 0 {idn2}
+
 * sweep limits, as sources that the control section can read
 vlow low 0 {low}
 vhigh high 0 {high}
@@ -36,6 +43,8 @@ let sweep_step = v(step)
 set sweep = ( $&sweep_low $&sweep_high $&sweep_step )
 dc vdiff $sweep
 let vsg = v(vin) - v(g)
-wrdata ea_dc.txt vsg
+let dn1 = v(xea.dn1)
+let dn2 = v(xea.dn2)
+wrdata ea_dc.txt vsg dn1 dn2
 .endc
 .end

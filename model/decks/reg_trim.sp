@@ -1,0 +1,80 @@
+protrack trim steps at mid-range and 1 mA
+.include cells/pt_ea.spice
+.include cells/protrack.spice
+
+.param iload=1m
+
+* drive supply and reference through their source impedances, reference at mid-range
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vrefs vrefs 0 {0.4 + 0.5*(vdd-0.8)}
+rref vrefs vref 1k
+
+* drive the core-domain pins as a 1.2 V CMOS output would, TRIM from sources
+vdvdd dvdds 0 {dvdd}
+rdvdd dvdds dvdd 10
+ven ens 0 {dvdd}
+ren ens en 500
+vt0 t0s 0 0
+rt0 t0s trim0 500
+vt1 t1s 0 0
+rt1 t1s trim1 500
+vt2 t2s 0 0
+rt2 t2s trim2 500
+vt3 t3s 0 0
+rt3 t3s trim3 500
+vt4 t4s 0 0
+rt4 t4s trim4 500
+vt5 t5s 0 0
+rt5 t5s trim5 500
+
+* tie the sense input to VOUT at the load
+xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
+iload vout 0 {iload}
+
+* seed the operating point at the running state, with the gate drive idle
+.nodeset v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+0.5*(vdd-0.8)}
+
+.control
+* keep the levels in the constants plot, which outlives each analysis
+let level = vector(5)
+let index = 0
+let word = 0
+let bit = 0
+let dvdd_v = 0
+
+* untrimmed operating point
+op
+let dvdd_v = v(dvdds)
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*(v(vin)-v(xdut.g))
+print op_bias_ua vsg_mv
+
+* VOUT - VREF at codes 0, 8, -8, 31 and -32, each from the last operating point
+foreach code 0 8 -8 31 -32
+  let word = $code + 64*($code lt 0)
+  let bit = word - 2*floor(word/2)
+  alter vt0 dc = dvdd_v*bit
+  let bit = floor(word/2) - 2*floor(word/4)
+  alter vt1 dc = dvdd_v*bit
+  let bit = floor(word/4) - 2*floor(word/8)
+  alter vt2 dc = dvdd_v*bit
+  let bit = floor(word/8) - 2*floor(word/16)
+  alter vt3 dc = dvdd_v*bit
+  let bit = floor(word/16) - 2*floor(word/32)
+  alter vt4 dc = dvdd_v*bit
+  let bit = floor(word/32)
+  alter vt5 dc = dvdd_v*bit
+  op
+  let level[index] = v(vout) - v(vrefs)
+  let index = index + 1
+end
+
+* the LSB from codes -8 to 8, as the trimstep bench takes it, and both ends
+let lsb_mv = 1000*(level[1] - level[2])/16
+let range_high_mv = 1000*(level[3] - level[0])
+let range_low_mv = 1000*(level[4] - level[0])
+let untrimmed_mv = 1000*level[0]
+print untrimmed_mv lsb_mv range_low_mv range_high_mv
+.endc
+.end

@@ -1,0 +1,3 @@
+#!/bin/sh
+cat "$FAKE_NGSPICE_LOG"
+exit 0

@@ -225,11 +225,13 @@ over 10 Hz to 10 MHz at every corner and the gm bench at every crossing, and
 writes `doc/records.rst`. `make rppd-noise` compares one kit resistor's
 `.noise` with 4kTR.
 
-The Python model in `model/` computes the systematic tracking error, the PSRR
-and the output noise from simulations of the blocks alone at a corner. Its
-bench, `model` in `signoff/protrack.toml`, runs those simulations and the
-whole regulator's track, psrr and noise decks at the same corner and prints
-both side by side (`signoff sim signoff/protrack.toml model --corner tt`).
+The Python model in `model/` computes the systematic tracking error, the PSRR,
+the output noise and the offset trim (its LSB, its range, the code that a trim
+at mid-range picks and the error left over the reference range) from
+simulations of the blocks alone at a corner. Its bench, `model` in
+`signoff/protrack.toml`, runs those simulations and the whole regulator's
+track, psrr, noise and trim decks at the same corner and prints both side by
+side (`signoff sim signoff/protrack.toml model --corner tt`).
 
 `.ci/run` installs what it needs, builds everything, runs the tests and the
 kit-rule script, and then `signoff run` on each configuration in `signoff/`.
