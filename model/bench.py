@@ -23,10 +23,10 @@ ENDS_AND_MIDDLE = [0, 0.5, 1]
 # Above code 8 the gate drive bends F_0, so it gets more knots than F_1, which stays straight.
 TRIM_KNOTS = ([0, 8, 16, 24, 31], [-32, -1])
 
-# sweep steps of those runs
-# The gate swings rail to rail over about 4 mV of input, so 0.5 mV finds the crossing
-# well inside the fine window, and 5 uV still leaves about 20 points for the fit of the offset.
-TRIM_STEPS = (0.5e-3, 5e-6)
+# sweeps of those runs, half-width and step
+# The fine window only needs to hold one coarse step. Once the gate drive joins in near
+# code 31 the gain reaches 7000, so the fine step must stay near 1 uV for the offset's fit.
+TRIM_SWEEPS = ((0.08, 0.25e-3), (0.6e-3, 1e-6))
 
 LOAD = 1e-3
 VSG0 = 1.0
@@ -46,11 +46,11 @@ def complex_column(data, real, imaginary):
     return data[real] + 1j * data[imaginary]
 
 
-def amplifier_dc(work, header, netlist, refpos, sunk=None, centre=0.0, span=0.3, steps=(100e-6, 2e-6)):
+def amplifier_dc(work, header, netlist, refpos, sunk=None, centre=0.0, sweeps=((0.3, 100e-6), (1.5e-3, 2e-6))):
     """The EA's open-loop curve at VCM = VREF, the BN that its bias sets, and DN1 and DN2 along it.
 
-    sunk is None, or a label and the test currents sunk from DN1 and DN2. steps are those of
-    the coarse sweep over centre +- span and of the fine sweep over 3 mV around its crossing.
+    sunk is None, or a label and the test currents sunk from DN1 and DN2. sweeps gives the
+    half-width and step of a coarse sweep around centre and of a fine one around its crossing.
     """
     params = {"refpos": refpos}
     tag = ""
@@ -59,7 +59,7 @@ def amplifier_dc(work, header, netlist, refpos, sunk=None, centre=0.0, span=0.3,
         tag = f"_{label}"
 
     # find the crossing coarsely, then sweep finely around it
-    for name, width, step in (("coarse", span, steps[0]), ("fine", 1.5e-3, steps[1])):
+    for name, (width, step) in zip(("coarse", "fine"), sweeps):
         folder = work / f"ea_dc_{name}{tag}_refpos_{refpos}"
         sweep = {"low": centre - width, "high": centre + width, "step": step}
         log = spice.run(DECKS / "ea_dc.sp", folder, header, netlist, {**params, **sweep})
@@ -100,6 +100,7 @@ def solve_dc(work, header, netlist, refpos):
     swept, swept_up = pass_dc(work, header, netlist, refpos)
     dc = model.solve_tracking(amplifier, swept, swept_up, load["imin"], load["imin_up"], LOAD, STEP, VSG0)
     dc["vd_need"] = model.input_for_gate(amplifier["vd"], amplifier["vsg"], dc["need"])
+    dc["amplifier"] = amplifier
     dc["dn1"] = float(np.interp(dc["vd_need"], amplifier["vd"], amplifier["dn1"]))
     dc["dn2"] = float(np.interp(dc["vd_need"], amplifier["vd"], amplifier["dn2"]))
     order = np.argsort(swept["vsg"])
@@ -135,14 +136,20 @@ def trim_dac(work, header, netlist, dc):
 
 
 def trim_responses(work, header, netlist, refpos, dc, currents):
-    """F_0 and F_1 at one reference point, from the EA block with the DAC's currents at a few codes."""
+    """F_0 and F_1 at one reference point, from the EA block with the DAC's currents at a few codes.
+
+    Each shift is that of the input at which the EA puts the gate where the pass carries the
+    load. Near code 31 the gate drive raises the EA's gain tenfold, which a shift taken at
+    V_SG,0 would carry into the gate drive term.
+    """
+    untrimmed, _ = model.amplifier_offset(dc["amplifier"]["vd"], dc["amplifier"]["vsg"], dc["need"])
     shifts = {0: 0.0}
     for code in TRIM_KNOTS[0][1:] + TRIM_KNOTS[1]:
         dn1, dn2 = model.dac_currents(code, currents)
         amplifier = amplifier_dc(work, header, netlist, refpos, (f"code{code:+d}", dn1, dn2), centre=dc["vos"],
-                                 span=0.08, steps=TRIM_STEPS)
-        vos, _ = model.amplifier_offset(amplifier["vd"], amplifier["vsg"], VSG0)
-        shifts[code] = vos - dc["vos"]
+                                 sweeps=TRIM_SWEEPS)
+        trimmed, _ = model.amplifier_offset(amplifier["vd"], amplifier["vsg"], dc["need"])
+        shifts[code] = trimmed - untrimmed
     return tuple(model.trim_response([model.dac_currents(code, currents)[1] for code in codes],
                                      [shifts[code] for code in codes]) for codes in TRIM_KNOTS)
 

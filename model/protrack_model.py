@@ -48,12 +48,12 @@ crossover the loop divides them by T, and above it the output capacitor shunts t
 Offset trim. The DAC block gives the current that each bit k sinks from DN1 and
 from DN2 (TRIM[4:0] 1 to 16 units from DN2, TRIM[5] 32 units from DN1), and code c
 sinks the sums I_DN1(c) and I_DN2(c) of the bits that it switches on. The amplifier
-block, run with those currents sunk from DN1 and DN2 at a few codes, gives the shift
-of its offset V_os against I_DN2, once with TRIM[5] off (F_0, codes 0 to 31) and
-once with it on (F_1, codes -32 to -1). TRIM[5]'s current moves the mirror's
-operating point as well as its offset, so the five low bits do not act alike in the
-two halves of the code range. The loop passes a shift of V_os to VOUT as it passes
-V_os itself:
+block, run with those currents sunk from DN1 and DN2 at a few codes, gives the
+shift dV_os of the input at which it puts the gate at V_SG,need, against I_DN2:
+once with TRIM[5] off (F_0, codes 0 to 31) and once with it on (F_1, codes -32 to
+-1). TRIM[5]'s current moves the mirror's operating point as well as its offset, so
+the five low bits do not act alike in the two halves of the code range. The loop
+passes dV_os to VOUT as it passes V_os itself:
 
     dV_os(c)  = F_s(I_DN2(c)),  s = TRIM[5] of c, straight between the codes run
     eps(c)    = eps + dV_os(c) T_0 / (1 + T_0)
@@ -61,9 +61,11 @@ V_os itself:
 
 Near code 0 the gains are G_DN2 = dV_os/dI_DN2 (positive) and G_DN1 = dV_os/dI_DN1
 (negative). From about 10 mV of VOUT - VREF the gate drive starts to hold VOUT
-back, so F_0 bends where F_1 stays straight. A trim at mid-range picks c by the trim
-bench's binary search on eps(c) there, and the residual at each reference point is
-eps(c) with that point's own eps, F_s and T_0.
+back, so F_0 bends where F_1 stays straight. Near code 31 the drive also raises the
+EA's gain tenfold, which is why dV_os is taken at V_SG,need and not at V_SG,0. A
+trim at mid-range picks c by the trim bench's binary search on eps(c) there, and
+the residual at each reference point is eps(c) with that point's own eps, F_s and
+T_0.
 """
 
 import numpy as np

@@ -560,18 +560,23 @@ def test_trim_steps_in_both_orders():
 # trim block outputs
 
 def test_trim_responses_from_a_straight_amplifier(tmp_path, monkeypatch):
-    # an amplifier block whose offset moves -20 mV/uA with DN1's current and +30 mV/uA with DN2's
-    def amplifier(work, header, netlist, refpos, sunk=None, centre=0.0, span=0.3, steps=None):
+    # an amplifier block whose offset moves -20 mV/uA with DN1's current and +30 mV/uA with DN2's,
+    # and whose gain rises from 800 to 8000 at code 31, as the gate drive's does
+    def amplifier(work, header, netlist, refpos, sunk=None, centre=0.0, sweeps=None):
         _, dn1, dn2 = sunk
         vos = 1e-3 - 20e3 * dn1 + 30e3 * dn2
-        vd = np.linspace(centre - span, centre + span, 40001)
-        return {"vd": vd, "vsg": 1.0 - 800 * (vd - vos)}
+        gain = 8000 if dn2 > 30 * UNIT and dn1 == 0 else 800
+        vd = np.linspace(centre - 0.08, centre + 0.08, 160001)
+        return {"vd": vd, "vsg": 1.0 - gain * (vd - vos)}
 
     monkeypatch.setattr(bench, "amplifier_dc", amplifier)
-    responses = bench.trim_responses(tmp_path, "header.spice", "cells.spice", 0.5, {"vos": 1e-3}, exact_dac())
+    vd = np.linspace(-0.08, 0.08, 40001)
+    untrimmed = {"vos": 1e-3, "need": 0.9, "amplifier": {"vd": vd, "vsg": 1.0 - 800 * (vd - 1e-3)}}
+    responses = bench.trim_responses(tmp_path, "header.spice", "cells.spice", 0.5, untrimmed, exact_dac())
     (off_currents, off_shifts), (on_currents, on_shifts) = responses
     assert off_currents == pytest.approx([0.0, 8 * UNIT, 16 * UNIT, 24 * UNIT, 31 * UNIT])
-    assert off_shifts == pytest.approx([0.0, 6e-3, 12e-3, 18e-3, 23.25e-3], abs=1e-9)
+    # at V_SG,need = 0.9 V code 31 sits 0.1 V / 8000 past its offset, code 0 0.1 V / 800
+    assert off_shifts == pytest.approx([0.0, 6e-3, 12e-3, 18e-3, 23.25e-3 + 12.5e-6 - 125e-6], abs=1e-9)
     assert on_currents == pytest.approx([0.0, 31 * UNIT])
     assert on_shifts == pytest.approx([-16e-3, 7.25e-3], abs=1e-9)
     assert bench.trim_gains(exact_dac(), responses) == pytest.approx((-20e3, 30e3, 30e3), rel=1e-6)
