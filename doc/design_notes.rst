@@ -573,10 +573,11 @@ every corner without mismatch). The tracking row is met with -10.2 mV to
 Model
 -----
 
-The model (``model/``) splits the regulator into four blocks, each simulated
+The model (``model/``) splits the regulator into five blocks, each simulated
 alone at the corner, and joins them by the equations of
 ``model/protrack_model.py``. The model bench runs the whole regulator's
-track, psrr and noise decks beside it at the same corner, without mismatch.
+track, psrr, noise and trim decks beside it at the same corner, without
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +588,13 @@ track, psrr and noise decks beside it at the same corner, without mismatch.
    * - Error amplifier with its bias, G loaded by the pass gate's capacitance,
        BN loaded by the minimum load's gate
      - ``ea_dc.sp``, ``ea_ac.sp``
-     - V_os, A_0, BN, A, K, Y_ea, J, B_o, B_i, input-referred noise
+     - V_os, A_0, BN, A, K, Y_ea, J, B_o, B_i, input-referred noise, DN1
+       and DN2, and the shift of V_os with the trim DAC's currents sunk from
+       DN1 and DN2 (F_0, F_1)
+   * - Trim DAC on the bias block's BN, DN1 and DN2 held where the amplifier
+       block puts them at mid-range
+     - ``trim_dac.sp``
+     - Each bit's current into DN1 and DN2, the unit current
    * - Pass device at V_SG,need and VOUT = VREF
      - ``pass_dc.sp``, ``pass_ac.sp``
      - V_SG,need, g_m, g_ds, P_g, P_o, C_gs, C_gd
@@ -718,3 +725,107 @@ Planted circuit faults
    of 16 moves the model's systematic tracking error to -85.6 mV at tt
    (model bench at tt with the change) and is kept against the model's own
    row.
+
+Offset trim in the model
+   The trim joins two more block runs to the tracking error. ``trim_dac.sp``
+   holds pt_trim on pt_bias's BN with DN1 and DN2 at the voltages that the
+   amplifier block gives at mid-range, and measures the current of each bit
+   into both nodes. ``ea_dc.sp`` then sinks those currents from DN1 and DN2
+   by test sources at codes 8, 16, 24, 31, -32 and -1, at each of the five
+   reference points, and gives the shift of the input at which the amplifier
+   puts the gate where the pass carries the load. Between those codes the
+   model is straight in the current at DN2, on the half of the code range
+   that TRIM[5] selects, and the loop passes the shift to VOUT as it passes
+   the amplifier's own offset. The model bench compares the LSB (codes -8 to
+   8), the range (codes -32 and 31), the code of a trim at mid-range and the
+   error left with that code against the trim bench without mismatch and
+   ``reg_trim.sp``, which sets codes 0, 8, -8, 31 and -32 on the whole
+   regulator's TRIM pins at mid-range.
+
+   The figures below come from the model bench at each corner
+   (``signoff sim signoff/protrack.toml model --corner NAME`` on commit
+   bf58fbe), with the input stage extracted and the other blocks as
+   schematic. The level shifter in those runs was a placeholder netlist
+   outside the project, which at DC only passes VIN or VSS to the DAC's
+   switches. Each cell gives the model, then the transistors. The residual is
+   the largest over the reference range (five points for the model, the trim
+   bench's 41 for the transistors).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - LSB (mV)
+        - Range (mV)
+        - Code
+        - Residual (mV)
+        - trim_agree_mv
+      * - tt
+        - 0.7069 / 0.7058
+        - -22.75 to +19.20 / -22.74 to +19.20
+        - -1 / -1
+        - 0.701 / 0.703
+        - 0.0026
+      * - ss_cold
+        - 0.5214 / 0.5208
+        - -16.75 to +15.57 / -16.75 to +15.57
+        - -1 / -1
+        - 0.475 / 0.475
+        - 0.0003
+      * - ss_hot
+        - 0.9646 / 0.9628
+        - -31.05 to +25.52 / -31.05 to +25.52
+        - -1 / -1
+        - 0.873 / 0.869
+        - 0.0040
+      * - ff_hot
+        - 0.9702 / 0.9670
+        - -31.58 to +24.62 / -31.58 to +24.62
+        - -2 / -2
+        - 0.890 / 0.828
+        - 0.0613
+
+Trim gains from one test current
+   The first trim model took G_DN1 and G_DN2 from 8 units sunk at each node
+   alone and added the two. At ff_hot it put the step from code -1 to 0 at
+   1.077 mV, where the whole regulator gives 0.762 mV, and picked code -1
+   where the trim bench finds -2 (model bench at ff_hot). TRIM[5]'s 32 units
+   are 1.35 uA there, 37 % of I0, and they move the mirror's operating point:
+   with them on, the gain from DN2 is 23.63 mV/uA instead of 23.18 mV/uA,
+   and G_DN1 at the full 32 units is 0.9 % above its value at 8 units
+   (amplifier block at ff_hot rerun by hand over a grid of both currents).
+   One per cent of the 31 mV full scale is 0.3 mV. The amplifier block now
+   runs with the DAC's own currents at a few codes of each half, both nodes
+   at once. The step is then 0.762 mV from the model as well, and both pick
+   code -2.
+
+Range at code 31 from a straight line
+   The gain from DN2 near code 0 (25.8 mV/uA at tt, mid-range) puts code 31
+   at +22.0 mV, where the whole regulator gives +19.2 mV (``reg_trim.sp`` in
+   the model bench at tt). From about 10 mV of
+   VSNS - VREF the gate drive starts to pull G up and holds VOUT back. The
+   amplifier block holds the drive, so running it at code 31 gives the
+   clamp. A straight F_0 from code 8 to 31 then left the codes between them
+   up to 2.4 mV low at ff_hot (code 22) against the levels of the trimstep
+   deck rerun by hand with its levels written out. Runs at codes 16 and 24
+   bring every code within 0.52 mV of that transient (code 27). The
+   transient itself reads code 0 about 0.07 mV below the DC value, because
+   it takes each level 3 to 4 us after the switch and the carry into code 0
+   moves all six bits.
+
+Offset shift taken at V_SG,0
+   With the shifts taken where the amplifier puts the gate at 1 V, code 31
+   read +19.32 mV at tt against +19.20 mV from the transistors. Near code 31
+   the drive raises the amplifier's gain from about 800 to 7000, which
+   shrinks the input that moves the gate from 1 V to the pass's need by
+   about 0.12 mV. The shifts are now taken at V_SG,need, and code 31 gives
+   +19.199 mV. The same gain left too few points of the 5 uV fine sweep near
+   the crossing, and the bench stopped at tt (refpos 1, code 31), so the
+   trim's fine sweeps take 1 uV steps over +-0.6 mV.
+
+Figures of other plots
+   The trim bench prints vectors from the constants plot and its last DC
+   plot, which ngspice prefixes with the plot's name (``const.trim_code``,
+   ``dc11.bottom_mv``). The model's log reader took them as missing and the
+   bench failed at tt. The reader now accepts a plot prefix and still
+   refuses a name that is printed twice.
