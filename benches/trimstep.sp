@@ -11,22 +11,23 @@ vrefs vrefs 0 {0.4 + 0.5*(vdd-0.8)}
 rref vrefs vref 1k
 
 * drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM counting
-* The bits count from 100000 (-32) up to 011111 (31), one code every 4 us from 10 us.
+* The bits count from 100000 (-32) up to 011111 (31), one code every 5 us from 10 us,
+* with 20 ns edges: 2 ns edges stopped ngspice on a time step too small at ff_cold.
 vdvdd dvdds 0 {dvdd}
 rdvdd dvdds dvdd 10
 ven ens 0 {dvdd}
 ren ens en 500
-vt0 t0s 0 pulse(0 {dvdd} 14u 2n 2n 3.998u 8u)
+vt0 t0s 0 pulse(0 {dvdd} 15u 20n 20n 4.98u 10u)
 rt0 t0s trim0 500
-vt1 t1s 0 pulse(0 {dvdd} 18u 2n 2n 7.998u 16u)
+vt1 t1s 0 pulse(0 {dvdd} 20u 20n 20n 9.98u 20u)
 rt1 t1s trim1 500
-vt2 t2s 0 pulse(0 {dvdd} 26u 2n 2n 15.998u 32u)
+vt2 t2s 0 pulse(0 {dvdd} 30u 20n 20n 19.98u 40u)
 rt2 t2s trim2 500
-vt3 t3s 0 pulse(0 {dvdd} 42u 2n 2n 31.998u 64u)
+vt3 t3s 0 pulse(0 {dvdd} 50u 20n 20n 39.98u 80u)
 rt3 t3s trim3 500
-vt4 t4s 0 pulse(0 {dvdd} 74u 2n 2n 63.998u 128u)
+vt4 t4s 0 pulse(0 {dvdd} 90u 20n 20n 79.98u 160u)
 rt4 t4s trim4 500
-vt5 t5s 0 pwl(0 0 10u 0 10.002u {dvdd} 138u {dvdd} 138.002u 0)
+vt5 t5s 0 pwl(0 0 10u 0 10.02u {dvdd} 170u {dvdd} 170.02u 0)
 rt5 t5s trim5 500
 
 * tie the sense input to VOUT at the load
@@ -43,7 +44,8 @@ let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 print op_bias_ua vsg_mv
 
-tran 20n 266u
+* 100 ns steps at most: a longer step across a latch's edge fails at the fast corners
+tran 20n 330u 0 100n
 
 * VOUT over the last microsecond of each code, code -32 first
 let level = vector(64)
@@ -51,7 +53,7 @@ let index = 0
 let t_start = 0
 let t_end = 0
 repeat 64
-  let t_end = 14u + 4u*index
+  let t_end = 15u + 5u*index
   let t_start = t_end - 1u
   meas tran v_code avg v(vout) from=$&t_start to=$&t_end
   let level[index] = v_code

@@ -6,8 +6,9 @@
 .subckt pt_shift_latch VIN VSS DVDD IN READY HOLD Q QB
 
 * input inverter on DVDD
-xip INB IN DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ sees DVDD at most
-xin INB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* L 0.5u: the 0.13u pair left the whole regulator's operating point at NaN at ff, -40 C.
+xip INB IN DVDD DVDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sees DVDD at most
+xin INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * pull-downs
 xn1 NS IN VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ W/L 133 times the PMOS: written at 0.48 to 0.74 V of DVDD

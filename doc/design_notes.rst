@@ -570,6 +570,138 @@ systematic part at -3.3 mV (ss_hot) to +4.8 mV (ff_cold) (track bench at
 every corner without mismatch). The tracking row is met with -10.2 mV to
 +12.0 mV over the five corners (first sign-off run, schematic).
 
+
+Control pins and shutdown (pt_shift, pt_trim)
+---------------------------------------------
+
+Selector path in shutdown
+   The first shutdown bench at tt, refpos 1 drew 28.3 uA from VIN with EN
+   low. VREF at 2.9 V holds the n pair on and the discharged VOUT holds the
+   p pair on, and with both tails off the selector joins the two common
+   sources, so current runs from VIN through xrp2, the n pair, the selector
+   and the p pair into xrn1 (DP1 at 0.43 V). A switch above the p mirror's
+   resistors, gated by ENL, left 16.7 uA, which then ran through the gate
+   holds and G into xmp2 backwards and pulled G 23 mV below VIN. A switch
+   below the n mirror's resistors (xmbot, gated by ENH) opens the path: 6.5
+   nA (shutdown bench at tt, both with a first level shifter in place of
+   pt_shift). It is common to both resistors, so it moves no offset. The
+   shutdown current is now 0.10 to 0.49 uA over the corners, and the DVDD
+   detector's own 0.1 to 0.5 uA is most of it (shutdown bench at the five
+   corners).
+
+Operating points with the control pins
+   With the level shifters in place, the track bench at tt, refpos 0, found
+   no operating point: the latches start from 0 V on both sides. Every
+   whole-regulator deck now seeds ENH at VIN and ENL at 0 V beside SUN. The
+   benches that start in shutdown (dvdd, enable) instead ramp VIN from 0 V,
+   because an operating point in shutdown at ff_cold, refpos 0 failed
+   (dvdd bench at ff_cold) while one at zero is plain.
+
+NaN operating points from the input inverters
+   The 1.2 V input inverters of pt_shift were first 0.5u and 0.3u wide at L
+   0.13u. At ff_cold the whole regulator's operating point then ended with
+   every node at NaN (track bench at ff_cold, refpos 0, 1 mA), and the trim
+   step bench stopped at the first TRIM edge. The same deck with the two lv
+   devices at 1u and 0.5u wide, or 0.5u long, converged; the inverters are
+   now 1u and 0.5u wide at L 0.5u (track bench at ff_cold, every reference
+   point).
+
+Level shifters released during a VIN ramp
+   With DVDD at 0 V and VIN ramping from 0 V over 10 us, ENH first reached
+   1.43 V at tt (shift bench at tt). The detector's long PMOS draws its
+   channel charge from the detector node as VIN rises, which held that node
+   low and released the latches. A 54 fF capacitor from VIN to the node
+   (xcx) makes it follow VIN, and the outputs' peak fell to 51 to 113 mV
+   with the capacitor's size. With mismatch at ff_hot, the outputs still
+   reached 0.3 V while VIN was below 0.5 V, where every device is below
+   threshold; a hold device 3u wide instead of 1u and 54 fF from VIN to HOLD
+   (xch) brought that to at most 94 mV over 40 samples (shift bench at
+   ff_hot and ss_hot with 20 samples each).
+
+Detector threshold against VIN
+   The detector works in moderate inversion, and its threshold moves about
+   120 mV between VIN 2.4 V and 3.6 V. With its NMOS at L 5u it released the
+   latches at 1011 mV of DVDD at ss, -40 C and VIN 3.6 V, too near the
+   lowest DVDD of 1.08 V; at L 4u it is 959 mV there (shift bench with
+   ``--at vdd=3.6 --at dvdd=1.08`` at ss_cold). The capacitor xcx also slows
+   the detector near its threshold: on the bench's 33 mV/us ramp it rises 14
+   to 26 mV later and falls 30 to 50 mV later than at DC, so the margin above
+   the write point at ss_hot is about 93 mV at DC against 118 mV on the
+   ramp.
+
+Shift bench measures
+   The first measures of the shift bench found a crossing at t = 0, where
+   VIN and the outputs are both at 0 V; they now start at 14 us. The bench
+   first ran four whole blocks at 10 ns steps (55 s a corner); it now runs
+   two blocks and one latch at 100 ns steps, 7 to 8 s a corner, where 500 ns
+   steps moved the write point.
+
+SUN while the bias is dead
+   The 1 ms ramp bench's new figure, the highest SUN while the bias copy
+   carries under 0.5 uA, first read 813 mV at ff_hot, 648 mV at ss_hot and
+   66 mV at tt (slowstart bench at those corners, refpos 1). Two things lift
+   SUN. At VIN 0.35 to 0.51 V, xpu's leakage pulls DET above xnx at hot
+   corners, and SUN follows VIN. At VIN 0.80 V, for about 3.5 us while the
+   bias starts (0.22 uA, BN at 0.35 V), the detector's threshold, which rests
+   on the bias currents, falls to VIN itself.
+
+   Attempt 1 was a dead-bias leg: a long PMOS pulling a node up against a
+   bias unit on BN, and that node pulling DET low. With three sizings (the
+   unit alone, four units stacked, two small devices stacked) it gave 811 to
+   847 mV, because at VIN 0.8 V the bias unit already wins over the long
+   PMOS (slowstart deck at ff_hot to 0.6 ms, rerun by hand with each change).
+
+   Kept: a rise filter on SUN. The NOR's pull-up goes through a 0.3u/20u
+   PMOS into 1 pF, and two inverters buffer it. At VIN 0.8 V that PMOS
+   carries tens of nanoamperes, too little to lift 1 pF in 3.5 us, and at
+   full VIN SUN rises within about 2 us. The figure is now 52 to 131 mV
+   (slowstart bench at the five corners; at ff_hot its peak is at VIN 0.1 V,
+   where every device is below threshold), SUN still rises at VIN 1.62 to
+   1.83 V, and the start bench's overshoot is unchanged at 52.4 mV (ff_hot,
+   refpos 1). The dead-bias leg was removed.
+
+Trim LSB over the corners
+   With a unit finger of 1u/12u the LSB ran from 0.60 mV at ss_cold to
+   1.10 mV at ss_hot and ff_hot, above the row's 1.0 mV at both hot corners
+   (trim step bench at the five corners). The LSB follows I0/gm_T, which
+   grows 1.85 times from ss_cold to the hot corners, so the unit was only
+   rescaled: at 1u/13.7u the LSB is 0.52 mV at ss_cold, 0.71 mV at tt, 0.96
+   mV at ss_hot and 0.97 mV at ff_hot (trim step bench at those corners).
+
+Trim range against the gate drive
+   Above code 22 at tt the steps shrink to about 0.05 mV. VOUT then sits
+   near VREF plus the gate drive's dead band, and the drive holds it there.
+   The range to code 31 is therefore the dead band (19.2 mV at tt, 15.7 mV
+   at ss_cold) rather than 31 LSB, and the LSB is taken from codes -8 to 8.
+   The range to code -32 has no such limit yet (-16.6 mV at ss_cold).
+
+Trim step bench
+   The first step bench ran 64 operating points, one a code, with ``alter``.
+   It took 426 s at ss_cold, where most operating points end in the
+   transient fallback, and at ff_cold it landed on a false solution 1.8 V
+   low at code -32 after 1109 s (trim step bench at those corners). The
+   bench is now one transient whose pulse sources count the code from -32 to
+   31, 5 us a code, with the level taken over the last microsecond of each.
+   A 100 ns step limit is needed: without it ngspice stopped with a time
+   step too small on a TRIM edge at ff_hot. At ff_cold the same stop came on
+   the first edge of TRIM[5] with 2 ns edges, and the bench's TRIM edges are
+   20 ns (trim step bench at ff_cold, rerun by hand with each change).
+
+Trim search
+   The search first moved VREF with ``alter`` for the range, and 4 of its 14
+   operating points fell back to the transient operating point (30 s at tt).
+   Two DC sweeps of VREF that start at mid-range, where the seeds hold, give
+   42 points in about a second. ``option temp=-40`` followed by an operating
+   point failed at -40 C, so the drift run sweeps the temperature from 27 C
+   in eight steps each way. At ss_cold and ff_cold most of the search's own
+   operating points still end in the transient fallback, 68 to 92 s a run
+   against 3 to 5 s at the other corners. A 1 Tohm shunt, leaving out gmin
+   or source stepping, a shorter transient operating point or fewer Newton
+   iterations were each tried on a copy of the ss_cold run, and each was
+   slower or landed on a wrong code. The search now spends six operating
+   points (two more only where it ends beside -32 or 31), and the last
+   write of the code takes none.
+
 Model
 -----
 
