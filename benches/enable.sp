@@ -52,7 +52,13 @@ let overshoot_mv = 1000*(vpeak-vfinal)
 let outside = abs(v(vout)-v(vref)) - 15m
 meas tran t_in when outside=0 cross=last
 meas tran t_from find v(nfrom) at=0
-let on_us = 1e6*(t_in - t_from)
-print bias_ua settle_mv overshoot_mv on_us
+print bias_ua settle_mv overshoot_mv
+
+* give the time only where VOUT ends inside the band; otherwise the last crossing
+* is an exit, and the missing figure fails its row
+if abs(vfinal - vref_end) lt 15m
+  let on_us = 1e6*(t_in - t_from)
+  print on_us
+end
 .endc
 .end

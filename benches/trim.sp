@@ -64,6 +64,10 @@ let trim_code = 0
 let mid_mv = 0
 let cold_mv = 0
 let hot_mv = 0
+let err_mv = 0
+let bottom_mv = 0
+let top_mv = 0
+let drift_mv = 0
 
 * untrimmed operating point at mid-range
 op
@@ -142,6 +146,9 @@ dc vrefs $&vmid $&vtop $&vstep
 let err_mv = 1000*max(vecmax(abs(v(vout)-v(vrefs))), vecmax(abs({$downplot}.v(vout)-{$downplot}.v(vrefs))))
 let bottom_mv = 1000*({$downplot}.v(vout)[20]-{$downplot}.v(vrefs)[20])
 let top_mv = 1000*(v(vout)[20]-v(vrefs)[20])
+
+* print from the constants plot, so that each figure keeps its own name
+setplot const
 print trim_code mid_mv bottom_mv top_mv err_mv
 
 * sweep the trimmed part's temperature from 27 C to each end, reference at mid-range
@@ -153,6 +160,7 @@ if drift_v gt 0.5
   dc temp 27 125 12.25
   let hot_mv = 1000*(v(vout)[8]-v(vrefs)[8]) - mid_mv
   let drift_mv = max(abs(cold_mv), abs(hot_mv))
+  setplot const
   print cold_mv hot_mv drift_mv
 end
 .endc

@@ -611,3 +611,68 @@ margin at ss_cold, ss_hot and ff_cold (at least 53.8 deg with 100 pF and
 43.4 dB), start-up at 5 mA, the slow ramp at ss_cold, recovery at ff_hot and
 tt (at most 80.9 mV), tracking with 30 samples at ss_cold, or the drive's
 idle current (13 to 15 nA at ff_hot, below 2 nA elsewhere).
+
+Review of the control pins
+--------------------------
+
+Before the enable and the trim were built, one reader with no part in the
+plan worked concrete cases through its section on the control pins, using the
+cells, the gm/ID tables and a bias operating point at each corner. Each fix
+below was made in the plan before any circuit was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A two's-complement TRIM read by a DAC that steers one magnitude to
+       either side is not monotonic: from code 0 to -1 VOUT moves by 31 LSB
+       (about 20 mV at tt), and a binary search lands on the wrong code.
+     - misses a row
+     - TRIM[4:0] sink binary-weighted unit currents from DN2 and TRIM[5]
+       sinks 32 units from DN1, so the code is two's complement with no
+       logic and code 0 injects nothing (pt_trim).
+     - own rows ``trim_monotonic`` (every step of the 64 codes rises),
+       ``trim_lsb``, ``trim_range_low``, ``trim_range_high``; the trim
+       bench's search and ``tracking_trimmed``
+   * - V2
+     - Shutdown with the core stopped turns the start-up on: BN at VSS turns
+       xpw on, START rises and xinj pulls BP down (about 0.6 mA); with START
+       held low DET floats and SUN is undefined; xmcp draws 0.24 uA in every
+       state.
+     - misses a row
+     - ENL holds BN at VSS, START and DET low and cuts xpw's supply; ENH
+       holds BP at VIN; ENH drives a gate hold of its own (xmoff); ENL
+       switches xmcp off and the output discharge on. Building it found a
+       path the review had not: the n pair, the selector and the p pair
+       carry 28.3 uA in shutdown with VREF high and VOUT discharged, opened
+       by a switch below the n mirror's resistors (design notes).
+     - own rows ``shutdown_current`` (1 uA at tt), ``shutdown_current_corners``
+       (5 uA), ``shutdown_gate``, ``shutdown_discharge``, ``shutdown_vout``
+       at every corner, both reference ends, with and without 100 pF
+   * - V4
+     - A DVDD ramp lets the latches' random power-up states through: the
+       detector trips at 0.51 to 0.74 V and the latches are written at 0.66
+       to 0.88 V, so between them EN can read high with a random TRIM.
+     - wrong behaviour at power-up
+     - The detector holds every latch in its safe state (EN low, TRIM 0) and
+       cuts the write path while it holds, so holding never fights a write.
+       It is a replica of the latch's write leg with a weaker pull-down, so
+       it releases at least 90 mV above the write point at every corner,
+       with hysteresis.
+     - own rows ``shift_detect_margin`` (with mismatch at ss_hot as well),
+       ``shift_detect_on``, ``shift_hysteresis``, ``shift_ramp_safe``; the
+       dvdd bench's rows ``dvdd_absent_vout``, ``dvdd_absent_gate``,
+       ``dvdd_absent_current`` with DVDD at 0 V and ramping with TRIM at
+       -32; the fault ``shift_latch_unwritable``
+
+The minor points are taken up: the trimmed rows cover the whole reference
+range, and the drift row the temperature range; the level shifters' worst
+pairing (DVDD 1.08 V with VIN 3.6 V, cold) is in the crossings; the trim search
+uses ``alter`` on the TRIM sources and DC sweeps, never ``reset``; the enable
+bench raises EN at full VIN and halfway up the supply ramp at every corner.

@@ -179,9 +179,6 @@ def test_trim_fails_where_an_operating_point_fails(tmp_path):
         figures["trim_code"]
 
 
-@pytest.mark.xfail(strict=True, reason="trim.sp prints trim_code, mid_mv, bottom_mv, top_mv, err_mv, "
-                   "cold_mv, hot_mv and drift_mv from prints that mix the constants plot with the sweep's, "
-                   "so ngspice writes them as const.trim_code or dc8.err_mv, not as name = number")
 def test_trim_prints_its_figures_under_their_own_names(tmp_path):
     run_deck("trim", tmp_path, drift=1)
     lines = (tmp_path / "run.log").read_text(errors="replace").splitlines()
@@ -349,8 +346,6 @@ def test_enable_fails_where_the_output_never_rises(tmp_path):
         figures["on_us"]
 
 
-@pytest.mark.xfail(strict=True, reason="on_us takes the last crossing of the band, which is an exit "
-                   "when VOUT settles outside it; enable_settle fails such a part at the same points")
 def test_enable_time_fails_where_the_output_settles_outside_the_band(tmp_path):
     with pytest.raises((RuntimeError, KeyError)):
         figures = run_deck("enable", tmp_path, stub_offset=20e-3)
