@@ -53,6 +53,13 @@ rx X VSS 1
 bx X VSS i = (v(ABORT) > 0.5 || abs(v(CODE) - stub_fail_code) < 0.5) ? 1 + v(X) * v(X) : v(X)
 
 xbias VIN VSS BN LOGIC control_bias_unit
+xshift VSS stub_shift_nets
+rtn0 T0 VSS 1meg
+rtn1 T1 VSS 1meg
+rtn2 T2 VSS 1meg
+rtn3 T3 VSS 1meg
+rtn4 T4 VSS 1meg
+rtn5 T5 VSS 1meg
 xea VSS control_ea
 .ends protrack
 
@@ -61,6 +68,12 @@ xea VSS control_ea
 bbn VIN BN i = stub_bias * v(LOGIC) * stub_high(v(VIN) - stub_bias_vin)
 rbn BN VSS 1g
 xm1 BN BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* the detector and SUN filter nets that the benches seed
+rsunr SUNR VSS 1meg
+rsunrb SUNRB VSS 1meg
+rdet DET VSS 1meg
+rdetb DETB VSS 1meg
+rstart START VSS 1meg
 .ends control_bias_unit
 
 .subckt control_ea VSS
@@ -71,3 +84,51 @@ xdrive VSS control_drive_cell
 * the net that the benches seed in pt_drive
 rsx sx VSS 1meg
 .ends control_drive_cell
+
+.subckt stub_shift_nets VSS
+* the level shifters' latch and detector nets that the benches seed
+rready READY VSS 1meg
+rhold HOLD VSS 1meg
+rqen QEN VSS 1meg
+rqenb QENB VSS 1meg
+xdetect VSS stub_node_x
+xlen VSS stub_node_inb
+xdenh VSS stub_node_ab
+xdenl VSS stub_node_ab
+rq0 Q0 VSS 1meg
+rqb0 QB0 VSS 1meg
+xl0 VSS stub_node_inb
+xd0 VSS stub_node_ab
+rq1 Q1 VSS 1meg
+rqb1 QB1 VSS 1meg
+xl1 VSS stub_node_inb
+xd1 VSS stub_node_ab
+rq2 Q2 VSS 1meg
+rqb2 QB2 VSS 1meg
+xl2 VSS stub_node_inb
+xd2 VSS stub_node_ab
+rq3 Q3 VSS 1meg
+rqb3 QB3 VSS 1meg
+xl3 VSS stub_node_inb
+xd3 VSS stub_node_ab
+rq4 Q4 VSS 1meg
+rqb4 QB4 VSS 1meg
+xl4 VSS stub_node_inb
+xd4 VSS stub_node_ab
+rq5 Q5 VSS 1meg
+rqb5 QB5 VSS 1meg
+xl5 VSS stub_node_inb
+xd5 VSS stub_node_ab
+.ends stub_shift_nets
+
+.subckt stub_node_x VSS
+rx X VSS 1meg
+.ends stub_node_x
+
+.subckt stub_node_inb VSS
+rinb INB VSS 1meg
+.ends stub_node_inb
+
+.subckt stub_node_ab VSS
+rab AB VSS 1meg
+.ends stub_node_ab
