@@ -4,6 +4,12 @@ protrack trimmed tracking error at 1 mA
 
 .param iload=1m
 .param drift=0
+.param b0=0
+.param b1=0
+.param b2=0
+.param b3=0
+.param b4=0
+.param b5=0
 
 * drive supply and reference through their source impedances, reference at mid-range
 vsup vsup 0 {vdd}
@@ -11,22 +17,30 @@ rsup vsup vin 1
 vrefs vrefs 0 {0.4 + 0.5*(vdd-0.8)}
 rref vrefs vref 1k
 
-* drive the core-domain pins as a 1.2 V CMOS output would, TRIM from sources
+* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM from a
+* DC source set by the bit parameters in series with a pulse source that the search
+* alters, with its edge at 1 us and 20 ns long
 vdvdd dvdds 0 {dvdd}
 rdvdd dvdds dvdd 10
 ven ens 0 {dvdd}
 ren ens en 500
-vt0 t0s 0 0
+vt0 t0s t0p {b0*dvdd}
+vp0 t0p 0 pulse(0 0 1u 20n 20n 1 2)
 rt0 t0s trim0 500
-vt1 t1s 0 0
+vt1 t1s t1p {b1*dvdd}
+vp1 t1p 0 pulse(0 0 1u 20n 20n 1 2)
 rt1 t1s trim1 500
-vt2 t2s 0 0
+vt2 t2s t2p {b2*dvdd}
+vp2 t2p 0 pulse(0 0 1u 20n 20n 1 2)
 rt2 t2s trim2 500
-vt3 t3s 0 0
+vt3 t3s t3p {b3*dvdd}
+vp3 t3p 0 pulse(0 0 1u 20n 20n 1 2)
 rt3 t3s trim3 500
-vt4 t4s 0 0
+vt4 t4s t4p {b4*dvdd}
+vp4 t4p 0 pulse(0 0 1u 20n 20n 1 2)
 rt4 t4s trim4 500
-vt5 t5s 0 0
+vt5 t5s t5p {b5*dvdd}
+vp5 t5p 0 pulse(0 0 1u 20n 20n 1 2)
 rt5 t5s trim5 500
 
 * tie the sense input to VOUT at the load
@@ -38,18 +52,18 @@ vdrift ndrift 0 {drift}
 rdrift ndrift 0 1meg
 
 * seed the operating point at the running state, with the gate drive idle
-* The level shifters, at code 0, and the bias's detector are seeded too; without
-* them Newton fails at ss_cold and takes the slow transient fallback (18 s, not 0.3 s).
+* The level shifters and the bias's detector are seeded too, the trim latches at the
+* code of the bit parameters; without them Newton fails at the cold corners.
 .nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+0.5*(vdd-0.8)}
 + v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.xshift.ready)={vdd} v(xdut.xshift.hold)=0
 + v(xdut.xshift.xdetect.x)=0 v(xdut.xshift.qen)={vdd} v(xdut.xshift.qenb)=0
 + v(xdut.xshift.xlen.inb)=0 v(xdut.xshift.xdenh.ab)=0 v(xdut.xshift.xdenl.ab)={vdd}
-+ v(xdut.xshift.q0)=0 v(xdut.xshift.qb0)={vdd} v(xdut.xshift.xl0.inb)={dvdd} v(xdut.xshift.xd0.ab)={vdd} v(xdut.t0)=0
-+ v(xdut.xshift.q1)=0 v(xdut.xshift.qb1)={vdd} v(xdut.xshift.xl1.inb)={dvdd} v(xdut.xshift.xd1.ab)={vdd} v(xdut.t1)=0
-+ v(xdut.xshift.q2)=0 v(xdut.xshift.qb2)={vdd} v(xdut.xshift.xl2.inb)={dvdd} v(xdut.xshift.xd2.ab)={vdd} v(xdut.t2)=0
-+ v(xdut.xshift.q3)=0 v(xdut.xshift.qb3)={vdd} v(xdut.xshift.xl3.inb)={dvdd} v(xdut.xshift.xd3.ab)={vdd} v(xdut.t3)=0
-+ v(xdut.xshift.q4)=0 v(xdut.xshift.qb4)={vdd} v(xdut.xshift.xl4.inb)={dvdd} v(xdut.xshift.xd4.ab)={vdd} v(xdut.t4)=0
-+ v(xdut.xshift.q5)=0 v(xdut.xshift.qb5)={vdd} v(xdut.xshift.xl5.inb)={dvdd} v(xdut.xshift.xd5.ab)={vdd} v(xdut.t5)=0
++ v(xdut.xshift.q0)={b0*vdd} v(xdut.xshift.qb0)={(1-b0)*vdd} v(xdut.xshift.xl0.inb)={(1-b0)*dvdd} v(xdut.xshift.xd0.ab)={(1-b0)*vdd} v(xdut.t0)={b0*vdd}
++ v(xdut.xshift.q1)={b1*vdd} v(xdut.xshift.qb1)={(1-b1)*vdd} v(xdut.xshift.xl1.inb)={(1-b1)*dvdd} v(xdut.xshift.xd1.ab)={(1-b1)*vdd} v(xdut.t1)={b1*vdd}
++ v(xdut.xshift.q2)={b2*vdd} v(xdut.xshift.qb2)={(1-b2)*vdd} v(xdut.xshift.xl2.inb)={(1-b2)*dvdd} v(xdut.xshift.xd2.ab)={(1-b2)*vdd} v(xdut.t2)={b2*vdd}
++ v(xdut.xshift.q3)={b3*vdd} v(xdut.xshift.qb3)={(1-b3)*vdd} v(xdut.xshift.xl3.inb)={(1-b3)*dvdd} v(xdut.xshift.xd3.ab)={(1-b3)*vdd} v(xdut.t3)={b3*vdd}
++ v(xdut.xshift.q4)={b4*vdd} v(xdut.xshift.qb4)={(1-b4)*vdd} v(xdut.xshift.xl4.inb)={(1-b4)*dvdd} v(xdut.xshift.xd4.ab)={(1-b4)*vdd} v(xdut.t4)={b4*vdd}
++ v(xdut.xshift.q5)={b5*vdd} v(xdut.xshift.qb5)={(1-b5)*vdd} v(xdut.xshift.xl5.inb)={(1-b5)*dvdd} v(xdut.xshift.xd5.ab)={(1-b5)*vdd} v(xdut.t5)={b5*vdd}
 + v(xdut.xbias.sunr)={vdd} v(xdut.xbias.sunrb)=0 v(xdut.xbias.det)={vdd} v(xdut.xbias.detb)=0 v(xdut.xbias.start)=0
 
 .control
@@ -59,6 +73,7 @@ let hi = 31
 let code = 0
 let word = 0
 let bit = 0
+let level = 0
 let err = 0
 let err_lo = 0
 let err_hi = 0
@@ -80,6 +95,9 @@ let err_mv = 0
 let bottom_mv = 0
 let top_mv = 0
 let drift_mv = 0
+let untrimmed_mv = 0
+let op_bias_ua = 0
+let vsg_mv = 0
 
 * untrimmed operating point at mid-range
 op
@@ -92,13 +110,13 @@ let vdown = -vstep
 let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 let untrimmed_mv = 1000*(v(vout)-v(vrefs))
-print op_bias_ua vsg_mv untrimmed_mv
 
 * search the code at mid-range, binary, keeping the error on each side
-* VOUT rises with the code, so the error is negative below the best code. The ends
-* -32 and 31 are tried only where the search ends beside one of them, and the last
-* step writes the better neighbour without a new operating point.
-repeat 9
+* Each step starts at code 0, where the operating point is sure, and its pulse sources
+* write the code at 1 us; VOUT - VREF is read over the last microsecond of 7 us. VOUT
+* rises with the code, so the error is negative below the best code, and the ends -32
+* and 31 are tried only where the search ends beside one of them.
+repeat 8
   let step = step + 1
   let code = floor((lo + hi)/2)
   if step eq 7
@@ -107,35 +125,29 @@ repeat 9
   if step eq 8
     let code = hi
   end
-  if step eq 9
-    let code = hi
-    if abs(err_lo) le abs(err_hi)
-      let code = lo
-    end
-  end
   let tried = (step le 6) + (step eq 7)*(lo_known lt 0.5) + (step eq 8)*(hi_known lt 0.5)
-
-  * write the code onto the pins as two's complement
-  if (tried gt 0.5) + (step eq 9)
-    let word = code + 64*(code lt 0)
-    let bit = word - 2*floor(word/2)
-    alter vt0 dc = dvdd_v*bit
-    let bit = floor(word/2) - 2*floor(word/4)
-    alter vt1 dc = dvdd_v*bit
-    let bit = floor(word/4) - 2*floor(word/8)
-    alter vt2 dc = dvdd_v*bit
-    let bit = floor(word/8) - 2*floor(word/16)
-    alter vt3 dc = dvdd_v*bit
-    let bit = floor(word/16) - 2*floor(word/32)
-    alter vt4 dc = dvdd_v*bit
-    let bit = floor(word/32)
-    alter vt5 dc = dvdd_v*bit
-  end
-
   if tried gt 0.5
-    op
-    let err = v(vout) - v(vrefs)
+
+    * write the code onto the pulse sources as two's complement
+    let word = code + 64*(code lt 0)
+    let level = dvdd_v*(word - 2*floor(word/2))
+    alter @vp0[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    let level = dvdd_v*(floor(word/2) - 2*floor(word/4))
+    alter @vp1[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    let level = dvdd_v*(floor(word/4) - 2*floor(word/8))
+    alter @vp2[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    let level = dvdd_v*(floor(word/8) - 2*floor(word/16))
+    alter @vp3[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    let level = dvdd_v*(floor(word/16) - 2*floor(word/32))
+    alter @vp4[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    let level = dvdd_v*floor(word/32)
+    alter @vp5[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    tran 20n 7u 0 50n
+    meas tran vout_code avg v(vout) from=6u to=7u
+    meas tran vref_code avg v(vrefs) from=6u to=7u
+    let err = vout_code - vref_code
     echo trim step $&step code $&code error $&err
+
     if err lt 0
       let lo = code
       let err_lo = err
@@ -147,7 +159,29 @@ repeat 9
     end
   end
 end
-let trim_code = code
+
+* keep the better neighbour
+let trim_code = hi
+if abs(err_lo) le abs(err_hi)
+  let trim_code = lo
+end
+
+* hold the code in the DC sources, with the latches' seeds at the same code
+* The reset restarts the operating point once, where the seeds now match the code.
+let word = trim_code + 64*(trim_code lt 0)
+let bit = word - 2*floor(word/2)
+alterparam b0 = $&bit
+let bit = floor(word/2) - 2*floor(word/4)
+alterparam b1 = $&bit
+let bit = floor(word/4) - 2*floor(word/8)
+alterparam b2 = $&bit
+let bit = floor(word/8) - 2*floor(word/16)
+alterparam b3 = $&bit
+let bit = floor(word/16) - 2*floor(word/32)
+alterparam b4 = $&bit
+let bit = floor(word/32)
+alterparam b5 = $&bit
+reset
 
 * sweep the reference from mid-range to each end with the code kept
 * Both sweeps start where the seeds hold, so neither needs a fresh operating point.
@@ -161,12 +195,12 @@ let top_mv = 1000*(v(vout)[20]-v(vrefs)[20])
 
 * print from the constants plot, so that each figure keeps its own name
 setplot const
+print op_bias_ua vsg_mv untrimmed_mv
 print trim_code mid_mv bottom_mv top_mv err_mv
 
 * sweep the trimmed part's temperature from 27 C to each end, reference at mid-range
 * Temperature steps keep each point near the last, where one jump loses the operating point.
 if drift_v gt 0.5
-  alter vrefs dc = vmid
   dc temp 27 -40 -8.375
   let cold_mv = 1000*(v(vout)[8]-v(vrefs)[8]) - mid_mv
   dc temp 27 125 12.25
