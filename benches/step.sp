@@ -17,7 +17,10 @@ iload vout 0 pwl(0 0.1m 40u 0.1m 41u 5m 100u 5m 101u 0 200u 0)
 cext vout 0 {cload + 1e-18}
 
 * seed the operating point at the running state, with the gate drive idle
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+* At cold corners the drive's node DO, between xmo and xmg, rests on femtoamperes about
+* 0.3 V above G. Unseeded, Newton's first steps can throw it to NaN, and then every
+* fallback fails as well (ff, wcs, -40 C, VREF 0.4 V).
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(xdut.xea.xdrive.do)={vdd-0.6} v(vout)={0.4+refpos*(vdd-0.8)}
 
 .control
 * prove that the operating point is the running state

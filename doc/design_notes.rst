@@ -441,6 +441,45 @@ Operating point with the drive
    mismatch sample (ff_cold, refpos 0.25, sample 30) still failed with the
    seed and 300 iterations and converged with 500, so ``itl1`` is 500.
 
+No operating point at ff, wcs, -40 C, 3.6 V, VREF 0.4 V
+   The step bench found no operating point at the crossing ff_cold_wcs,
+   refpos 0, with and without 100 pF: the plain Newton iteration, both gmin
+   steppings, source stepping and the transient operating point all failed,
+   and the run log showed every node at NaN (step bench at ff_cold_wcs in
+   the crossings configuration). The cause is the gate drive's node DO,
+   between xmo and xmg. While the drive rests, xmo is off and xmg is below
+   its threshold, so at -40 C DO carries femtoamperes and sits about 0.3 V
+   above G, with a conductance of about 6 fS to the rest of the circuit
+   (the sum of the device conductances at DO, from the operating point of
+   a copy of the deck). The kit's OSDI models limit no Newton step, so the
+   first steps can throw DO far enough that a model returns NaN. After that
+   every fallback failed as well, even with the plain iteration cut to two
+   steps.
+
+   Which corner fails depends on where the seed starts Newton. Over the 80
+   operating points of the step bench (the five corners and the fifteen
+   crossings, both reference ends, 0 and 100 pF), a gate seed of
+   VIN - 0.9 V failed these two, VIN - 0.7 V and VIN - 1.1 V two others
+   each, and VIN - 0.5 V 26, all cold (copies of the step deck that stop
+   after the operating point). With DO seeded 0.3 V above the gate's seed,
+   all 80 converge in the plain iteration at gate seeds of 0.7, 0.9 and
+   1.1 V, and the solution is the one found without the seed, within
+   0.2 mV of VIN - G. The step deck now seeds DO at VIN - 0.6 V. At the
+   crossing it gives 1.907 uA of bias, VIN - G of 674.0 and 685.0 mV, an
+   undershoot of 24.2 and 25.2 mV (25.5 and 27.0 mV with 100 pF), a
+   release overshoot of 42.2 and 22.6 mV and a ripple below 0.001 mV at
+   refpos 0 and 1 (step bench at ff_cold_wcs in the crossings
+   configuration).
+
+   A 1 Tohm shunt from every node to ground (ngspice's ``rshunt``) also
+   converged all 80, but it pulled DO down to 0.006 V at ss_cold and to
+   1.37 V at ff_cold, refpos 1, where it rests at 1.91 V and 3.18 V. The
+   drive fires on the load release at VREF = VIN - 0.4 V, so the release
+   overshoot there moved from 27.2 to 20.5 mV at ff_cold and from 22.4 to
+   26.4 mV at ss_cold (step bench at every corner with the shunt). The
+   shunt was not kept. The other decks of the whole regulator carry the
+   same node and do not seed it yet.
+
 Dropout bench
    With the gate drive limit of attempt 2 the DC sweep of the dropout bench
    fell back to a transient operating point at every one of its 501 points,

@@ -53,4 +53,6 @@ xdrive VIN stub_drive_cell
 vs s 0 3
 xmo sx sx s s sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
 idr sx 0 {stub_drive}
+* the drive's output node, which the step bench seeds
+rdo do s 1meg
 .ends stub_drive_cell
