@@ -53,3 +53,8 @@ rppd-noise:
 .PHONY: plots
 plots:
 	$(PYTHON) doc/plots.py build/signoff/protrack doc/img
+
+# CPU time of each bench in the last sign-off run, written into the long records
+.PHONY: bench-times
+bench-times:
+	$(PYTHON) tools/benchtime/benchtime.py build/signoff/protrack --rst doc/records.rst

@@ -13,6 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import protrack_model as model  # noqa: E402
 import spice  # noqa: E402
 
+sys.path.insert(0, str(spice.ROOT / "tools" / "benchtime"))
+
+import benchtime  # noqa: E402
+
 ROOT = spice.ROOT
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CONFIG = "signoff/protrack.toml"
@@ -81,6 +85,20 @@ def number(value, digits=1):
     return "n/a" if not np.isfinite(value) else f"{value:.{digits}f}"
 
 
+def kept_bench_times():
+    """The bench CPU time section of the old records, which benchtime.py writes."""
+    if not OUT.is_file():
+        return []
+    lines = OUT.read_text().splitlines()
+    place = benchtime.find_section(lines)
+    if place is None:
+        return []
+    section = lines[place[0]:place[1]]
+    while section and not section[-1].strip():
+        section.pop()
+    return [""] + section
+
+
 def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -139,7 +157,8 @@ def main():
                          f"     - {gm[-1]:.1f}", f"     - {deviation:.2f} %"]
 
     failed = ["Failed runs", "-----------", ""] + ([f"- {item}" for item in failures] or ["None."])
-    OUT.write_text("\n".join(lines + [""] + noise_lines + [""] + gm_lines + [""] + failed) + "\n")
+    OUT.write_text("\n".join(lines + [""] + noise_lines + [""] + gm_lines + [""] + failed
+                             + kept_bench_times()) + "\n")
     print(f"records: wrote {OUT.relative_to(ROOT)}, {len(failures)} failed runs", flush=True)
     sys.exit(1 if failures else 0)
 
