@@ -22,13 +22,19 @@ vbias vin bias_d 0
 xmbias bias_d xdut.bn 0 0 sg13_hv_nmos w=16u l=2u as=5.4p ad=5.4p ps=32.7u pd=32.7u
 
 .control
-* 1 ns steps: gear damps a 7 MHz ring away at 5 ns
-tran 5n 60u 0 1n
-meas tran bias_a avg i(vbias) from=55u to=60u
-meas tran vfinal avg v(vout) from=55u to=60u
-meas tran vpeak max v(vout) from=0 to=60u
+* save only what the figures and the plots read
+save v(vin) v(vref) v(vout) i(vbias)
+
+* 2 ns steps over the whole run
+* Gear damps a 7 MHz ring by 1.5 % a period at 5 ns and by 0.1 % at 2 ns. Every corner
+* settles within 0.2 mV 5 us after the ramp, so the window 15 to 20 us after it still
+* shows a slow tail.
+tran 5n 30u 0 2n
+meas tran bias_a avg i(vbias) from=25u to=30u
+meas tran vfinal avg v(vout) from=25u to=30u
+meas tran vpeak max v(vout) from=0 to=30u
 meas tran vstart find v(vout) at=0
-meas tran vref_end avg v(vref) from=55u to=60u
+meas tran vref_end avg v(vref) from=25u to=30u
 let bias_ua = 1e6*bias_a
 let settle_mv = 1000*(vfinal-vref_end)
 let overshoot_mv = 1000*(vpeak-vfinal)
@@ -39,7 +45,7 @@ let monotonic = (vpeak-vstart) + (vpeak-vfinal)
 * but every cycle adds twice its amplitude to the travel.
 set tranplot = $curplot
 setplot new
-let time = 60u*vector(60001)/60000
+let time = 30u*vector(30001)/30000
 setscale time
 let vout = interpolate({$tranplot}.v(vout))
 let travel = integ(abs(deriv(vout)))
@@ -49,10 +55,10 @@ setplot $tranplot
 let ring_mv = 1000*{$ringplot}.ring
 print bias_ua settle_mv overshoot_mv ring_mv
 
-* resample onto a 20 ns grid and write it for the plots
+* resample onto a 10 ns grid and write it for the plots
 set tranplot = $curplot
 setplot new
-let time = 60u*vector(3001)/3000
+let time = 30u*vector(3001)/3000
 setscale time
 let vin = interpolate({$tranplot}.v(vin))
 let vref = interpolate({$tranplot}.v(vref))

@@ -35,7 +35,7 @@ FILES = {
     "gm": ("gm.txt", ("v-sweep", "gmt"), None),
     "loop": ("loop.txt", ("frequency", "tdb", "tph"), (10.0, 1e9)),
     "psrr": ("psrr.txt", ("frequency", "rejection"), (100.0, 100e6)),
-    "start": ("start.txt", ("time", "vin", "vref", "vout"), (0.0, 60e-6)),
+    "start": ("start.txt", ("time", "vin", "vref", "vout"), (0.0, 30e-6)),
     "step": ("step.txt", ("time", "vout", "iload"), (30e-6, 110e-6)),
     "recover": ("recover.txt", ("time", "vin", "vref", "vout"), (25e-6, 45e-6)),
     "model": ("noise.txt", ("frequency_hz", "model_nv", "transistor_nv"), None),

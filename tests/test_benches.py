@@ -120,7 +120,8 @@ def test_step_ripple_peak_to_peak(tmp_path):
 
 
 def test_start_overshoot_and_bias(tmp_path):
-    params = regulator(stub_bump_scale=0.05, stub_offset=2e-3, stub_bias=2.5e-6)
+    # the bump runs from 12 to 22 us, after the ramp and before the settle window
+    params = regulator(stub_bump_scale=0.05, stub_bump_at=12e-6, stub_offset=2e-3, stub_bias=2.5e-6)
     figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
     assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)
     assert figures["settle_mv"] == pytest.approx(2.0, abs=0.05)
@@ -130,16 +131,16 @@ def test_start_overshoot_and_bias(tmp_path):
 
 
 def test_start_ring_of_a_sustained_ripple(tmp_path):
-    # 10 mV at 1 MHz from 20 us to 60 us: 40 cycles of 40 mV travel, less the
+    # 10 mV at 1 MHz from 12 us to 30 us: 18 cycles of 40 mV travel, less the
     # 20 mV that the ripple adds to the peak's rise and fall
-    params = regulator(stub_ripple=10e-3, stub_ripple_at=20e-6)
+    params = regulator(stub_ripple=10e-3, stub_ripple_at=12e-6)
     figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
-    assert figures["ring_mv"] == pytest.approx(40 * 40.0 - 20.0, rel=0.03)
+    assert figures["ring_mv"] == pytest.approx(18 * 40.0 - 20.0, rel=0.03)
     assert figures["overshoot_mv"] == pytest.approx(10.0, rel=0.05)
 
 
 def test_start_ring_ignores_one_overshoot(tmp_path):
-    params = regulator(stub_bump_scale=0.05)
+    params = regulator(stub_bump_scale=0.05, stub_bump_at=12e-6)
     figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
     assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)
     assert figures["ring_mv"] == pytest.approx(0.0, abs=1.0)

@@ -161,7 +161,7 @@ def test_startup_picks_the_largest_overshoot_in_both_orders(tmp_path, corners):
         assert max(overshoots.values()) == plots_make_run.WORST_OVERSHOOT_MV
         assert sorted(curves) == sorted([("tt", 0), ("tt", 1), (worst[0], 0), (worst[0], 1)])
         time_us, vin, vref, vout = curves["tt", 1]
-        assert time_us[-1] == pytest.approx(60) and vin[-1] == pytest.approx(3.3)
+        assert time_us[-1] == pytest.approx(30) and vin[-1] == pytest.approx(3.3)
         assert vout[-1] == pytest.approx(2.9)
 
 

@@ -74,7 +74,7 @@ def make_psrr(root, corner):
 
 def make_start(root, corner, worst):
     vdd = CORNERS[corner]
-    time = 60e-6 * np.arange(3001) / 3000
+    time = 30e-6 * np.arange(3001) / 3000
     vin = vdd * np.minimum(time / 10e-6, 1)
     for refpos in (0, 1):
         vref = np.full_like(time, refpos_vref(vdd, refpos))
