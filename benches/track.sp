@@ -29,14 +29,19 @@ print err_mv op_bias_ua vsg_mv
 let drive_na = 1e9*abs(@n.xdut.xea.xdrive.xmo.nsg13_hv_pmos[ids])
 print drive_na
 
-* step the load from 0 to 5 mA for the load regulation
+* step the load from 0 to 5 mA for the load regulation, in runs without mismatch
+* The kit's mismatch models give every device a threshold shift of its own, and the
+* models without mismatch give none, so a mismatch sample stops after its rows' figures.
 * Each operating point starts from the last one, where a DC sweep would start afresh.
-alter iload dc=0
-op
-set unloaded = $curplot
-alter iload dc=5m
-op
-let load_reg_mv = 1000*(v(vout)-{$unloaded}.v(vout))
-print load_reg_mv
+let shift = @n.xdut.xbias.xm1.nsg13_hv_nmos[delvto]
+if shift eq 0
+  alter iload dc=0
+  op
+  set unloaded = $curplot
+  alter iload dc=5m
+  op
+  let load_reg_mv = 1000*(v(vout)-{$unloaded}.v(vout))
+  print load_reg_mv
+end
 .endc
 .end

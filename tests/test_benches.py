@@ -64,6 +64,15 @@ def test_track_load_regulation_of_an_output_resistance(tmp_path, rout):
     assert figures["load_reg_mv"] == pytest.approx(-1000 * rout * 5e-3, rel=0.01)
 
 
+def test_track_skips_load_regulation_in_a_mismatch_sample(tmp_path):
+    header = HEADER.replace("mos_tt", "mos_tt_mismatch") + ".option seed=3\n"
+    params = regulator(stub_offset=5e-3, stub_rout=20.0)
+    figures = bench_runner.run_bench("track", "stub_regulator.spice", params, tmp_path, header)
+    assert figures["err_mv"] == pytest.approx(5.0 - 20.0, abs=0.05)
+    assert figures["drive_na"] > 0
+    assert "load_reg_mv" not in figures
+
+
 @pytest.mark.parametrize("drive", [40e-9, 1e-6])
 def test_track_reads_the_drive_current(tmp_path, drive):
     figures = run_bench("track", "stub_regulator.spice", regulator(stub_drive=drive), tmp_path)
