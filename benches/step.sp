@@ -13,7 +13,7 @@ rref vrefs vref 1k
 
 * step the load 0.1 to 5 mA, then release it to 0
 xdut vin 0 vref vout vout protrack
-iload vout 0 pwl(0 0.1m 40u 0.1m 41u 5m 100u 5m 101u 0 200u 0)
+iload vout 0 pwl(0 0.1m 10u 0.1m 11u 5m 30u 5m 31u 0 130u 0)
 cext vout 0 {cload + 1e-18}
 
 * seed the operating point at the running state, with the gate drive idle
@@ -29,23 +29,26 @@ let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 print op_bias_ua vsg_mv
 
-* keep the load current for the plots
-save all @iload[current]
-tran 5n 200u
-meas tran vbefore avg v(vout) from=30u to=40u
-meas tran vlow min v(vout) from=40u to=100u
-meas tran vhigh max v(vout) from=100u to=200u
-meas tran vfinal avg v(vout) from=180u to=200u
-meas tran ripple_pp pp v(vout) from=150u to=200u
+* save only VOUT and the load current, which the plots read
+save v(vout) @iload[current]
+
+* 5 ns steps throughout, so the ripple window can still see a ring
+* Either edge settles within 0.1 mV in 3 us at every corner, so 20 us at 5 mA is ample.
+tran 5n 130u 0 5n
+meas tran vbefore avg v(vout) from=5u to=10u
+meas tran vlow min v(vout) from=10u to=30u
+meas tran vhigh max v(vout) from=30u to=130u
+meas tran vfinal avg v(vout) from=110u to=130u
+meas tran ripple_pp pp v(vout) from=80u to=130u
 let undershoot_mv = 1000*(vbefore-vlow)
 let release_overshoot_mv = 1000*(vhigh-vfinal)
 let ripple_mv = 1000*ripple_pp
 print undershoot_mv release_overshoot_mv ripple_mv
 
-* resample 30 to 110 us onto a 20 ns grid and write it for the plots
+* resample the first 40 us onto a 10 ns grid and write it for the plots
 set tranplot = $curplot
 setplot new
-let time = 30u + 80u*vector(4001)/4000
+let time = 40u*vector(4001)/4000
 setscale time
 let vout = interpolate({$tranplot}.v(vout))
 let iload = interpolate({$tranplot}.@iload[current])

@@ -36,7 +36,7 @@ FILES = {
     "loop": ("loop.txt", ("frequency", "tdb", "tph"), (10.0, 1e9)),
     "psrr": ("psrr.txt", ("frequency", "rejection"), (100.0, 100e6)),
     "start": ("start.txt", ("time", "vin", "vref", "vout"), (0.0, 30e-6)),
-    "step": ("step.txt", ("time", "vout", "iload"), (30e-6, 110e-6)),
+    "step": ("step.txt", ("time", "vout", "iload"), (0.0, 40e-6)),
     "recover": ("recover.txt", ("time", "vin", "vref", "vout"), (25e-6, 45e-6)),
     "model": ("noise.txt", ("frequency_hz", "model_nv", "transistor_nv"), None),
 }
@@ -50,7 +50,7 @@ CORNER_COLORS = {
 }
 REFPOS_COLORS = {0: "tab:blue", 1: "tab:red"}
 GM_VDDS = (2.4, 3.6)
-STEP_WINDOWS_US = ((39.0, 45.0), (99.0, 105.0))
+STEP_WINDOWS_US = ((9.0, 15.0), (29.0, 35.0))
 START_WINDOW_US = (0.0, 30.0)
 RECOVER_LOADS = (0.0, 1e-3, 5e-3)
 LOAD_COLORS = {0.0: "tab:green", 1e-3: "tab:blue", 5e-3: "tab:red"}
@@ -415,13 +415,13 @@ def plot_startup(runs, corners, path):
 
 
 def step_curves(runs):
-    """Return time (us), VOUT's change from its 30 to 40 us mean (mV), that mean (V) and the load
+    """Return time (us), VOUT's change from its 5 to 10 us mean (mV), that mean (V) and the load
     (mA) at tt for each reference end."""
     curves = {}
     for refpos in (0, 1):
         data = runs.data("step", "tt", refpos=refpos, cload=0.0)
         time_us = 1e6 * data["time"]
-        level = np.mean(data["vout"][(time_us >= 30) & (time_us <= 40)])
+        level = np.mean(data["vout"][(time_us >= 5) & (time_us <= 10)])
         curves[refpos] = (time_us, 1e3 * (data["vout"] - level), level, 1e3 * data["iload"])
     return curves
 
@@ -445,7 +445,7 @@ def plot_step(runs, corners, path):
     axes[1][0].set_ylabel("load (mA)")
     axes[0][0].legend(fontsize=8, loc="lower right")
     finish(figure, f"Load step and release with 1 µs edges, {corner_label(corners, 'tt')}, both reference ends, "
-           "change from the 30 to 40 µs mean", path)
+           "change from the 5 to 10 µs mean", path)
 
 
 def recovery_curves(runs, corners):

@@ -30,7 +30,7 @@ REGULATOR = {
     "stub_sun_glitch": 0.0,
     "stub_drive": 10e-9,
     "stub_bump_at": 20e-6,
-    "stub_ripple_at": 150e-6,
+    "stub_ripple_at": 80e-6,
 }
 
 def run_bench(bench, stub, params, tmp_path):

@@ -185,9 +185,9 @@ def test_step_change_in_millivolts(full_run):
         time_us, change_mv, level, load_ma = curves[refpos]
         assert level == pytest.approx(vref)
         assert np.min(change_mv) == pytest.approx(-plots_make_run.STEP_DIP_MV, abs=1e-6)
-        assert time_us[np.argmin(change_mv)] == pytest.approx(40.5)
+        assert time_us[np.argmin(change_mv)] == pytest.approx(10.5)
         assert np.max(change_mv) == pytest.approx(plots_make_run.STEP_PEAK_MV, abs=1e-6)
-        assert time_us[np.argmax(change_mv)] == pytest.approx(101)
+        assert time_us[np.argmax(change_mv)] == pytest.approx(31)
         assert np.max(load_ma) == pytest.approx(5)
 
 

@@ -91,10 +91,10 @@ def make_start(root, corner, worst):
 
 def make_step(root, corner):
     vdd = CORNERS[corner]
-    time = 30e-6 + 80e-6 * np.arange(4001) / 4000
-    load = np.interp(time, (0, 40e-6, 41e-6, 100e-6, 101e-6, 200e-6), (1e-4, 1e-4, 5e-3, 5e-3, 0, 0))
-    dip = np.maximum(0, 1 - np.abs(time - 40.5e-6) / 0.5e-6)
-    peak = np.maximum(0, 1 - np.abs(time - 101e-6) / 0.5e-6)
+    time = 40e-6 * np.arange(4001) / 4000
+    load = np.interp(time, (0, 10e-6, 11e-6, 30e-6, 31e-6, 130e-6), (1e-4, 1e-4, 5e-3, 5e-3, 0, 0))
+    dip = np.maximum(0, 1 - np.abs(time - 10.5e-6) / 0.5e-6)
+    peak = np.maximum(0, 1 - np.abs(time - 31e-6) / 0.5e-6)
     for refpos in (0, 1):
         vout = refpos_vref(vdd, refpos) - 1e-3 * STEP_DIP_MV * dip + 1e-3 * STEP_PEAK_MV * peak
         for params in ({}, {"cload": 1e-10}):
