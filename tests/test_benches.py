@@ -158,7 +158,7 @@ def test_start_ring_ignores_one_overshoot(tmp_path):
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
 def test_recover_dip_overshoot_and_settle(tmp_path, offset):
     # VREF at VIN - 0.4 V and a 0.2 V clip: the 0.6 V dip takes VOUT 0.4 V down
-    params = regulator(refpos=1, iload=1e-3, stub_offset=offset, stub_bump_scale=0.05, stub_bump_at=35e-6)
+    params = regulator(refpos=1, iload=1e-3, stub_offset=offset, stub_bump_scale=0.05, stub_bump_at=33e-6)
     figures = run_bench("recover", "stub_regulator.spice", params, tmp_path)
     assert figures["dip_mv"] == pytest.approx(400.0 + 1000 * offset, abs=1.0)
     assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)
