@@ -19,7 +19,14 @@ vbias vin bias_d 0
 xmbias bias_d xdut.bn 0 0 sg13_hv_nmos w=16u l=2u as=5.4p ad=5.4p ps=32.7u pd=32.7u
 
 .control
-tran 100n 1.1m 0 20n
+* save only what the figures read
+save v(vin) v(vref) v(vout) v(xdut.sun) i(vbias)
+
+* 200 ns steps at most
+* The supply moves 0.7 mV a step, and the step control refines SUN's rise and VOUT's
+* arrival at VREF. The overshoot reads 9.24 mV as at 20 ns at ff_cold, refpos 1, the worst
+* corner, and 5.31 against 4.79 mV at ff_hot, refpos 0, higher where it errs.
+tran 100n 1.1m 0 200n
 meas tran bias_a avg i(vbias) from=1.05m to=1.1m
 meas tran vfinal avg v(vout) from=1.05m to=1.1m
 meas tran vpeak max v(vout) from=0 to=1.1m
