@@ -462,14 +462,18 @@ No operating point at ff, wcs, -40 C, 3.6 V, VREF 0.4 V
    VIN - 0.9 V failed these two, VIN - 0.7 V and VIN - 1.1 V two others
    each, and VIN - 0.5 V 26, all cold (copies of the step deck that stop
    after the operating point). With DO seeded 0.3 V above the gate's seed,
-   all 80 converge in the plain iteration at gate seeds of 0.7, 0.9 and
-   1.1 V, and the solution is the one found without the seed, within
-   0.2 mV of VIN - G. The step deck now seeds DO at VIN - 0.6 V. At the
-   crossing it gives 1.907 uA of bias, VIN - G of 674.0 and 685.0 mV, an
-   undershoot of 24.2 and 25.2 mV (25.5 and 27.0 mV with 100 pF), a
-   release overshoot of 42.2 and 22.6 mV and a ripple below 0.001 mV at
-   refpos 0 and 1 (step bench at ff_cold_wcs in the crossings
-   configuration).
+   all 80 converge at gate seeds of 0.7, 0.9 and 1.1 V, and with ``itl1``
+   at 400, 500 and 600, and the solution is the one found without the
+   seed, within 0.2 mV of VIN - G. A gate seed of VIN - 0.5 V still fails
+   26 of them, with or without DO seeded. The step deck now seeds DO at
+   VIN - 0.6 V. At the crossing it gives 1.907 uA of bias, VIN - G of
+   674.0 and 685.0 mV, an undershoot of 24.2 and 25.2 mV (25.5 and
+   27.0 mV with 100 pF), a release overshoot of 42.2 and 18.5 mV (40.2 and
+   27.6 mV) and a ripple below 0.001 mV at refpos 0 and 1 (step bench at
+   ff_cold_wcs in the crossings configuration). There the plain iteration
+   at refpos 0 still stops short and gmin stepping finishes it, while
+   copies of the deck that differ only in an unused line converge in the
+   plain iteration: at 6 fS the path that Newton takes turns on rounding.
 
    A 1 Tohm shunt from every node to ground (ngspice's ``rshunt``) also
    converged all 80, but it pulled DO down to 0.006 V at ss_cold and to
@@ -757,3 +761,145 @@ Planted circuit faults
    of 16 moves the model's systematic tracking error to -85.6 mV at tt
    (model bench at tt with the change) and is kept against the model's own
    row.
+
+Bench CPU time
+--------------
+
+The sign-off's benches took about 5,400 CPU-s in the run of ``.ci/run`` on a
+fresh clone of commit 2a72929 on an idle 8-core machine, most of it in six
+transient benches, while the budget to the end of version 2 is
+12,000 CPU-s with the trim search and the extracted top level still to come.
+Each transient bench now takes its fine steps only where a figure is
+measured and ends once its figures have settled well inside their windows.
+``make bench-times`` prints the CPU time of each bench from the last
+sign-off run in ``build/signoff/protrack`` and writes its table into the
+long records. The figures of this section come from ``signoff sim`` of
+each bench at the five corners, before and after its change, on a machine
+that other runs shared, so a run took 12 to 34 % longer than on the idle
+machine of the figures above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs a sign-off
+     - CPU-s a run, before
+     - CPU-s a run, after
+     - CPU-s a sign-off, before
+     - CPU-s a sign-off, after
+   * - start
+     - 30
+     - 67.4
+     - 17.2
+     - 2023
+     - 516
+   * - step
+     - 20
+     - 45.6
+     - 28.4
+     - 912
+     - 569
+   * - slowstart
+     - 10
+     - 62.8
+     - 6.9
+     - 628
+     - 69
+   * - vramp
+     - 15
+     - 40.8
+     - 12.6
+     - 612
+     - 189
+   * - recover
+     - 15
+     - 43.0
+     - 12.0
+     - 645
+     - 180
+   * - track
+     - 770
+     - 1.57
+     - 0.72
+     - 1206
+     - 555
+
+In a whole sign-off run after these changes (``signoff run
+signoff/protrack.toml -j 2`` in the work tree at commit 6258376, SIGNOFF
+PASS with all 51 rows and the planted fault) the benches took 2,916 CPU-s
+over 1,036 runs, which the long records list bench by bench. The track
+bench fell back to the transient operating point in 10 of its 770 runs,
+against 161 before (track bench at every corner), because the rest were in
+the operating points of the load regulation.
+
+Every row of these benches gives the same worst figure within 1 mV at the
+same corner as before. The largest changes are the start-up ring at ff_cold,
+refpos 1 (127.2 to 126.2 mV, 148.5 to 148.0 mV with 100 pF), the 1 ms
+ramp's overshoot at tt, refpos 0 (4.63 to 5.29 mV, explained below) and the
+step bench's release overshoot at ss_cold, refpos 1, with 100 pF (24.0 to
+24.6 mV). The track bench's figures are identical. The waveforms at each
+bench's worst corner, viewed before and after, lie on one another.
+
+Step size for a ring
+   The gear method of second order damps an oscillation at frequency f by
+   a factor that depends on 2 pi f h alone. At 7 MHz, the ring of the third
+   start-up attempt, it takes 1.5 % of the amplitude every period at 5 ns
+   steps, 0.1 % at 2 ns and 0.01 % at 1 ns, so a ring that grows more
+   slowly than that looks as if it decays. The start bench, whose ring
+   figure is there to see that ring, steps at 2 ns. The rebuilt attempt
+   (``tests/cases/slew_sense_attempt.patch``, which applies to the cells of
+   the parent of commit 2c66da7 and not to the present pt_gain) rings at
+   3.5 MHz, and the leaner start bench gives 37.47 V of ring at tt, refpos
+   1, against 37.50 V from the old bench, with the same curve. It gives
+   37.44 V at 3 ns and 37.40 V at 5 ns as well, so it cannot tell these
+   steps apart, and the 2 ns rests on the damping figures.
+
+Start bench
+   The run ends at 30 us instead of 60 us, and the settle and bias windows
+   are 25 to 30 us. Every corner settles within 0.2 mV by 15 us, 5 us after
+   the ramp, and the settle figure moved by at most 0.05 mV (ss_cold,
+   refpos 0). The ring figure integrates the travel over the shorter run,
+   which leaves out only the tail below 0.2 mV.
+
+Step bench
+   The load steps up at 10 us and is released at 30 us, and the run ends at
+   130 us instead of 200 us. Either edge settles within 0.1 mV in 3 us at
+   every corner, so 5 us before the step and 20 us at 5 mA leave the
+   undershoot and the release overshoot as they were. The ripple window is
+   still 50 to 100 us after the release. The step stays at 5 ns over the
+   whole run, because the ripple window is there to see a ring.
+
+1 ms ramp bench
+   The steps are at most 200 ns instead of 20 ns, 5,700 points instead of
+   55,000. The supply moves 0.7 mV a step, and the step control refines
+   SUN's rise and VOUT's arrival at VREF by itself. The overshoot at ff_hot,
+   refpos 0, where VOUT reaches 0.4 V as SUN rises, reads 4.76, 4.79, 5.00,
+   5.31 and 5.31 mV at 10, 20, 50, 100 and 200 ns (its deck rerun by hand),
+   so the coarser steps read it 0.5 mV high. At ff_cold, refpos 1, the
+   worst corner, it is 9.245 against 9.243 mV. A 1 us step also moved SUN's
+   rise by 0.3 us and was not taken.
+
+VREF ramp bench
+   The ramps now start after 2 us and turn after 4 us at mid-range, where
+   the lag settles within 1 us, and the run ends with the second window
+   instead of 10 us after the ramp. At 5 ns steps instead of 2 ns the
+   figures agree within 0.001 mV at every corner. At 0.2 V/us, where the
+   drive fires again and again, the ring at ss_cold with no load reads
+   5.78 mV against 5.80 mV at 2 ns (the lean deck rerun by hand with that
+   slew rate).
+
+Recovery bench
+   The run ends 18 us after the supply returns instead of 38 us, with the
+   settle window 13 to 18 us after it. Every corner settles within 0.02 mV
+   4 us after the return. At 5 ns steps the overshoot reads within 0.2 mV
+   of 2 ns at every corner, also at 5 mA, where the drive fires five times
+   in a row, and the worst is 80.87 against 80.90 mV at ff_hot with no
+   load.
+
+Track bench
+   Each run found three operating points, but the two of the load
+   regulation serve only the runs without mismatch. The kit's mismatch
+   models give every device its own threshold shift (``delvto``), and the
+   models without mismatch give none, so the deck reads the shift of the
+   bias unit and skips the load regulation in the 750 mismatch samples.
+

@@ -91,6 +91,9 @@ the vramp bench, and changed only comments and the sign-off's unit keys
 besides. The two vramp
 rows marked 6a4e432 come from `signoff sim signoff/protrack.toml vramp` at
 each corner in a fresh clone of 0fe4301, where `.ci/run` also passed. The
+benches changed after that: the step bench seeds the gate drive's resting
+node, and the transient benches were made leaner, which moved no worst
+figure of theirs by more than 1 mV (design notes, "Bench CPU time"). The
 [datasheet](doc/datasheet.rst) gives the same figures with the main curves, the
 pins and operating conditions, and the changes from the published input
 stage.
@@ -189,9 +192,11 @@ commit 1bc1319): phase margin at least 63.2 deg (51.6 deg with 100 pF), gain
 margin at least 12.5 dB, PSRR at 10 kHz at least 46.4 dB, start-up overshoot
 at most 70.2 mV and recovery overshoot at most 86.4 mV (both at ss, 3.6 V,
 125 C), and the VREF ramp at 0.1 V/us rings by at most 1.2 mV. The step
-bench found no operating point at ff with wcs passives, -40 C, VREF 0.4 V,
-so its six rows have no figure at that crossing; this is listed in the
-crossings record and not mended. The two crossings where the first,
+bench found no operating point at ff with wcs passives, -40 C, VREF 0.4 V
+in that run, so its six rows have no figure there. The step bench now
+seeds the gate drive's resting node and measures all six at that crossing
+(design notes, "No operating point at ff, wcs, -40 C, 3.6 V, VREF 0.4 V");
+the crossings run has not been repeated since. The two crossings where the first,
 Miller-compensated circuit lost its phase margin are kept as rows in
 `signoff/protrack_crossings.toml`.
 
@@ -222,8 +227,10 @@ crossings` runs the whole regulator's benches at the crossing corners of
 `doc/crossings.rst`. `make plots` redraws the datasheet's curves from the last
 sign-off run in `build/signoff/protrack`. `make records` runs the model bench
 over 10 Hz to 10 MHz at every corner and the gm bench at every crossing, and
-writes `doc/records.rst`. `make rppd-noise` compares one kit resistor's
-`.noise` with 4kTR.
+writes `doc/records.rst`. `make bench-times` writes the CPU time of each
+bench of the last sign-off run in `build/signoff/protrack` into the same
+records, and fails on a run folder that lacks its deck or its log. `make
+rppd-noise` compares one kit resistor's `.noise` with 4kTR.
 
 The Python model in `model/` computes the systematic tracking error, the PSRR
 and the output noise from simulations of the blocks alone at a corner. Its
@@ -253,7 +260,10 @@ the three sign-offs took 1214 s, 20 s and 6 s on 8 cores, and the whole of
 `.ci/run` 22 minutes, within its 30-minute aim (25 minutes 29 seconds for
 1bc1319). The crossings run shared the machine during both. The start bench's 1 ns steps, the
 recovery and slow-ramp benches and the 750 mismatch runs of the track bench
-take most of it. The configuration `crossings/crossings.toml` sits outside
+took most of it. These benches now take their fine steps only where a
+figure is measured, which cut their CPU time by about two thirds (design
+notes, "Bench CPU time"), and `make bench-times` lists each bench's CPU
+time from the last sign-off run. The configuration `crossings/crossings.toml` sits outside
 `signoff/` on purpose, so that CI does not run it.
 
 ## Not met
