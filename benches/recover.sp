@@ -31,8 +31,10 @@ iload vout 0 {iload}
 * seed the operating point at the running state, with the gate drive idle
 * The level shifters, at code 0, and the bias's detector are seeded too; without
 * them Newton fails at ss_cold and takes the slow transient fallback (18 s, not 0.3 s).
+* The drive's node DO, between xmo and xmg, rests on femtoamperes about 0.3 V above G
+* at cold corners; unseeded, Newton's first steps can throw it to NaN.
 * The gate's seed follows the load: at 5 mA and ss_cold it regulates near VIN - 1.37 V.
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9-80*iload} v(vout)={0.4+refpos*(vdd-0.8)}
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9-80*iload} v(xdut.xea.xdrive.do)={vdd-0.9-80*iload+0.3} v(vout)={0.4+refpos*(vdd-0.8)}
 + v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.xshift.ready)={vdd} v(xdut.xshift.hold)=0
 + v(xdut.xshift.xdetect.x)=0 v(xdut.xshift.qen)={vdd} v(xdut.xshift.qenb)=0
 + v(xdut.xshift.xlen.inb)=0 v(xdut.xshift.xdenh.ab)=0 v(xdut.xshift.xdenl.ab)={vdd}
@@ -51,13 +53,19 @@ let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
 print op_bias_ua vsg_mv
 
+* save only what the figures and the plots read
+save v(vin) v(vref) v(vout)
+
 * overshoot after the supply returns, against the settled output
-tran 5n 70u 0 2n
+* Every corner settles within 0.02 mV 4 us after the return, so the settle window
+* 13 to 18 us after it still shows a slow tail. 5 ns steps read the overshoot within
+* 0.2 mV of 2 ns steps, the drive's repeated firing at 5 mA included.
+tran 5n 50u 0 5n
 meas tran vbefore avg v(vout) from=5u to=10u
 meas tran vlow min v(vout) from=10u to=31u
-meas tran vpeak max v(vout) from=31u to=70u
-meas tran vfinal avg v(vout) from=65u to=70u
-meas tran vref_end avg v(vref) from=65u to=70u
+meas tran vpeak max v(vout) from=31u to=50u
+meas tran vfinal avg v(vout) from=45u to=50u
+meas tran vref_end avg v(vref) from=45u to=50u
 let dip_mv = 1000*(vbefore-vlow)
 let overshoot_mv = 1000*(vpeak-vfinal)
 let settle_mv = 1000*(vfinal-vref_end)

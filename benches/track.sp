@@ -30,7 +30,9 @@ iload vout 0 {iload}
 * seed the operating point at the running state, with the gate drive idle
 * The level shifters, at code 0, and the bias's detector are seeded too; without
 * them Newton fails at ss_cold and takes the slow transient fallback (18 s, not 0.3 s).
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+* The drive's node DO, between xmo and xmg, rests on femtoamperes about 0.3 V above G
+* at cold corners; unseeded, Newton's first steps can throw it to NaN.
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(xdut.xea.xdrive.do)={vdd-0.6} v(vout)={0.4+refpos*(vdd-0.8)}
 + v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.xshift.ready)={vdd} v(xdut.xshift.hold)=0
 + v(xdut.xshift.xdetect.x)=0 v(xdut.xshift.qen)={vdd} v(xdut.xshift.qenb)=0
 + v(xdut.xshift.xlen.inb)=0 v(xdut.xshift.xdenh.ab)=0 v(xdut.xshift.xdenl.ab)={vdd}
@@ -53,14 +55,19 @@ print err_mv op_bias_ua vsg_mv
 let drive_na = 1e9*abs(@n.xdut.xea.xdrive.xmo.nsg13_hv_pmos[ids])
 print drive_na
 
-* step the load from 0 to 5 mA for the load regulation
+* step the load from 0 to 5 mA for the load regulation, in runs without mismatch
+* The kit's mismatch models give every device a threshold shift of its own, and the
+* models without mismatch give none, so a mismatch sample stops after its rows' figures.
 * Each operating point starts from the last one, where a DC sweep would start afresh.
-alter iload dc=0
-op
-set unloaded = $curplot
-alter iload dc=5m
-op
-let load_reg_mv = 1000*(v(vout)-{$unloaded}.v(vout))
-print load_reg_mv
+let shift = @n.xdut.xbias.xm1.nsg13_hv_nmos[delvto]
+if shift eq 0
+  alter iload dc=0
+  op
+  set unloaded = $curplot
+  alter iload dc=5m
+  op
+  let load_reg_mv = 1000*(v(vout)-{$unloaded}.v(vout))
+  print load_reg_mv
+end
 .endc
 .end

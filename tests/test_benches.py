@@ -30,7 +30,7 @@ REGULATOR = {
     "stub_sun_glitch": 0.0,
     "stub_drive": 10e-9,
     "stub_bump_at": 20e-6,
-    "stub_ripple_at": 150e-6,
+    "stub_ripple_at": 80e-6,
 }
 
 def run_bench(bench, stub, params, tmp_path):
@@ -62,6 +62,15 @@ def test_operating_point_proof(tmp_path, bench, bias):
 def test_track_load_regulation_of_an_output_resistance(tmp_path, rout):
     figures = run_bench("track", "stub_regulator.spice", regulator(stub_rout=rout), tmp_path)
     assert figures["load_reg_mv"] == pytest.approx(-1000 * rout * 5e-3, rel=0.01)
+
+
+def test_track_skips_load_regulation_in_a_mismatch_sample(tmp_path):
+    header = HEADER.replace("mos_tt", "mos_tt_mismatch") + ".option seed=3\n"
+    params = regulator(stub_offset=5e-3, stub_rout=20.0)
+    figures = bench_runner.run_bench("track", "stub_regulator.spice", params, tmp_path, header)
+    assert figures["err_mv"] == pytest.approx(5.0 - 20.0, abs=0.05)
+    assert figures["drive_na"] > 0
+    assert "load_reg_mv" not in figures
 
 
 @pytest.mark.parametrize("drive", [40e-9, 1e-6])
@@ -127,7 +136,8 @@ def test_step_ripple_peak_to_peak(tmp_path):
 
 
 def test_start_overshoot_and_bias(tmp_path):
-    params = regulator(stub_bump_scale=0.05, stub_offset=2e-3, stub_bias=2.5e-6)
+    # the bump runs from 12 to 22 us, after the ramp and before the settle window
+    params = regulator(stub_bump_scale=0.05, stub_bump_at=12e-6, stub_offset=2e-3, stub_bias=2.5e-6)
     figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
     assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)
     assert figures["settle_mv"] == pytest.approx(2.0, abs=0.05)
@@ -137,16 +147,16 @@ def test_start_overshoot_and_bias(tmp_path):
 
 
 def test_start_ring_of_a_sustained_ripple(tmp_path):
-    # 10 mV at 1 MHz from 20 us to 60 us: 40 cycles of 40 mV travel, less the
+    # 10 mV at 1 MHz from 12 us to 30 us: 18 cycles of 40 mV travel, less the
     # 20 mV that the ripple adds to the peak's rise and fall
-    params = regulator(stub_ripple=10e-3, stub_ripple_at=20e-6)
+    params = regulator(stub_ripple=10e-3, stub_ripple_at=12e-6)
     figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
-    assert figures["ring_mv"] == pytest.approx(40 * 40.0 - 20.0, rel=0.03)
+    assert figures["ring_mv"] == pytest.approx(18 * 40.0 - 20.0, rel=0.03)
     assert figures["overshoot_mv"] == pytest.approx(10.0, rel=0.05)
 
 
 def test_start_ring_ignores_one_overshoot(tmp_path):
-    params = regulator(stub_bump_scale=0.05)
+    params = regulator(stub_bump_scale=0.05, stub_bump_at=12e-6)
     figures = run_bench("start", "stub_regulator.spice", params, tmp_path)
     assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)
     assert figures["ring_mv"] == pytest.approx(0.0, abs=1.0)
@@ -155,7 +165,7 @@ def test_start_ring_ignores_one_overshoot(tmp_path):
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
 def test_recover_dip_overshoot_and_settle(tmp_path, offset):
     # VREF at VIN - 0.4 V and a 0.2 V clip: the 0.6 V dip takes VOUT 0.4 V down
-    params = regulator(refpos=1, iload=1e-3, stub_offset=offset, stub_bump_scale=0.05, stub_bump_at=35e-6)
+    params = regulator(refpos=1, iload=1e-3, stub_offset=offset, stub_bump_scale=0.05, stub_bump_at=33e-6)
     figures = run_bench("recover", "stub_regulator.spice", params, tmp_path)
     assert figures["dip_mv"] == pytest.approx(400.0 + 1000 * offset, abs=1.0)
     assert figures["overshoot_mv"] == pytest.approx(50.0, rel=0.02)

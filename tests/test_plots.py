@@ -161,7 +161,7 @@ def test_startup_picks_the_largest_overshoot_in_both_orders(tmp_path, corners):
         assert max(overshoots.values()) == plots_make_run.WORST_OVERSHOOT_MV
         assert sorted(curves) == sorted([("tt", 0), ("tt", 1), (worst[0], 0), (worst[0], 1)])
         time_us, vin, vref, vout = curves["tt", 1]
-        assert time_us[-1] == pytest.approx(60) and vin[-1] == pytest.approx(3.3)
+        assert time_us[-1] == pytest.approx(30) and vin[-1] == pytest.approx(3.3)
         assert vout[-1] == pytest.approx(2.9)
 
 
@@ -185,9 +185,9 @@ def test_step_change_in_millivolts(full_run):
         time_us, change_mv, level, load_ma = curves[refpos]
         assert level == pytest.approx(vref)
         assert np.min(change_mv) == pytest.approx(-plots_make_run.STEP_DIP_MV, abs=1e-6)
-        assert time_us[np.argmin(change_mv)] == pytest.approx(40.5)
+        assert time_us[np.argmin(change_mv)] == pytest.approx(10.5)
         assert np.max(change_mv) == pytest.approx(plots_make_run.STEP_PEAK_MV, abs=1e-6)
-        assert time_us[np.argmax(change_mv)] == pytest.approx(101)
+        assert time_us[np.argmax(change_mv)] == pytest.approx(31)
         assert np.max(load_ma) == pytest.approx(5)
 
 

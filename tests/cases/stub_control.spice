@@ -83,6 +83,8 @@ xdrive VSS control_drive_cell
 .subckt control_drive_cell VSS
 * the net that the benches seed in pt_drive
 rsx sx VSS 1meg
+* the drive's resting node, seeded by the benches
+rdo DO 0 1meg
 .ends control_drive_cell
 
 .subckt stub_shift_nets VSS

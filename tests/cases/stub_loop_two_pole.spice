@@ -55,6 +55,8 @@ xdrive VIN stub_drive_cell
 .subckt stub_drive_cell VIN
 * the gate drive's comparison node, which the bench seeds
 rsx sx 0 1meg
+* the drive's resting node, seeded by the benches
+rdo DO 0 1meg
 .ends stub_drive_cell
 
 .subckt stub_shift_nets VSS
