@@ -30,9 +30,7 @@ iload vout 0 {iload}
 * seed the operating point at the running state, with the gate drive idle
 * The level shifters, at code 0, and the bias's detector are seeded too; without
 * them Newton fails at ss_cold and takes the slow transient fallback (18 s, not 0.3 s).
-* The drive's node DO, between xmo and xmg, rests on femtoamperes about 0.3 V above G
-* at cold corners; unseeded, Newton's first steps can throw it to NaN.
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-1.3} v(xdut.xea.xdrive.do)={vdd-1.3+0.3} v(vout)={vdd-0.8}
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-1.3} v(vout)={vdd-0.8}
 + v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.xshift.ready)={vdd} v(xdut.xshift.hold)=0
 + v(xdut.xshift.xdetect.x)=0 v(xdut.xshift.qen)={vdd} v(xdut.xshift.qenb)=0
 + v(xdut.xshift.xlen.inb)=0 v(xdut.xshift.xdenh.ab)=0 v(xdut.xshift.xdenl.ab)={vdd}

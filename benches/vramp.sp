@@ -40,9 +40,7 @@ vt4 t4 0 {6u + 1.8*tramp}
 * seed the operating point at the running state, with the gate drive idle
 * The level shifters, at code 0, and the bias's detector are seeded too; without
 * them Newton fails at ss_cold and takes the slow transient fallback (18 s, not 0.3 s).
-* The drive's node DO, between xmo and xmg, rests on femtoamperes about 0.3 V above G
-* at cold corners; unseeded, Newton's first steps can throw it to NaN.
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(xdut.xea.xdrive.do)={vdd-0.6} v(vout)={vdd-0.4}
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={vdd-0.4}
 + v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.xshift.ready)={vdd} v(xdut.xshift.hold)=0
 + v(xdut.xshift.xdetect.x)=0 v(xdut.xshift.qen)={vdd} v(xdut.xshift.qenb)=0
 + v(xdut.xshift.xlen.inb)=0 v(xdut.xshift.xdenh.ab)=0 v(xdut.xshift.xdenl.ab)={vdd}

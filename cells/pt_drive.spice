@@ -24,6 +24,12 @@ xmd SX SX VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmo DO SX VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
 xmg DO OUT OUT VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
 
+* resting level of DO
+* While the drive rests, DO between xmo and xmg carried only femtoamperes at -40 C,
+* and Newton's first steps could throw it to NaN. xmb ties it to G, so it rests there
+* and carries nothing; with the drive on it adds about 1 uA to the pull-up.
+xmb DO VSS OUT VIN sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 1 uS
+
 * estimated wire loads
 xw1 SX VSS cparasitic c=5f
 xw2 SR VSS cparasitic c=5f

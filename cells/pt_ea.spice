@@ -4,7 +4,7 @@
 xcgm VIN VSS INP INN BN BP DN1 DN2 DP1 DP2 pt_cgm
 xgain VIN VSS BN BP SUN ENH DN1 DN2 DP1 DP2 OUT pt_gain
 xdrive VIN VSS INP INN BN OUT pt_drive
-xtrim VSS BN DN1 DN2 T0 T1 T2 T3 T4 T5 pt_trim
+xtrim VIN VSS BN DN1 DN2 T0 T1 T2 T3 T4 T5 pt_trim
 
 * current-buffer compensation
 * The output mirror devices pass the capacitor current to OUT from their source nodes,

@@ -1,7 +1,7 @@
 * protrack offset trim DAC
-.subckt pt_trim VSS BN DN1 DN2 T0 T1 T2 T3 T4 T5
+.subckt pt_trim VIN VSS BN DN1 DN2 T0 T1 T2 T3 T4 T5
 
-* binary sinks into DN2, TRIM[4:0]
+* binary sinks, steered into DN2 by TRIM[4:0]
 * The unit finger is 1u/13.7u, near I0/110 on BN: one LSB is 0.52 to 0.96 mV at VSNS.
 * Every bit is made of unit fingers, so the steps stay in ratio at every corner.
 * Current out of DN2 acts as the VREF side's pair carrying more, so VOUT rises.
@@ -10,16 +10,41 @@ xs1 S1 BN VSS VSS sg13_hv_nmos w=2u l=13.7u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2
 xs2 S2 BN VSS VSS sg13_hv_nmos w=4u l=13.7u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ 4 units
 xs3 S3 BN VSS VSS sg13_hv_nmos w=8u l=13.7u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ 8 units
 xs4 S4 BN VSS VSS sg13_hv_nmos w=16u l=13.7u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u $ 16 units
-xw0 DN2 T0 S0 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw1 DN2 T1 S1 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw2 DN2 T2 S2 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw3 DN2 T3 S3 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw4 DN2 T4 S4 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sign sink into DN1, TRIM[5]
+* sign sink, steered into DN1 by TRIM[5]
 * 32 units on the other side make the code two's complement with no logic.
 xs5 S5 BN VSS VSS sg13_hv_nmos w=32u l=13.7u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u $ 32 units
+
+* steering switches
+* A bit that is off sends its current to VIN, so every sink's drain stays near
+* VIN - 0.8 V at every code. Switched off instead, a 32-unit drain swung 2.5 V on
+* each edge, kicked BN through its overlap capacitance and left its node to leakage.
+xw0 DN2 T0 S0 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xv0 VIN TB0 S0 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw1 DN2 T1 S1 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xv1 VIN TB1 S1 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw2 DN2 T2 S2 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xv2 VIN TB2 S2 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw3 DN2 T3 S3 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xv3 VIN TB3 S3 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw4 DN2 T4 S4 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xv4 VIN TB4 S4 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw5 DN1 T5 S5 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xv5 VIN TB5 S5 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bit complements
+xi0p TB0 T0 VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi0n TB0 T0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi1p TB1 T1 VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi1n TB1 T1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2p TB2 T2 VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi2n TB2 T2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi3p TB3 T3 VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi3n TB3 T3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi4p TB4 T4 VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi4n TB4 T4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi5p TB5 T5 VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi5n TB5 T5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads
 xw6 S4 VSS cparasitic c=5f

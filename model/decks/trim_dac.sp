@@ -18,7 +18,7 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
-xtrim 0 bn dn1 dn2 t0 t1 t2 t3 t4 t5 pt_trim
+xtrim vin 0 bn dn1 dn2 t0 t1 t2 t3 t4 t5 pt_trim
 
 * estimated wire loads, as in the regulator
 xw1 bn 0 cparasitic c=20f
