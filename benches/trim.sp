@@ -5,6 +5,12 @@ protrack trimmed tracking error at 1 mA
 .param iload=1m
 .param drift=0
 .param vset={0.4 + 0.5*(vdd-0.8)}
+.param b0=0
+.param b1=0
+.param b2=0
+.param b3=0
+.param b4=0
+.param b5=0
 
 * drive supply and reference through their source impedances, reference at vset
 vsup vsup 0 {vdd}
@@ -12,23 +18,30 @@ rsup vsup vin 1
 vrefs vrefs 0 {vset}
 rref vrefs vref 1k
 
-* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM from pulse
-* sources that hold code 0 at the operating point and write the code at 1 us
+* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM from a DC
+* source set by the bit parameters, for the drift sweeps, in series with a pulse source
+* that holds code 0 at the operating point and writes the code at 0.5 us
 vdvdd dvdds 0 {dvdd}
 rdvdd dvdds dvdd 10
 ven ens 0 {dvdd}
 ren ens en 500
-vt0 t0s 0 pulse(0 0 1u 20n 20n 1 2)
+vt0 t0s t0p {b0*dvdd}
+vp0 t0p 0 pulse(0 0 0.5u 20n 20n 1 2)
 rt0 t0s trim0 500
-vt1 t1s 0 pulse(0 0 1u 20n 20n 1 2)
+vt1 t1s t1p {b1*dvdd}
+vp1 t1p 0 pulse(0 0 0.5u 20n 20n 1 2)
 rt1 t1s trim1 500
-vt2 t2s 0 pulse(0 0 1u 20n 20n 1 2)
+vt2 t2s t2p {b2*dvdd}
+vp2 t2p 0 pulse(0 0 0.5u 20n 20n 1 2)
 rt2 t2s trim2 500
-vt3 t3s 0 pulse(0 0 1u 20n 20n 1 2)
+vt3 t3s t3p {b3*dvdd}
+vp3 t3p 0 pulse(0 0 0.5u 20n 20n 1 2)
 rt3 t3s trim3 500
-vt4 t4s 0 pulse(0 0 1u 20n 20n 1 2)
+vt4 t4s t4p {b4*dvdd}
+vp4 t4p 0 pulse(0 0 0.5u 20n 20n 1 2)
 rt4 t4s trim4 500
-vt5 t5s 0 pulse(0 0 1u 20n 20n 1 2)
+vt5 t5s t5p {b5*dvdd}
+vp5 t5p 0 pulse(0 0 0.5u 20n 20n 1 2)
 rt5 t5s trim5 500
 
 * tie the sense input to VOUT at the load
@@ -40,19 +53,19 @@ vdrift ndrift 0 {drift}
 rdrift ndrift 0 1meg
 
 * seed the operating point at the running state, with the gate drive idle
-* The level shifters, at code 0, and the bias's detector are seeded too; without
-* them Newton fails at the cold corners. Every operating point of the bench is at
-* code 0, because one at another code failed at ff_cold and ss_cold even so.
+* The level shifters, at the code of the bit parameters, and the bias's detector are
+* seeded too; without them Newton fails at the cold corners. Every operating point but
+* the drift's is at code 0, because one at another code failed at ff_cold and ss_cold.
 .nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={vset}
 + v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.xshift.ready)={vdd} v(xdut.xshift.hold)=0
 + v(xdut.xshift.xdetect.x)=0 v(xdut.xshift.qen)={vdd} v(xdut.xshift.qenb)=0
 + v(xdut.xshift.xlen.inb)=0 v(xdut.xshift.xdenh.ab)=0 v(xdut.xshift.xdenl.ab)={vdd}
-+ v(xdut.xshift.q0)=0 v(xdut.xshift.qb0)={vdd} v(xdut.xshift.xl0.inb)={dvdd} v(xdut.xshift.xd0.ab)={vdd} v(xdut.t0)=0
-+ v(xdut.xshift.q1)=0 v(xdut.xshift.qb1)={vdd} v(xdut.xshift.xl1.inb)={dvdd} v(xdut.xshift.xd1.ab)={vdd} v(xdut.t1)=0
-+ v(xdut.xshift.q2)=0 v(xdut.xshift.qb2)={vdd} v(xdut.xshift.xl2.inb)={dvdd} v(xdut.xshift.xd2.ab)={vdd} v(xdut.t2)=0
-+ v(xdut.xshift.q3)=0 v(xdut.xshift.qb3)={vdd} v(xdut.xshift.xl3.inb)={dvdd} v(xdut.xshift.xd3.ab)={vdd} v(xdut.t3)=0
-+ v(xdut.xshift.q4)=0 v(xdut.xshift.qb4)={vdd} v(xdut.xshift.xl4.inb)={dvdd} v(xdut.xshift.xd4.ab)={vdd} v(xdut.t4)=0
-+ v(xdut.xshift.q5)=0 v(xdut.xshift.qb5)={vdd} v(xdut.xshift.xl5.inb)={dvdd} v(xdut.xshift.xd5.ab)={vdd} v(xdut.t5)=0
++ v(xdut.xshift.q0)={b0*vdd} v(xdut.xshift.qb0)={(1-b0)*vdd} v(xdut.xshift.xl0.inb)={(1-b0)*dvdd} v(xdut.xshift.xd0.ab)={(1-b0)*vdd} v(xdut.t0)={b0*vdd}
++ v(xdut.xshift.q1)={b1*vdd} v(xdut.xshift.qb1)={(1-b1)*vdd} v(xdut.xshift.xl1.inb)={(1-b1)*dvdd} v(xdut.xshift.xd1.ab)={(1-b1)*vdd} v(xdut.t1)={b1*vdd}
++ v(xdut.xshift.q2)={b2*vdd} v(xdut.xshift.qb2)={(1-b2)*vdd} v(xdut.xshift.xl2.inb)={(1-b2)*dvdd} v(xdut.xshift.xd2.ab)={(1-b2)*vdd} v(xdut.t2)={b2*vdd}
++ v(xdut.xshift.q3)={b3*vdd} v(xdut.xshift.qb3)={(1-b3)*vdd} v(xdut.xshift.xl3.inb)={(1-b3)*dvdd} v(xdut.xshift.xd3.ab)={(1-b3)*vdd} v(xdut.t3)={b3*vdd}
++ v(xdut.xshift.q4)={b4*vdd} v(xdut.xshift.qb4)={(1-b4)*vdd} v(xdut.xshift.xl4.inb)={(1-b4)*dvdd} v(xdut.xshift.xd4.ab)={(1-b4)*vdd} v(xdut.t4)={b4*vdd}
++ v(xdut.xshift.q5)={b5*vdd} v(xdut.xshift.qb5)={(1-b5)*vdd} v(xdut.xshift.xl5.inb)={(1-b5)*dvdd} v(xdut.xshift.xd5.ab)={(1-b5)*vdd} v(xdut.t5)={b5*vdd}
 + v(xdut.xbias.sunr)={vdd} v(xdut.xbias.sunrb)=0 v(xdut.xbias.det)={vdd} v(xdut.xbias.detb)=0 v(xdut.xbias.start)=0
 
 .control
@@ -68,6 +81,7 @@ let err_hi = 0
 let lo_known = 0
 let hi_known = 0
 let tried = 0
+let either = 0
 let step = 0
 let point = 0
 let dvdd_v = 0
@@ -99,13 +113,12 @@ let untrimmed_mv = 1000*(v(vout)-v(vrefs))
 
 * search the code at mid-range, then run it over the range and the temperatures
 * Every step is a transient that starts at code 0, where the operating point is sure;
-* the pulse sources write the code at 1 us, and VOUT - VREF is read over the last
-* microsecond of 7 us. VOUT rises with the code, so the error is negative below the
+* the pulse sources write the code at 0.5 us, and VOUT - VREF is read over the last
+* microsecond of 4 us. VOUT rises with the code, so the error is negative below the
 * best code; the ends -32 and 31 are tried only where the search ends beside one of
-* them. Steps 9 to 13 move the reference to 0.4 V, a quarter, three quarters and
-* VIN - 0.4 V and back to mid-range with a reset, and steps 14 and 15 run at -40 C
-* and 125 C where the drift is asked for.
-repeat 15
+* them. Steps 9, 10, 12 and 13 move the reference to 0.4 V, a quarter, three quarters
+* and VIN - 0.4 V with a reset; mid-range is the search's own run of the chosen code.
+repeat 13
   let step = step + 1
   let tried = (step le 6) + (step eq 7)*(lo_known lt 0.5) + (step eq 8)*(hi_known lt 0.5)
   let code = floor((lo + hi)/2)
@@ -119,10 +132,14 @@ repeat 15
     let code = trim_code
   end
   if step eq 9
+    let either = (hi_known lt 0.5) + (abs(err_lo) le abs(err_hi))
     let trim_code = hi
-    if abs(err_lo) le abs(err_hi)
+    let mid_mv = 1000*err_hi
+    if (lo_known gt 0.5)*(either gt 0.5)
       let trim_code = lo
+      let mid_mv = 1000*err_lo
     end
+    let err_mv = abs(mid_mv)
     let code = trim_code
   end
   if (step ge 9)*(step le 13)
@@ -130,38 +147,27 @@ repeat 15
     let vset_v = 0.4 + point*vspan
     alterparam vset = $&vset_v
     reset
-    let tried = 1
-  end
-  if step eq 14
-    let vset_v = vmid
-    alterparam vset = $&vset_v
-    reset
-    option temp=-40
-    let tried = drift_v gt 0.5
-  end
-  if step eq 15
-    option temp=125
-    let tried = drift_v gt 0.5
+    let tried = step ne 11
   end
   if tried gt 0.5
 
     * write the code onto the pulse sources as two's complement
     let word = code + 64*(code lt 0)
     let level = dvdd_v*(word - 2*floor(word/2))
-    alter @vt0[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    alter @vp0[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     let level = dvdd_v*(floor(word/2) - 2*floor(word/4))
-    alter @vt1[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    alter @vp1[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     let level = dvdd_v*(floor(word/4) - 2*floor(word/8))
-    alter @vt2[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    alter @vp2[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     let level = dvdd_v*(floor(word/8) - 2*floor(word/16))
-    alter @vt3[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    alter @vp3[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     let level = dvdd_v*(floor(word/16) - 2*floor(word/32))
-    alter @vt4[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
+    alter @vp4[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     let level = dvdd_v*floor(word/32)
-    alter @vt5[pulse] = [ 0 $&level 1u 20n 20n 1 2 ]
-    tran 20n 7u 0 100n
-    meas tran vout_code avg v(vout) from=6u to=7u
-    meas tran vref_code avg v(vrefs) from=6u to=7u
+    alter @vp5[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
+    tran 20n 4u 0 100n
+    meas tran vout_code avg v(vout) from=3u to=4u
+    meas tran vref_code avg v(vrefs) from=3u to=4u
     let err = vout_code - vref_code
     echo trim step $&step code $&code error $&err
 
@@ -182,19 +188,38 @@ repeat 15
     if step eq 9
       let bottom_mv = 1000*err
     end
-    if step eq 11
-      let mid_mv = 1000*err
-    end
     if step eq 13
       let top_mv = 1000*err
     end
-    if step eq 14
-      let cold_mv = 1000*err - mid_mv
-    end
-    if step eq 15
-      let hot_mv = 1000*err - mid_mv
-    end
   end
+end
+
+* run the trimmed part from 27 C to -40 C and to 125 C at mid-range
+* The code is held in the DC sources and the latches are seeded at it, so the reset's
+* operating point at 27 C holds on the typical process, and each temperature sweep
+* steps on from there; an operating point at -40 C from the seeds failed in 2 of 20
+* samples. The drift is taken against the sweep's own point at 27 C.
+if drift_v gt 0.5
+  let word = trim_code + 64*(trim_code lt 0)
+  let level = word - 2*floor(word/2)
+  alterparam b0 = $&level
+  let level = floor(word/2) - 2*floor(word/4)
+  alterparam b1 = $&level
+  let level = floor(word/4) - 2*floor(word/8)
+  alterparam b2 = $&level
+  let level = floor(word/8) - 2*floor(word/16)
+  alterparam b3 = $&level
+  let level = floor(word/16) - 2*floor(word/32)
+  alterparam b4 = $&level
+  let level = floor(word/32)
+  alterparam b5 = $&level
+  let vset_v = vmid
+  alterparam vset = $&vset_v
+  reset
+  dc temp 27 -40 -8.375
+  let cold_mv = 1000*((v(vout)[8]-v(vrefs)[8]) - (v(vout)[0]-v(vrefs)[0]))
+  dc temp 27 125 12.25
+  let hot_mv = 1000*((v(vout)[8]-v(vrefs)[8]) - (v(vout)[0]-v(vrefs)[0]))
 end
 
 * print from the constants plot, so that each figure keeps its own name

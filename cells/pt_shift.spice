@@ -11,8 +11,10 @@ xip INB IN DVDD DVDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 
 xin INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * pull-downs
-xn1 NS IN VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ W/L 133 times the PMOS: written at 0.48 to 0.74 V of DVDD
-xns QB READY NS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ gate at VIN, adds little to xn1
+* xns sits below xn1, so that NS rests at VSS through xns while IN is low; above it,
+* NS rested on xn1's leakage, and Newton could throw it to NaN.
+xn1 QB IN NS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ W/L 133 times the PMOS: written at 0.48 to 0.74 V of DVDD
+xns NS READY VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ gate at VIN, adds little to xn1
 xn2 Q INB VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xh Q HOLD VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wins over the latch while VIN is still below 0.5 V
 

@@ -481,8 +481,16 @@ No operating point at ff, wcs, -40 C, 3.6 V, VREF 0.4 V
    drive fires on the load release at VREF = VIN - 0.4 V, so the release
    overshoot there moved from 27.2 to 20.5 mV at ff_cold and from 22.4 to
    26.4 mV at ss_cold (step bench at every corner with the shunt). The
-   shunt was not kept. The other decks of the whole regulator carry the
-   same node and do not seed it yet.
+   shunt was not kept.
+
+   The seed was then replaced in the circuit. The same NaN stopped a
+   mismatch sample of the trim bench at ff_cold at its first operating
+   point, with every other node seeded (trim bench at ff_cold, sample 1,
+   rerun by hand with the deck stopped after the operating point). A long
+   PMOS (xmb, 0.3u/20u, gate at VSS) now ties DO to G, so DO rests at G with
+   about 1 uS and carries nothing; with the drive on it adds about 1 uA to
+   the drive's up to 100 uA. That sample then converged in 316 Newton
+   iterations where it had failed after 40,711, and no deck seeds DO.
 
 Dropout bench
    With the gate drive limit of attempt 2 the DC sweep of the dropout bench
@@ -640,6 +648,18 @@ Operating points with the control pins
    because an operating point in shutdown at ff_cold, refpos 0 failed
    (dvdd bench at ff_cold) while one at zero is plain.
 
+   Seeding ENH and ENL was not enough at ss_cold: the track bench's first
+   operating point took 18.2 s and 8,657 Newton iterations there, against
+   0.14 s and 148 before the control pins (an operating point of the track
+   deck at ss_cold, refpos 0.5, no mismatch, on both circuits). Seeding
+   every circuit node from a converged solution brought it to 27
+   iterations, so the trouble was the start, not the matrix. Of the node
+   groups, the level shifters' nodes alone gave 137 iterations and the
+   bias's nodes or the trim DAC's none of that gain. Every running deck now
+   seeds the latches, the shifters' drivers and T0 to T5 at code 0 (func at
+   its code -3), and the bias's detector and SUN filter: 100 iterations,
+   0.3 s.
+
 NaN operating points from the input inverters
    The 1.2 V input inverters of pt_shift were first 0.5u and 0.3u wide at L
    0.13u. At ff_cold the whole regulator's operating point then ended with
@@ -728,22 +748,54 @@ Trim step bench
    A 100 ns step limit is needed: without it ngspice stopped with a time
    step too small on a TRIM edge at ff_hot. At ff_cold the same stop came on
    the first edge of TRIM[5] with 2 ns edges, and the bench's TRIM edges are
-   20 ns (trim step bench at ff_cold, rerun by hand with each change).
+   20 ns (trim step bench at ff_cold, rerun by hand with each change). Both
+   were met with the first, switched DAC.
 
 Trim search
    The search first moved VREF with ``alter`` for the range, and 4 of its 14
    operating points fell back to the transient operating point (30 s at tt).
-   Two DC sweeps of VREF that start at mid-range, where the seeds hold, give
-   42 points in about a second. ``option temp=-40`` followed by an operating
-   point failed at -40 C, so the drift run sweeps the temperature from 27 C
-   in eight steps each way. At ss_cold and ff_cold most of the search's own
-   operating points still end in the transient fallback, 68 to 92 s a run
-   against 3 to 5 s at the other corners. A 1 Tohm shunt, leaving out gmin
-   or source stepping, a shorter transient operating point or fewer Newton
-   iterations were each tried on a copy of the ss_cold run, and each was
-   slower or landed on a wrong code. The search now spends six operating
-   points (two more only where it ends beside -32 or 31), and the last
-   write of the code takes none.
+   Two DC sweeps of VREF that start at mid-range, where the seeds hold, gave
+   42 points in about a second, and ``option temp=-40`` followed by an
+   operating point failed at -40 C, so the drift was swept in temperature
+   from 27 C. At ss_cold and ff_cold most of the search's own operating
+   points still ended in the transient fallback, 68 to 92 s a run against 3
+   to 5 s at the other corners. A 1 Tohm shunt, leaving out gmin or source
+   stepping, a shorter transient operating point or fewer Newton iterations
+   were each tried on a copy of the ss_cold run, and each was slower or
+   landed on a wrong code.
+
+   Attempt 2 seeded the trim latches at the code through parameters and
+   restarted the operating point with ``reset`` at each code. At ff_cold the
+   operating point at code -17 still failed, and at code -3 of one mismatch
+   sample it failed even with the latches' and the DAC's drain nodes seeded
+   at that code (trim bench at ff_cold, samples 1 to 3, rerun by hand).
+   Operating points at code 0 converge, because the seeds of every
+   running deck hold there.
+
+   Kept: every step of the search is a 7 us transient that starts at code 0
+   and writes the code through the pins at 1 us, so only the circuit, not
+   Newton, moves the latches; the code is read over the last microsecond.
+   The range is five such transients with the chosen code, one at each
+   reference point of the tracking row after a ``reset`` that moves VREF,
+   and the drift two more at -40 C and 125 C. Such a transient first
+   stopped on a time step too small at the 32-unit sink's drain, which
+   swung 2.5 V on each edge; the DAC now steers each bit's current into VIN
+   while the bit is off (see *Trim DAC drains*). A run takes about 20 s at
+   tt and 25 to 60 s at the cold corners (trim bench at the five corners
+   with three samples each, on a machine that ran eight at once), with no
+   run lost.
+
+Trim DAC drains
+   Switched off by a series switch, a bit's sink sat at VSS and its drain
+   node was held by leakage; switched on, the drain jumped to about
+   VIN - 0.8 V. The 32-unit sink then kicked BN through its overlap
+   capacitance on each edge of TRIM[5], and ngspice stopped on a time step
+   too small at that node in one of three mismatch samples at tt (trim
+   bench at tt). Each bit now has a second switch to VIN, driven by the
+   bit's complement, so its current flows all the time and its drain stays
+   near VIN - 0.8 V at every code. The DAC draws 63 units, 1.43 uA at tt,
+   at every code, where the plan's budget gave the switched DAC 1 uA at full
+   scale; the quiescent current at tt stays within the plan's 106 uA.
 
 Model
 -----

@@ -676,3 +676,64 @@ range, and the drift row the temperature range; the level shifters' worst
 pairing (DVDD 1.08 V with VIN 3.6 V, cold) is in the crossings; the trim search
 uses ``alter`` on the TRIM sources and DC sweeps, never ``reset``; the enable
 bench raises EN at full VIN and halfway up the supply ramp at every corner.
+
+Review of the gate-drive landing
+--------------------------------
+
+The run of ``.ci/run`` on a fresh clone of the signed-off gate drive, the
+changed cells and benches, and stress decks of the whole regulator at the five
+corners were read and rerun by a reader with no part in the design. The cases
+below are the ones this version repairs; the pull-down of G, the supply
+rejection above the loop's bandwidth and the start-up ring with 100 pF belong
+to the output stage's margins, which come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The README's table of results starts at line 111, after the cell
+       table, the layout and a paragraph on commits.
+     - a user cannot see at a glance what the IP does
+     - The README opens with the IP, its block diagram and pins, then a
+       table of every row of the specification with its limit, worst figure,
+       where and margin, the trimmed tracking and the shutdown current, and
+       one line naming the run.
+     - the README
+   * - L2
+     - The step bench finds no operating point at ff, -40 C, 3.6 V, wcs
+       passives, VREF 0.4 V; six rows of the crossings run had no figure.
+     - a row not measured where the specification's ranges allow
+     - The gate drive's node DO rested on femtoamperes, and Newton threw it
+       to NaN. It was first seeded in the step deck, then tied to G in the
+       circuit by a long PMOS (xmb), which the trim bench at ff_cold needed
+       as well (design notes).
+     - ``make crossings``, recorded in ``doc/crossings.rst`` with every row
+       measured
+   * - L3
+     - The sign-off's benches grew from about 2,100 to 5,400 CPU-s, with the
+       trim search and the extracted top level still to come.
+     - CI could outgrow its limit
+     - The transient benches spend fine steps only where their figures are
+       read (start, step, slowstart, vramp, recover), the track bench skips
+       the load regulation in mismatch samples, and every running deck
+       seeds the level shifters and the bias's detector, without which its
+       operating point at ss_cold took 18 s instead of 0.3 s.
+     - each bench's CPU time in ``doc/records.rst``, written by
+       ``make bench-times`` from the sign-off run
+   * - L6
+     - At hot corners SUN is high while VIN is 0.3 to 0.8 V and the bias
+       carries no current; with EN and the DVDD detector, SUN must mean that
+       the bias runs.
+     - wrong behaviour at power-up
+     - A rise filter on SUN (0.3u/20u pull-up into 1 pF, then two
+       inverters): at low VIN the pull-up is too weak to lift SUN, at full
+       VIN SUN rises within about 2 us. A dead-bias leg was tried first and
+       left SUN at 811 to 847 mV (design notes).
+     - own row ``slowstart_sun_dead`` (SUN while the bias copy carries less
+       than 0.5 uA, at most 300 mV) at every corner, both reference ends

@@ -183,8 +183,10 @@ def solve_trim(work, header, netlist, errors):
     by_refpos = {refpos: dc for refpos, dc, _ in errors}
     mid = by_refpos[0.5]
     currents = trim_dac(work, header, netlist, mid)
-    points = {refpos: (dc["eps"], dc["t0"], trim_responses(work, header, netlist, refpos, dc, currents))
-              for refpos, dc in by_refpos.items()}
+    # the responses at both ends and mid-range only, where the residuals are compared
+    points = {refpos: (by_refpos[refpos]["eps"], by_refpos[refpos]["t0"],
+                       trim_responses(work, header, netlist, refpos, by_refpos[refpos], currents))
+              for refpos in ENDS_AND_MIDDLE}
     levels = model.trim_levels(currents, points[0.5][2], mid["t0"])
 
     # search the code at mid-range, then keep it over the whole range

@@ -10,22 +10,23 @@ rsup vsup vin 1
 vrefs vrefs 0 {0.4 + 0.5*(vdd-0.8)}
 rref vrefs vref 1k
 
-* drive the core-domain pins as a 1.2 V CMOS output would, TRIM from sources
+* drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM from pulse
+* sources that hold code 0 at the operating point and write the code at 1 us
 vdvdd dvdds 0 {dvdd}
 rdvdd dvdds dvdd 10
 ven ens 0 {dvdd}
 ren ens en 500
-vt0 t0s 0 0
+vt0 t0s 0 pulse(0 0 1u 20n 20n 1 2)
 rt0 t0s trim0 500
-vt1 t1s 0 0
+vt1 t1s 0 pulse(0 0 1u 20n 20n 1 2)
 rt1 t1s trim1 500
-vt2 t2s 0 0
+vt2 t2s 0 pulse(0 0 1u 20n 20n 1 2)
 rt2 t2s trim2 500
-vt3 t3s 0 0
+vt3 t3s 0 pulse(0 0 1u 20n 20n 1 2)
 rt3 t3s trim3 500
-vt4 t4s 0 0
+vt4 t4s 0 pulse(0 0 1u 20n 20n 1 2)
 rt4 t4s trim4 500
-vt5 t5s 0 0
+vt5 t5s 0 pulse(0 0 1u 20n 20n 1 2)
 rt5 t5s trim5 500
 
 * tie the sense input to VOUT at the load
@@ -54,39 +55,46 @@ let index = 0
 let word = 0
 let bit = 0
 let dvdd_v = 0
+let op_bias_ua = 0
+let vsg_mv = 0
 
 * untrimmed operating point
 op
 let dvdd_v = v(dvdds)
 let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
-print op_bias_ua vsg_mv
 
-* VOUT - VREF at codes 0, 8, -8, 31 and -32, each from the last operating point
+* VOUT - VREF at codes 0, 8, -8, 31 and -32
+* Each is a transient that starts at code 0, where the operating point is sure, as in
+* the trim bench; the code is written at 1 us and read over the last microsecond of 7 us.
 foreach code 0 8 -8 31 -32
   let word = $code + 64*($code lt 0)
-  let bit = word - 2*floor(word/2)
-  alter vt0 dc = dvdd_v*bit
-  let bit = floor(word/2) - 2*floor(word/4)
-  alter vt1 dc = dvdd_v*bit
-  let bit = floor(word/4) - 2*floor(word/8)
-  alter vt2 dc = dvdd_v*bit
-  let bit = floor(word/8) - 2*floor(word/16)
-  alter vt3 dc = dvdd_v*bit
-  let bit = floor(word/16) - 2*floor(word/32)
-  alter vt4 dc = dvdd_v*bit
-  let bit = floor(word/32)
-  alter vt5 dc = dvdd_v*bit
-  op
-  let level[index] = v(vout) - v(vrefs)
+  let bit = dvdd_v*(word - 2*floor(word/2))
+  alter @vt0[pulse] = [ 0 $&bit 1u 20n 20n 1 2 ]
+  let bit = dvdd_v*(floor(word/2) - 2*floor(word/4))
+  alter @vt1[pulse] = [ 0 $&bit 1u 20n 20n 1 2 ]
+  let bit = dvdd_v*(floor(word/4) - 2*floor(word/8))
+  alter @vt2[pulse] = [ 0 $&bit 1u 20n 20n 1 2 ]
+  let bit = dvdd_v*(floor(word/8) - 2*floor(word/16))
+  alter @vt3[pulse] = [ 0 $&bit 1u 20n 20n 1 2 ]
+  let bit = dvdd_v*(floor(word/16) - 2*floor(word/32))
+  alter @vt4[pulse] = [ 0 $&bit 1u 20n 20n 1 2 ]
+  let bit = dvdd_v*floor(word/32)
+  alter @vt5[pulse] = [ 0 $&bit 1u 20n 20n 1 2 ]
+  tran 20n 7u 0 100n
+  meas tran vout_code avg v(vout) from=6u to=7u
+  meas tran vref_code avg v(vrefs) from=6u to=7u
+  let level[index] = vout_code - vref_code
   let index = index + 1
 end
 
 * the LSB from codes -8 to 8, as the trimstep bench takes it, and both ends
+setplot const
 let lsb_mv = 1000*(level[1] - level[2])/16
 let range_high_mv = 1000*(level[3] - level[0])
 let range_low_mv = 1000*(level[4] - level[0])
 let untrimmed_mv = 1000*level[0]
+print op_bias_ua vsg_mv
 print untrimmed_mv lsb_mv range_low_mv range_high_mv
 .endc
 .end
