@@ -772,18 +772,23 @@ Trim search
    Operating points at code 0 converge, because the seeds of every
    running deck hold there.
 
-   Kept: every step of the search is a 7 us transient that starts at code 0
-   and writes the code through the pins at 1 us, so only the circuit, not
-   Newton, moves the latches; the code is read over the last microsecond.
-   The range is five such transients with the chosen code, one at each
-   reference point of the tracking row after a ``reset`` that moves VREF,
-   and the drift two more at -40 C and 125 C. Such a transient first
+   Kept: every step of the search is a 4 us transient that starts at code 0
+   and writes the code through the pins at 0.5 us, so only the circuit, not
+   Newton, moves the latches; the code is read over the last microsecond
+   (within 0.02 mV of a 7 us step at tt, ss_cold and ff_hot). The range is
+   four more such transients with the chosen code, at 0.4 V, a quarter,
+   three quarters and VIN - 0.4 V, each after a ``reset`` that moves VREF;
+   mid-range is the search's own run of that code. Such a transient first
    stopped on a time step too small at the 32-unit sink's drain, which
    swung 2.5 V on each edge; the DAC now steers each bit's current into VIN
-   while the bit is off (see *Trim DAC drains*). A run takes about 20 s at
-   tt and 25 to 60 s at the cold corners (trim bench at the five corners
-   with three samples each, on a machine that ran eight at once), with no
-   run lost.
+   while the bit is off (see *Trim DAC drains*). The drift first ran two
+   more transients at -40 C and 125 C, and the operating point at -40 C
+   failed in 2 of 20 samples at tt. The drift is now swept in temperature
+   from 27 C with the code held in DC sources and the latches seeded at it
+   after one ``reset``, which held in all 20 (trim bench at tt, 20 samples).
+   The stub tests found that the first version of the neighbour choice could
+   keep an end of the range that the search never ran; it now keeps a side
+   only where it was run.
 
 Trim DAC drains
    Switched off by a series switch, a bit's sink sat at VSS and its drain
@@ -796,6 +801,26 @@ Trim DAC drains
    near VIN - 0.8 V at every code. The DAC draws 63 units, 1.43 uA at tt,
    at every code, where the plan's budget gave the switched DAC 1 uA at full
    scale; the quiescent current at tt stays within the plan's 106 uA.
+
+Latch node NS at rest
+   With the shifters' write path as first drawn, the READY switch sat above
+   the input device, and with the input low their middle node NS rested on
+   the input device's leakage. Five of 750 track runs at tt and eight of 150
+   trim runs then ended with every node at NaN (sign-off run of commit
+   d324fe1). The READY switch now sits below, so NS rests at VSS; the track
+   bench's 30 samples at tt, refpos 0.25, which held one of the failures,
+   all converge, and the shift rows moved by at most 3 mV (shift bench at
+   the five corners).
+
+Operating points at 5 mA
+   The track bench found its operating point at the load of each run, and at
+   ss_cold, 5 mA, VREF = VIN - 0.4 V that failed, as did the load
+   regulation's operating points at 0 and 5 mA at the cold corners (track
+   bench at ss_cold and ff_cold, and the model bench's track runs there). The
+   bench now finds its operating point at 1 mA and takes 0 and 5 mA from DC
+   sweeps that start there; the errors agree with the old operating points
+   within 0.02 mV where both converged (track bench at tt, ss_cold and
+   ff_cold, both reference ends, three loads).
 
 Model
 -----
@@ -958,8 +983,8 @@ Offset trim in the model
    holds pt_trim on pt_bias's BN with DN1 and DN2 at the voltages that the
    amplifier block gives at mid-range, and measures the current of each bit
    into both nodes. ``ea_dc.sp`` then sinks those currents from DN1 and DN2
-   by test sources at codes 8, 16, 24, 31, -32 and -1, at each of the five
-   reference points, and gives the shift of the input at which the amplifier
+   by test sources at codes 8, 16, 24, 31, -32 and -1, at both ends of the
+   reference range and at mid-range, and gives the shift of the input at which the amplifier
    puts the gate where the pass carries the load. Between those codes the
    model is straight in the current at DN2, on the half of the code range
    that TRIM[5] selects, and the loop passes the shift to VOUT as it passes
@@ -967,7 +992,8 @@ Offset trim in the model
    8), the range (codes -32 and 31), the code of a trim at mid-range and the
    error left with that code against the trim bench without mismatch and
    ``reg_trim.sp``, which sets codes 0, 8, -8, 31 and -32 on the whole
-   regulator's TRIM pins at mid-range.
+   regulator's TRIM pins at mid-range, each in a transient from code 0 as
+   the trim bench does.
 
    The figures below come from the model bench at each corner
    (``signoff sim signoff/protrack.toml model --corner NAME`` on commit
@@ -976,7 +1002,9 @@ Offset trim in the model
    outside the project, which at DC only passes VIN or VSS to the DAC's
    switches. Each cell gives the model, then the transistors. The residual is
    the largest over the reference range (five points for the model, the trim
-   bench's 41 for the transistors).
+   bench's 41 for the transistors). These runs predate the DAC's steering,
+   the trim bench's transients and the model's three points, and were not
+   repeated; the model bench in the sign-off run gives the current figures.
 
    .. list-table::
       :header-rows: 1

@@ -318,8 +318,8 @@ def test_enable_time_from_a_known_delay(tmp_path, ramp, start):
 
 @pytest.mark.parametrize("first, second", [(0.02, 0.05), (0.05, 0.02)])
 def test_enable_overshoot_takes_the_higher_bump(tmp_path, first, second):
-    figures = run_deck("enable", tmp_path, stub_offset=2e-3, stub_bump=first, stub_bump_at=25e-6,
-                       stub_bump2=second, stub_bump2_at=38e-6)
+    figures = run_deck("enable", tmp_path, stub_offset=2e-3, stub_bump=first, stub_bump_at=15e-6,
+                       stub_bump2=second, stub_bump2_at=26e-6)
     assert figures["overshoot_mv"] == pytest.approx(50.0, abs=0.1)
     assert figures["settle_mv"] == pytest.approx(2.0, abs=0.05)
     # The copy sits at the full supply, about 17 % above the diode's 2.5 uA.
@@ -327,9 +327,10 @@ def test_enable_overshoot_takes_the_higher_bump(tmp_path, first, second):
 
 
 def test_enable_time_ends_at_the_last_entry(tmp_path):
-    # 50 mV more from 38 us, on a 2 mV offset: VOUT comes back inside at 38 + 1 + 9 * 37/50 us
-    figures = run_deck("enable", tmp_path, stub_offset=2e-3, stub_bump=0.05, stub_bump_at=38e-6)
-    assert figures["on_us"] == pytest.approx(38 + 1 + 9 * 37 / 50 - 20, abs=0.02)
+    # 50 mV more from 26 us, on a 2 mV offset: VOUT comes back inside at 26 + 1 + 9 * 37/50 us,
+    # counted from EN's edge at 12 us
+    figures = run_deck("enable", tmp_path, stub_offset=2e-3, stub_bump=0.05, stub_bump_at=26e-6)
+    assert figures["on_us"] == pytest.approx(26 + 1 + 9 * 37 / 50 - 12, abs=0.02)
 
 
 def test_enable_bias_of_a_weaker_unit(tmp_path):
@@ -369,7 +370,7 @@ def test_slowstart_sun_while_the_bias_is_dead(tmp_path, changes, expected):
 # a transient that stops early gives no figures
 
 @pytest.mark.parametrize("bench, at", [("trimstep", 150e-6), ("shutdown", 50e-6), ("dvdd", 50e-6),
-                                       ("enable", 40e-6), ("slowstart", 0.8e-3)])
+                                       ("enable", 30e-6), ("slowstart", 0.8e-3)])
 def test_a_transient_that_stops_early_fails(tmp_path, bench, at):
     with pytest.raises(RuntimeError):
         run_deck(bench, tmp_path, stub_abort_at=at)
