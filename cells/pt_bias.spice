@@ -44,18 +44,18 @@ xi1n DETB DET VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output NOR of START and DETB
 xo1p SUNP START VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xo2p SUNR DETB SUNP VIN sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow rise into xcsun
+xo2p SUNR DETB SUNP VIN sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow rise into xcsun
 xo1n SUNR START VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xo2n SUNR DETB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * rise filter and buffer
 * Below about 0.9 V of VIN the detector's decision rests on leakage and on a bias that is
-* still starting, and DET can rise for a few microseconds at hot corners. The long pull-up
-* charges 1 pF too slowly for such a glitch at that VIN, while at full VIN SUN rises within
-* about 2 us; the fall stays fast.
+* still starting, and DET can stay high for a hundred microseconds at hot corners. The long
+* pull-up charges 1 pF too slowly to reach the buffer's raised threshold in that time,
+* while at full VIN SUN rises within a few microseconds; the fall stays fast.
 xcsun SUNR VSS cap_cmim w=25.8u l=25.8u $ 1 pF
-xb1p SUNRB SUNR VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xb1n SUNRB SUNR VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb1p SUNRB SUNR VIN VIN sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ trips high, near two thirds of VIN
+xb1n SUNRB SUNR VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb2p SUN SUNRB VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xb2n SUN SUNRB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pt_bias

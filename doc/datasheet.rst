@@ -43,6 +43,19 @@ Pins
      - input
      - VOUT
      - sense input; tie it to VOUT at the load
+   * - DVDD
+     - supply
+     - 0 V or 1.08 V to 1.32 V
+     - supply of the control inputs, the microcontroller's 1.2 V core domain;
+       it draws only leakage
+   * - EN
+     - input, DVDD domain
+     - 0 V or DVDD
+     - high: regulate; low: shut down
+   * - TRIM[5:0]
+     - input, DVDD domain
+     - 0 V or DVDD
+     - offset trim, two's complement; code 0 leaves the offset untrimmed
 
 Operating conditions
 --------------------
@@ -82,6 +95,13 @@ Operating conditions
      - -40 C to 125 C
      - Every row is characterised at both ends, on the slow and the fast
        corner.
+   * - DVDD
+     - 1.08 V to 1.32 V, or 0 V
+     - The level shifters' latches are written from 0.47 V (ff, 125 C) to
+       0.74 V (ss, -40 C) of DVDD, and the DVDD detector releases them from
+       0.73 V to 0.87 V, up to 0.96 V with VIN at 3.6 V and -40 C. Below the
+       detector's threshold the regulator is shut down whatever EN and TRIM
+       say.
 
 You must tie VSNS to VOUT at the load. The amplifier holds VSNS, not the
 VOUT pin, at VREF, so the drop on the wire between them is removed. VOUT must
