@@ -714,14 +714,27 @@ SUN while the bias is dead
    847 mV, because at VIN 0.8 V the bias unit already wins over the long
    PMOS (slowstart deck at ff_hot to 0.6 ms, rerun by hand with each change).
 
-   Kept: a rise filter on SUN. The NOR's pull-up goes through a 0.3u/20u
-   PMOS into 1 pF, and two inverters buffer it. At VIN 0.8 V that PMOS
-   carries tens of nanoamperes, too little to lift 1 pF in 3.5 us, and at
-   full VIN SUN rises within about 2 us. The figure is now 52 to 131 mV
-   (slowstart bench at the five corners; at ff_hot its peak is at VIN 0.1 V,
-   where every device is below threshold), SUN still rises at VIN 1.62 to
-   1.83 V, and the start bench's overshoot is unchanged at 52.4 mV (ff_hot,
-   refpos 1). The dead-bias leg was removed.
+   Attempt 2, a rise filter on SUN: the NOR's pull-up through a 0.3u/20u
+   PMOS into 1 pF, and two inverters to buffer it. At VIN 0.8 V that PMOS
+   carries tens of nanoamperes, too little to lift 1 pF in 3.5 us, and the
+   figure fell to 52 to 131 mV at the five corners (slowstart bench). In the
+   sign-off run of commit fb7c9f5 it read 794 mV at ff_hot, refpos 1, all
+   the same: DET stays high by leakage for about 100 us while VIN passes
+   0.35 to 0.79 V, the pull-up lifted SUNR to 0.41 V in that time, just over
+   the buffer's threshold at VIN/2, and SUN rose for 0.3 us as the bias
+   started (that run, rerun by hand with the nodes saved). The dead-bias
+   leg was removed.
+
+   Kept: the same filter with the pull-up at 0.3u/40u and the first buffer
+   skewed (4u/0.5u PMOS against a 0.5u/2u NMOS), so that it trips near two
+   thirds of VIN. The figure is 48 to 120 mV at the five corners, highest at
+   ss_cold, and SUN rises at VIN 1.65 to 1.83 V on the 1 ms ramp (slowstart
+   bench at the five corners). SUN now rises a few microseconds after a 10 us
+   supply ramp has ended, so the worst start-up overshoot fell from 52.7 mV
+   (ff_hot, VREF = VIN - 0.4 V) to 20.0 mV (ff_cold, VREF = 0.4 V) and the
+   worst ring with 1 mA from 128.7 mV to 26.9 mV (start bench at ss_cold,
+   ff_cold and ff_hot), and enabling takes up to 14.3 us (enable bench at
+   the same corners).
 
 Trim LSB over the corners
    With a unit finger of 1u/12u the LSB ran from 0.60 mV at ss_cold to
