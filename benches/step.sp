@@ -25,7 +25,7 @@ rt5 trim5 0 500
 
 * step the load 0.1 to 5 mA, then release it to 0
 xdut vin 0 vref vout vout dvdd en trim0 trim1 trim2 trim3 trim4 trim5 protrack
-iload vout 0 pwl(0 0.1m 10u 0.1m 11u 5m 30u 5m 31u 0 130u 0)
+iload vout 0 pwl(0 0.1m 10u 0.1m 11u 5m 30u 5m 31u 0 80u 0)
 cext vout 0 {cload + 1e-18}
 
 * seed the operating point at the running state, with the gate drive idle
@@ -54,13 +54,15 @@ print op_bias_ua vsg_mv
 save v(vout) @iload[current]
 
 * 5 ns steps throughout, so the ripple window can still see a ring
-* Either edge settles within 0.1 mV in 3 us at every corner, so 20 us at 5 mA is ample.
-tran 5n 130u 0 5n
+* Either edge settles within 0.1 mV in 3 us at every corner, so 20 us at 5 mA is ample,
+* and the 20 us ripple window after the release holds some 40 periods of a ring at the
+* 1 to 2 MHz crossover.
+tran 5n 80u 0 5n
 meas tran vbefore avg v(vout) from=5u to=10u
 meas tran vlow min v(vout) from=10u to=30u
-meas tran vhigh max v(vout) from=30u to=130u
-meas tran vfinal avg v(vout) from=110u to=130u
-meas tran ripple_pp pp v(vout) from=80u to=130u
+meas tran vhigh max v(vout) from=30u to=80u
+meas tran vfinal avg v(vout) from=70u to=80u
+meas tran ripple_pp pp v(vout) from=60u to=80u
 let undershoot_mv = 1000*(vbefore-vlow)
 let release_overshoot_mv = 1000*(vhigh-vfinal)
 let ripple_mv = 1000*ripple_pp

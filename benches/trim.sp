@@ -118,6 +118,8 @@ let untrimmed_mv = 1000*(v(vout)-v(vrefs))
 * best code; the ends -32 and 31 are tried only where the search ends beside one of
 * them. Steps 9, 10, 12 and 13 move the reference to 0.4 V, a quarter, three quarters
 * and VIN - 0.4 V with a reset; mid-range is the search's own run of the chosen code.
+* A drift run needs only the code, so it skips those four steps; its err_mv is the
+* mid-range error alone, and no row reads it.
 repeat 13
   let step = step + 1
   let tried = (step le 6) + (step eq 7)*(lo_known lt 0.5) + (step eq 8)*(hi_known lt 0.5)
@@ -145,9 +147,11 @@ repeat 13
   if (step ge 9)*(step le 13)
     let point = (step eq 10)*0.25 + (step eq 11)*0.5 + (step eq 12)*0.75 + (step eq 13)*1
     let vset_v = 0.4 + point*vspan
-    alterparam vset = $&vset_v
-    reset
-    let tried = step ne 11
+    let tried = (step ne 11)*(drift_v lt 0.5)
+    if tried gt 0.5
+      alterparam vset = $&vset_v
+      reset
+    end
   end
   if tried gt 0.5
 

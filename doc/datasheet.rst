@@ -636,7 +636,8 @@ to fail the check that guards it:
      - Caught by
    * - The p diode's bias sink drawn at the bias unit's W/L, 45 % too much
        current (``tests/faults/p_diode_sink_at_unit_ratio.patch``)
-     - the model's systematic tracking error (about -86 mV at tt)
+     - the whole regulator's tracking error at tt (91.3 mV against 15 mV,
+       func bench on a copy with the fault)
    * - The selector at the published three times a pair device, netlisted and
        drawn (``tests/faults/selector_at_published_ratio.patch``)
      - gm flatness on the extracted input stage (about 20 % at ff_hot)

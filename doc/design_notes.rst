@@ -1239,3 +1239,65 @@ Track bench
    models without mismatch give none, so the deck reads the shift of the
    bias unit and skips the load regulation in the 750 mismatch samples.
 
+
+Operating points that ngspice cannot find
+-----------------------------------------
+
+In the CI run of commit c4cfc07 (``.ci/run`` on a fresh clone, 39 min), 18
+runs of the sign-off's benches found no operating point and voided 16 rows:
+8 of the track bench's 750 mismatch runs (tt, ff_cold, ss_cold), one psrr
+run and one vramp run at ss_cold with 5 mA, 6 trim runs at ff_cold and one
+drift run at tt (each at an operating point after a ``reset``), and one
+dvdd run at ff_cold, whose transient stopped as DVDD neared the detector's
+threshold. In each, Newton, dynamic and true gmin stepping, source stepping
+and the transient fallback all end with every node at NaN. With ngspice's
+``ngdebug`` the first NaN appears during gmin stepping (at 6e-8 S, track
+run at tt, sample 6), after several successful steps. A converged solution
+of the same deck has no floating node: a 1 Gohm shunt on every node moves
+no node by more than 18 mV (the selector's common source) at ff_cold, so
+the failure lies in the path that Newton takes, not in the circuit's
+solution. The runs were rerun by hand, each in a copy of its run folder
+with only the options line or the seeds changed:
+
+1. Without the 1 Tohm shunt (``rshunt``) all 18 converge, most in the plain
+   iteration within a second, but 24 of the 31 runs that failed before the
+   shunt was added (sign-off run in the work tree before commit 8645dd2)
+   fail again. The shunt and its absence each fail where the other
+   converges.
+2. ``pivtol=1e-10`` or ``pivrel=1e-2`` with the shunt: 5 and 3 of the 49
+   hard runs still fail, and ``pivtol`` broke one of 50 runs that converge
+   today. ``gmin=1e-11``, ``rshunt=1e10``, ``rshunt=1e13``, ``klu`` and
+   ``noopiter`` each mended the first four runs tried and failed others.
+   Leaving out gmin and source stepping (``gminsteps=0 srcsteps=0``, with
+   and without ``noopiter``) or a longer or ramped transient operating
+   point (``optran``) failed in 4 to 29 of the hard runs. Replacing the
+   kit's rppd resistor model by a plain resistor did not mend the track run
+   at tt, sample 6, so the NaN comes from the PSP transistors.
+3. Seeds for 28 more nodes (the bias core, the gain stage, the cascode and
+   drain nodes, the input stage's tails, the gate drive and the minimum
+   load, at values that hold within about 0.15 V over the five corners):
+   every run converged quickly where the seeds fit, but 5 of the 49 hard
+   runs and 3 of 46 that converge today failed, where a node that follows
+   VREF sat far from its seed.
+
+None of the three clears every case, and each moves the failures to other
+runs. The sixteen rows stay in ``signoff/pending`` with their figures from
+the runs that converged; the circuit's solution at every failing point is
+left unproven. A deck that found its operating points by a power-up
+transient, as the start bench does, would not depend on Newton's path;
+it would cost each of the 1,000 runs a transient of some 30 us.
+
+The fault of the p diode's sink moves to the func bench
+-------------------------------------------------------
+
+With the trim, the model bench runs the amplifier block at a few codes of
+the DAC. On the copy with the planted fault of the p diode's sink, whose
+offset is about -73 mV, one of those DC sweeps found no operating point at
+ff_cold (CI runs of commits f2fa53b and c4cfc07), so the fault's run gave
+no figure and the sign-off failed. The model still reproduces the fault,
+-72.98 mV against -72.97 mV from the transistors at ff_cold (model bench
+rerun by hand on a copy with the patch, schematic input stage). The fault
+is now planted under the row ``function_typical``: the whole regulator's
+func bench at tt reads 91.3 mV against its limit of 15 mV on the copy with
+the patch (``signoff sim`` of the func bench at tt, schematic). The model
+bench's run in the fault had taken 450 s of the CI run's wall time.

@@ -385,7 +385,10 @@ sign-off run. Each finding below was reproduced from the named files or runs.
        apart and joined by the model's equations. The planted fault of the p
        diode's sink is an offset inside the amplifier block, so the model
        still reproduces it (-85.57 mV against -85.56 mV at tt, model bench
-       on a copy with the fault) and the row ``model_systematic`` catches it.
+       on a copy with the fault) and the row ``model_systematic`` caught it
+       until the trim was added. The sign-off now plants it under the row
+       ``function_typical`` (design notes, "The fault of the p diode's sink
+       moves to the func bench").
      - row ``model_agreement``; model tests that drop one term or set one
        block parameter off by a factor of 2 and see agree_mv exceed 3 mV
    * - R2

@@ -131,7 +131,8 @@ def test_step_undershoot_of_an_output_resistance(tmp_path):
 
 
 def test_step_ripple_peak_to_peak(tmp_path):
-    figures = run_bench("step", "stub_regulator.spice", regulator(stub_ripple=1e-3), tmp_path)
+    # the ripple starts with the bench's window, 60 to 80 us
+    figures = run_bench("step", "stub_regulator.spice", regulator(stub_ripple=1e-3, stub_ripple_at=60e-6), tmp_path)
     assert figures["ripple_mv"] == pytest.approx(2.0, rel=0.02)
 
 
