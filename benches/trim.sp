@@ -13,9 +13,12 @@ protrack trimmed tracking error at 1 mA
 .param b5=0
 
 * drive supply and reference through their source impedances, reference at vset
+* vrstep adds nothing until the control section gives it a step to another point of
+* the range.
 vsup vsup 0 {vdd}
 rsup vsup vin 1
-vrefs vrefs 0 {vset}
+vrefs vrefs vrm {vset}
+vrstep vrm 0 pwl(0 0 1u 0 3u 0 1 0)
 rref vrefs vref 1k
 
 * drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM from a DC
@@ -116,10 +119,13 @@ let untrimmed_mv = 1000*(v(vout)-v(vrefs))
 * the pulse sources write the code at 0.5 us, and VOUT - VREF is read over the last
 * microsecond of 4 us. VOUT rises with the code, so the error is negative below the
 * best code; the ends -32 and 31 are tried only where the search ends beside one of
-* them. Steps 9, 10, 12 and 13 move the reference to 0.4 V, a quarter, three quarters
-* and VIN - 0.4 V with a reset; mid-range is the search's own run of the chosen code.
-* A drift run needs only the code, so it skips those four steps; its err_mv is the
-* mid-range error alone, and no row reads it.
+* them. Steps 9, 10, 12 and 13 run the chosen code with the reference moved from
+* mid-range to 0.4 V, a quarter, three quarters and VIN - 0.4 V between 1 and 3 us, and
+* read VOUT - VREF over the last microsecond of 10 us; mid-range is the search's own run
+* of the chosen code. They start from the same operating point as the search, because
+* a reset's fresh operating point at another reference failed at ff_cold in 5 of 30
+* samples. A drift run needs only the code, so it skips those four steps; its err_mv
+* is the mid-range error alone, and no row reads it.
 repeat 13
   let step = step + 1
   let tried = (step le 6) + (step eq 7)*(lo_known lt 0.5) + (step eq 8)*(hi_known lt 0.5)
@@ -148,10 +154,8 @@ repeat 13
     let point = (step eq 10)*0.25 + (step eq 11)*0.5 + (step eq 12)*0.75 + (step eq 13)*1
     let vset_v = 0.4 + point*vspan
     let tried = (step ne 11)*(drift_v lt 0.5)
-    if tried gt 0.5
-      alterparam vset = $&vset_v
-      reset
-    end
+    let level = vset_v - vmid
+    alter @vrstep[pwl] = [ 0 0 1u 0 3u $&level 1 $&level ]
   end
   if tried gt 0.5
 
@@ -169,9 +173,15 @@ repeat 13
     alter @vp4[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     let level = dvdd_v*floor(word/32)
     alter @vp5[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-    tran 20n 4u 0 100n
-    meas tran vout_code avg v(vout) from=3u to=4u
-    meas tran vref_code avg v(vrefs) from=3u to=4u
+    if step le 8
+      tran 20n 4u 0 100n
+      meas tran vout_code avg v(vout) from=3u to=4u
+      meas tran vref_code avg v(vrefs) from=3u to=4u
+    else
+      tran 20n 10u 0 100n
+      meas tran vout_code avg v(vout) from=9u to=10u
+      meas tran vref_code avg v(vrefs) from=9u to=10u
+    end
     let err = vout_code - vref_code
     echo trim step $&step code $&code error $&err
 

@@ -1301,3 +1301,16 @@ is now planted under the row ``function_typical``: the whole regulator's
 func bench at tt reads 91.3 mV against its limit of 15 mV on the copy with
 the patch (``signoff sim`` of the func bench at tt, schematic). The model
 bench's run in the fault had taken 450 s of the CI run's wall time.
+
+Trim range points without a reset
+   The four points of the reference range after the search each restarted
+   the operating point with ``reset`` at the new VREF, and 5 of the 30
+   mismatch samples at ff_cold found none there (CI run of commit c4cfc07).
+   Each point is now a 10 us transient from the search's own operating point
+   at mid-range, with VREF stepped to the point between 1 and 3 us by a
+   source in series with the reference, and VOUT - VREF read over the last
+   microsecond. All five samples converge, and in four samples that
+   converged before (tt, ss_cold, ss_hot, ff_hot, sample 1) the chosen code
+   and the errors at the ends of the range agree within 0.008 mV (run
+   folders of that CI run rerun by hand with the new deck). Sample 21 at
+   ff_cold still fails at its first operating point, before the search.
