@@ -117,7 +117,8 @@ let untrimmed_mv = 1000*(v(vout)-v(vrefs))
 * search the code at mid-range, then run it over the range and the temperatures
 * Every step is a transient that starts at code 0, where the operating point is sure;
 * the pulse sources write the code at 0.5 us, and VOUT - VREF is read over the last
-* microsecond of 4 us. VOUT rises with the code, so the error is negative below the
+* microsecond of 3 us, which reads within 0.01 mV of 3 to 4 us at tt, ss_cold, ss_hot
+* and ff_cold. VOUT rises with the code, so the error is negative below the
 * best code; the ends -32 and 31 are tried only where the search ends beside one of
 * them. Steps 9, 10, 12 and 13 run the chosen code with the reference moved from
 * mid-range to 0.4 V, a quarter, three quarters and VIN - 0.4 V between 1 and 3 us, and
@@ -174,9 +175,9 @@ repeat 13
     let level = dvdd_v*floor(word/32)
     alter @vp5[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     if step le 8
-      tran 20n 4u 0 100n
-      meas tran vout_code avg v(vout) from=3u to=4u
-      meas tran vref_code avg v(vrefs) from=3u to=4u
+      tran 20n 3u 0 100n
+      meas tran vout_code avg v(vout) from=2u to=3u
+      meas tran vref_code avg v(vrefs) from=2u to=3u
     else
       tran 20n 10u 0 100n
       meas tran vout_code avg v(vout) from=9u to=10u

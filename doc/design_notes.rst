@@ -1314,3 +1314,10 @@ Trim range points without a reset
    and the errors at the ends of the range agree within 0.008 mV (run
    folders of that CI run rerun by hand with the new deck). Sample 21 at
    ff_cold still fails at its first operating point, before the search.
+
+Trim search window
+   The search's transients now end at 3 us and read VOUT over 2 to 3 us
+   instead of 3 to 4 us. In one mismatch sample at tt, ss_cold, ss_hot and
+   ff_cold the two windows of the same transients agree within 10 uV at
+   every step of the search (both windows measured in one run of each
+   folder, by hand), where the codes lie 0.5 to 1 mV apart.
