@@ -58,3 +58,9 @@ plots:
 .PHONY: bench-times
 bench-times:
 	$(PYTHON) tools/benchtime/benchtime.py build/signoff/protrack --rst doc/records.rst
+
+# the row table of the last sign-off run, for the README (Markdown) and the datasheet (RST)
+.PHONY: row-table
+row-table:
+	$(PYTHON) tools/rowtable/rowtable.py . protrack
+	$(PYTHON) tools/rowtable/rowtable.py . protrack --rst

@@ -18,7 +18,7 @@ protrack trimmed tracking error at 1 mA
 vsup vsup 0 {vdd}
 rsup vsup vin 1
 vrefs vrefs vrm {vset}
-vrstep vrm 0 pwl(0 0 1u 0 3u 0 1 0)
+vrstep vrm 0 pwl(0 0 0.5u 0 2.5u 0 1 0)
 rref vrefs vref 1k
 
 * drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM from a DC
@@ -121,9 +121,10 @@ let untrimmed_mv = 1000*(v(vout)-v(vrefs))
 * and ff_cold. VOUT rises with the code, so the error is negative below the
 * best code; the ends -32 and 31 are tried only where the search ends beside one of
 * them. Steps 9, 10, 12 and 13 run the chosen code with the reference moved from
-* mid-range to 0.4 V, a quarter, three quarters and VIN - 0.4 V between 1 and 3 us, and
-* read VOUT - VREF over the last microsecond of 10 us; mid-range is the search's own run
-* of the chosen code. They start from the same operating point as the search, because
+* mid-range to 0.4 V, a quarter, three quarters and VIN - 0.4 V between 0.5 and 2.5 us,
+* and read VOUT - VREF over the last microsecond of 7.5 us, where the slowest tail (the
+* fall to 0.4 V at ss_hot) has settled within about 0.015 mV; mid-range is the search's
+* own run of the chosen code. They start from the same operating point as the search, because
 * a reset's fresh operating point at another reference failed at ff_cold in 5 of 30
 * samples. A drift run needs only the code, so it skips those four steps; its err_mv
 * is the mid-range error alone, and no row reads it.
@@ -156,7 +157,7 @@ repeat 13
     let vset_v = 0.4 + point*vspan
     let tried = (step ne 11)*(drift_v lt 0.5)
     let level = vset_v - vmid
-    alter @vrstep[pwl] = [ 0 0 1u 0 3u $&level 1 $&level ]
+    alter @vrstep[pwl] = [ 0 0 0.5u 0 2.5u $&level 1 $&level ]
   end
   if tried gt 0.5
 
@@ -179,9 +180,9 @@ repeat 13
       meas tran vout_code avg v(vout) from=2u to=3u
       meas tran vref_code avg v(vrefs) from=2u to=3u
     else
-      tran 20n 10u 0 100n
-      meas tran vout_code avg v(vout) from=9u to=10u
-      meas tran vref_code avg v(vrefs) from=9u to=10u
+      tran 20n 7.5u 0 100n
+      meas tran vout_code avg v(vout) from=6.5u to=7.5u
+      meas tran vref_code avg v(vrefs) from=6.5u to=7.5u
     end
     let err = vout_code - vref_code
     echo trim step $&step code $&code error $&err

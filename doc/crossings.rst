@@ -315,6 +315,34 @@ Eight rows were not measured, and they are listed here as misses of the run:
 The largest start-up ring with 100 pF, 256.8 mV at ss, 3.6 V, -40 C, is
 within its 300 mV row but close to it.
 
+The step bench, the level shifters and shutdown since the control pins
+-----------------------------------------------------------------------
+
+The whole ``make crossings`` has not been repeated on the circuit with the
+control pins: its fifteen corners take longer than this issue's session
+allowed beside the CI run. Three of its benches were run at the crossings
+that this issue names, with ``signoff sim crossings/crossings.toml BENCH
+--corner CORNER --samples 0`` in the work tree of commit c10fa6f (the
+input stage as schematic), and every row of those benches was measured:
+
+- **The step bench at ff, wcs passives, -40 C, 3.6 V** (the crossing where
+  it found no operating point before, L2 in the design review): undershoot
+  26.6 mV (28.5 mV with 100 pF), release overshoot 44.6 mV at VREF 0.4 V,
+  ripple below 0.001 mV, bias 1.91 uA and VIN - G 674 to 685 mV at the
+  operating point. All six rows have figures at both reference ends, with
+  and without 100 pF.
+- **The level shifters at their worst pairing, DVDD 1.08 V with VIN 3.6 V
+  at -40 C**, on the four processes: the latches are written from 595 mV
+  (ff, wcs) to 740 mV (ss) of DVDD, and the DVDD detector releases them at
+  867 to 959 mV, so its margin over the write point is 219 mV at ss (at
+  least 60), and its hysteresis 131 to 139 mV. The shifters draw at most
+  485 nA from VIN and 0.83 nA from DVDD; every latch output stays within
+  27 mV of its safe state while DVDD ramps.
+- **Shutdown at ff, wcs passives, 3.6 V, 125 C**: 0.538 uA from VIN and
+  DVDD together (at most 1 uA, the typical corner's limit, held here too),
+  G at VIN, VOUT at 0.53 mV, discharged below 50 mV within 12.7 us with
+  100 pF at VREF = VIN - 0.4 V.
+
 Earlier runs
 ------------
 

@@ -114,19 +114,24 @@ Block diagram
 
 ::
 
-    VIN ──┬───────────────┬──────────────────────────────────┬────────
-          │               │                                  │
-     ┌────┴────┐  BN, BP  │ pt_ea                            │ source
-     │ pt_bias │─────────►│ ┌────────┐ DN1 DN2  ┌─────────┐  │
-     │ start-up│  SUN     │ │ pt_cgm │ DP1 DP2  │ pt_gain │  G  ┌─────────┐
-     └────┬────┘─────────►│ │        │─────────►│ G hold  ├──┬─►│ pt_pass │
-          │        VSNS ──┼►│ INP    │          └─────────┘  │  └────┬────┘
-          │        VREF ──┼►│ INN    │   ┌──────────┐ pull-up│       │ drain
-          │               │ └────────┘   │ pt_drive ├────────┘       ├──── VOUT
-          │               │  VSNS, VREF ►│          │     pt_cout ───┤
-          │               │              └──────────┘     pt_load ───┘
-          │               │   DN2, DP2 ── Cc ── VOUT
-    VSS ──┴───────────────┴─────────────────────────────────────────────
+        DVDD, EN, TRIM[5:0]
+              │
+         ┌────┴─────┐  ENH, ENL: shutdown of pt_bias, pt_gain, pt_load
+         │ pt_shift ├──────────────────────────┐
+         │ DVDD det.│  T0..T5                  │
+         └────┬─────┘─────────┐                │
+              │               ▼                ▼
+        VIN ──┼──┬───────────────────────────────────────────┬────────
+              │  │            │ pt_ea                        │ source
+         ┌────┴──┴─┐ BN, BP   │ ┌────────┐ DN1 DN2 ┌─────────┐│
+         │ pt_bias │─────────►│ │ pt_cgm │ DP1 DP2 │ pt_gain ││ G  ┌─────────┐
+         │ start-up│ SUN      │ │        │────┬───►│ G holds ├┴──┬►│ pt_pass │
+         └────┬────┘─────────►│ │ INP    │    │    └─────────┘   │ └────┬────┘
+              │        VSNS ──┼►│ INN    │ ┌──┴──────┐ ┌────────┐│      │ drain
+              │        VREF ──┼►└────────┘ │ pt_trim │ │pt_drive├┘      ├──── VOUT
+              │               │            └─────────┘ └────────┘ pt_cout ──┤
+              │               │  DN2, DP2 ── Cc ── VOUT           pt_load ──┘
+        VSS ──┴───────────────┴─────────────────────────────────────────────
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +167,22 @@ Block diagram
      - 150 pF MIM output capacitor, 0.1 mm2.
    * - pt_load
      - Cascoded minimum load of 24 bias units, 58 uA at tt, counted in the
-       quiescent current.
+       quiescent current. In shutdown its cascode leg is off and a 10 kohm
+       rppd resistor (1u/38u) with a switch discharges VOUT.
+   * - pt_shift
+     - One level shifter a bit, from DVDD to VIN: a thin-oxide inverter on
+       DVDD drives a cross-coupled hv latch with no static current. A DVDD
+       detector on the VIN side, its threshold above the latches' write
+       point with hysteresis, holds every latch in its safe state (EN low,
+       TRIM 0) while DVDD is absent or ramping. It draws 0.30 uA from VIN at
+       tt.
+   * - pt_trim
+     - Offset trim DAC: 63 NMOS units on BN, each about I0/110. TRIM[4:0]
+       sink 1 to 16 units from DN2 and TRIM[5] 32 units from DN1, so code 0
+       injects nothing. An off bit's current is steered to VIN by a switch
+       on the bit's complement, so the DAC draws 1.43 uA at tt at every code
+       (the plan's budget gave it 1 uA at full scale; the quiescent current
+       at tt stays within the plan's 106 uA).
 
 How it works
 ------------
@@ -189,278 +209,126 @@ dip. The drive carries nothing at the operating point (at most 21 nA, which
 is leakage at ff_hot), because a drive that is on there would be a second
 path from the input to the gate around the compensation.
 
+Modes, trim and power-up
+------------------------
+
+The figures of this section come from the CI run of commit CIRUN (``.ci/run``
+on a fresh clone, ``signoff run signoff/protrack.toml``), worst over the
+five corners, schematic blocks with the extracted input stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Condition
+     - Current from VIN and DVDD
+     - Output
+   * - Regulate
+     - EN high, DVDD present
+     - 102.4 uA at tt, no load (iq bench)
+     - VOUT at VREF
+   * - Shutdown
+     - EN low
+     - 0.307 uA at tt; 0.116 uA (ss_hot) to 0.537 uA (ff_hot)
+       (shutdown bench, 75 to 95 us after EN falls)
+     - G at VIN; VOUT discharged through the 10 kohm rppd below 50 mV
+       within 11.4 us with 100 pF at VREF = VIN - 0.4 V; the bias, the
+       stages and the minimum load carry no current
+   * - DVDD absent
+     - DVDD at 0 V, or ramping in 10 us with EN low and TRIM at -32
+     - 0.30 uA at tt, at most 0.51 uA (dvdd bench)
+     - as in shutdown, VOUT below 6.5 mV, whatever EN and TRIM say
+
+TRIM[5:0] is two's complement, and VOUT rises with the code. Code 0 injects
+nothing, so every untrimmed figure holds with TRIM at 0. The step is
+0.71 mV at tt, 0.52 mV (ss_cold) to 0.97 mV (ff_hot); every one of the 63
+steps is positive (smallest 0.059 mV, tt); the range is -16.7 mV to
++15.6 mV at its narrowest (ss_cold) and -22.7 mV to +19.2 mV at tt
+(trimstep bench, all 64 codes in one transient at mid-range and 1 mA). At
+the top of the range, where the gate drive's dead band is reached, the last
+codes add less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - TRIM[5:0]
+     - Nominal change of VOUT at tt
+   * - -32
+     - 100000
+     - -22.7 mV
+   * - -8
+     - 111000
+     - -5.6 mV
+   * - -1
+     - 111111
+     - -0.7 mV
+   * - 0
+     - 000000
+     - 0
+   * - +1
+     - 000001
+     - +0.7 mV
+   * - +8
+     - 001000
+     - +5.6 mV
+   * - +31
+     - 011111
+     - +19.2 mV
+
+Trim each part at mid-range (VREF = VIN / 2) and 1 mA: a binary search on
+the code for the smallest VOUT - VREF at VSNS. With that code the tracking
+error over the whole reference range is 2.80 mV, mean + 3 sigma of 30
+mismatch samples at ff_hot, against 8.66 mV untrimmed (trim and track
+benches; one sample of 30 at ff_cold found no operating point, see *What is
+not met*). A part trimmed at 27 C moves by at most 2.38 mV at -40 C or
+125 C (mean + 3 sigma, 29 of 30 samples at tt).
+
+Every power-up order of VIN, DVDD and EN is safe:
+
+- VIN first, DVDD later: the DVDD detector releases the latches only above
+  0.73 V to 0.96 V of DVDD (hysteresis 131 to 139 mV), above the write
+  point of every latch (0.47 V to 0.74 V), so the regulator stays shut down
+  until DVDD is valid and EN is high.
+- DVDD first, VIN later, EN tied high: SUN holds the gate at VIN until the
+  bias runs; VOUT settles within the tracking limit 16.9 us after the start
+  of a 10 us VIN ramp at worst (ss_hot), overshoot at most 20.0 mV.
+- EN rising at full VIN: VOUT settles 4.5 us (tt) to 10.3 us (ss_hot) after
+  the edge.
+
 Results
 -------
 
-Every figure below comes from ``.ci/run`` on a fresh clone of commit 1bc1319,
-where every configuration ended SIGNOFF PASS, except the two rows of the
-VREF ramp marked 6a4e432. That commit, the last that changed a bench, rated
-the VREF slew at 0.05 V/us instead of 0.1 V/us, and those two rows come from
-the vramp bench at each corner in a fresh clone of it (made and run as
-0fe4301 before it was placed on top of the documentation commits), where
-``.ci/run`` passed too. The whole-regulator figures were simulated with the input stage
-extracted from its layout (capacitance only) and the other blocks as
-schematic (transistor netlists with junction areas and estimated wire loads),
-by ``signoff run signoff/protrack.toml``; each is the worst over the five
-corners (tt 3.3 V 27 C; ss at 2.4 V, -40 C and 125 C; ff at 3.6 V, -40 C and
-125 C). Figures marked *model* are printed by the model bench at the same
-corners. Rows marked *own* are the project's additions to the
-specification's rows. The input stage alone (``signoff run
+The table below is written by ``tools/rowtable/rowtable.py`` (``make
+row-table``) from the report of the CI run of commit CIRUN: ``.ci/run`` on a
+fresh clone with an empty HOME, ``signoff run signoff/protrack.toml``. The
+whole-regulator figures were simulated with the input stage extracted from
+its layout (capacitance only) and the other blocks as schematic (transistor
+netlists with junction areas and estimated wire loads); the sign-off words
+such a run "on the schematic". Each figure is the worst over the five corners
+(tt 3.3 V 27 C; ss at 2.4 V, -40 C and 125 C; ff at 3.6 V, -40 C and 125 C).
+Rows marked *own* are the project's additions to the specification's rows;
+the figure names its bench (bench.figure). A row marked *open* lost some of
+its runs to operating points that ngspice did not find; the worst figure of
+its other runs is in *What is not met*. The input stage alone (``signoff run
 signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
 3.6 V, and its two drains of each pair differ by at most 1.04 % (n pair) and
 1.75 % (p pair) in extracted capacitance.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 14 14 24 12 8
-
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Source
-     - Status
-   * - gm flatness, deviation from the mean
-     - <= 15 %
-     - 10.02 %
-     - ff_hot vdd=3.6
-     - extracted core
-     - met
-   * - gm flatness (stretch)
-     - <= 8 %
-     - 10.02 %
-     - ff_hot vdd=3.6
-     - extracted core
-     - missed (stretch)
-   * - Phase margin, 0 to 5 mA, both reference ends
-     - >= 45 deg
-     - 63.56 deg
-     - ff_hot iload=0 refpos=1
-     - extracted core
-     - met
-   * - Dropout at 5 mA, VIN 2.4 V
-     - <= 300 mV
-     - 151.3 mV
-     - ss_hot vdd=2.4
-     - extracted core
-     - met
-   * - Tracking error at 1 mA, 3 sigma of 30 mismatch samples
-     - +-15 mV
-     - 8.794 mV
-     - ff_hot refpos=1, 3sigma of 30 samples
-     - extracted core
-     - met
-   * - Quiescent current at no load, tt
-     - <= 120 uA
-     - 100.4 uA
-     - tt
-     - extracted core
-     - met
-   * - Undershoot, 0.1 to 5 mA in 1 us
-     - <= 200 mV
-     - 37.81 mV
-     - ss_hot refpos=1
-     - extracted core
-     - met
-   * - PSRR at 10 kHz, 1 mA
-     - >= 40 dB
-     - 45.86 dB
-     - ss_hot refpos=0
-     - extracted core
-     - met
-   * - PSRR at 1 MHz, 1 mA (stretch)
-     - >= 25 dB
-     - 9.864 dB
-     - ss_hot refpos=0
-     - extracted core
-     - missed (stretch)
-   * - Bias current after start-up
-     - >= 0.5 uA
-     - 1.98 uA
-     - ss_cold refpos=1
-     - extracted core
-     - met
-   * - VOUT - VREF at the end of start-up
-     - +-15 mV
-     - 2.297 mV
-     - ff_hot refpos=1
-     - extracted core
-     - met
-   * - Start-up overshoot, 1 mA
-     - <= 100 mV
-     - 52.41 mV
-     - ff_hot refpos=1
-     - extracted core
-     - met
-   * - Function at tt (VREF ramped over its range and back)
-     - <= 15 mV
-     - 2.502 mV
-     - tt
-     - extracted core
-     - met
-   * - Function at every corner
-     - <= 15 mV
-     - 3.368 mV
-     - ff_hot
-     - extracted core
-     - met
-   * - Model agreement, systematic tracking error at 1 mA
-     - <= 3 mV
-     - 0.0667 mV
-     - ss_cold
-     - model and extracted core
-     - met
-   * - Model's systematic tracking error (own)
-     - +-15 mV
-     - 2.256 mV
-     - ff_hot
-     - model
-     - met
-   * - Phase margin with 100 pF (own)
-     - >= 45 deg
-     - 51.92 deg
-     - ff_hot cload=1e-10 iload=0 refpos=1
-     - extracted core
-     - met
-   * - Gain margin (own)
-     - >= 10 dB
-     - 13.12 dB
-     - ss_cold iload=0.005 refpos=0
-     - extracted core
-     - met
-   * - Gain margin with 100 pF (own)
-     - >= 10 dB
-     - 13.66 dB
-     - ss_cold cload=1e-10 iload=0.005 refpos=0
-     - extracted core
-     - met
-   * - Undershoot with 100 pF (own)
-     - <= 200 mV
-     - 40.67 mV
-     - ss_hot cload=1e-10 refpos=1
-     - extracted core
-     - met
-   * - Release overshoot, 5 mA to 0 in 1 us (own)
-     - <= 200 mV
-     - 59.64 mV
-     - ss_hot refpos=0
-     - extracted core
-     - met
-   * - Ripple 50 to 100 us after the release (own)
-     - <= 1 mV
-     - 0.0002231 mV
-     - ss_cold refpos=1
-     - extracted core
-     - met
-   * - Tracking without mismatch at 0 and 5 mA (own)
-     - +-15 mV
-     - 3.149 mV
-     - ff_hot iload=0 refpos=1
-     - extracted core
-     - met
-   * - PSRR at 10 kHz, 5 mA (own)
-     - >= 40 dB
-     - 43.39 dB
-     - ss_hot iload=0.005 refpos=1
-     - extracted core
-     - met
-   * - VOUT - VREF after start-up, no load (own)
-     - +-15 mV
-     - 3.149 mV
-     - ff_hot loaded=0 refpos=1
-     - extracted core
-     - met
-   * - Start-up overshoot, no load (own)
-     - <= 100 mV
-     - 65.94 mV
-     - ff_hot loaded=0 refpos=1
-     - extracted core
-     - met
-   * - Start-up overshoot with 100 pF (own)
-     - <= 100 mV
-     - 52.84 mV
-     - ff_hot cload=1e-10 refpos=1
-     - extracted core
-     - met
-   * - Start-up ring, 1 mA (own)
-     - <= 300 mV
-     - 127.2 mV
-     - ff_cold refpos=1
-     - extracted core
-     - met
-   * - Start-up ring, no load (own)
-     - <= 300 mV
-     - 62.06 mV
-     - ff_hot loaded=0 refpos=1
-     - extracted core
-     - met
-   * - Start-up ring with 100 pF (own)
-     - <= 300 mV
-     - 148.5 mV
-     - ff_cold cload=1e-10 refpos=1
-     - extracted core
-     - met
-   * - Recovery overshoot after a 0.6 V dip, 0 to 5 mA (own)
-     - <= 100 mV
-     - 80.9 mV
-     - ff_hot iload=0 refpos=1
-     - extracted core
-     - met
-   * - VOUT - VREF after the recovery (own)
-     - +-15 mV
-     - 3.149 mV
-     - ff_hot iload=0 refpos=1
-     - extracted core
-     - met
-   * - VOUT while SUN is low, 1 ms ramp (own)
-     - <= 50 mV
-     - 1.222 mV
-     - ff_hot refpos=1
-     - extracted core
-     - met
-   * - VIN where SUN rises, 1 ms ramp (own)
-     - >= 1500 mV
-     - 1613 mV
-     - ff_hot refpos=0
-     - extracted core
-     - met
-   * - Start-up overshoot, 1 ms ramp (own)
-     - <= 100 mV
-     - 9.243 mV
-     - ff_cold refpos=1
-     - extracted core
-     - met
-   * - VOUT - VREF after the 1 ms ramp (own)
-     - +-15 mV
-     - 2.297 mV
-     - ff_hot refpos=1
-     - extracted core
-     - met
-   * - Ring during a 0.05 V/us VREF ramp (own)
-     - <= 5 mV
-     - 0.599 mV
-     - ss_hot iload=0
-     - extracted core, 6a4e432
-     - met
-   * - Lag during a 0.05 V/us VREF ramp (own)
-     - <= 15 mV
-     - 7.488 mV
-     - ss_hot iload=0
-     - extracted core, 6a4e432
-     - met
-   * - Gate drive current at the operating point, 30 samples (own)
-     - <= 100 nA
-     - 20.8 nA
-     - ff_hot refpos=1 sample 27
-     - extracted core
-     - met
+ROWTABLE
+The stretch rows: gm flatness within 8 %, 10.02 % at ff_hot, 3.6 V; PSRR at
+1 MHz of at least 25 dB, 9.40 dB at ss_hot, VREF 0.4 V; trimmed tracking
+within 3 mV, STRETCHTRIM.
 
 The own rows op_bias_* and op_gate_* hold each bench's operating point to
 the running state (bias current at least 0.5 uA, VIN - G between 0.3 V and
 2 V), because ngspice finds some operating points only through its transient
 fallback; they are met at every corner and are listed in the README.
 
-Further figures of the same run, which no row bounds:
+Further figures, which no row bounds, from the CI run of commit 1bc1319,
+before the control pins were added; today's circuit adds the shutdown
+devices, the trim DAC on the input pair's drains and SUN's filter, and the
+quiescent current at tt rose from 100.4 uA to 102.4 uA:
 
 .. list-table::
    :header-rows: 1
@@ -648,24 +516,45 @@ to fail the check that guards it:
 What is not met
 ---------------
 
-Every row of the specification is met at the five corners. Two stretch rows
-are missed:
+Every row that was measured in every run is met at the five corners. The
+rows below stay open in ``signoff/pending`` because some of their runs found
+no operating point (ngspice's Newton, gmin and source stepping and transient
+fallback all end at NaN on the kit's PSP transistors); the figure is the
+worst of the runs that converged in the CI run of commit CIRUN.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Best figure
-     - Reason
-   * - PSRR at 1 MHz (stretch)
-     - 9.86 dB at ss_hot, VREF 0.4 V
-     - Above the 1 to 2 MHz crossover only the output capacitor holds VOUT.
-   * - gm flatness within 8 % (stretch)
-     - 10.02 % at ff_hot, 3.6 V
-     - the hand-over bumps of this topology
+   * - Rows
+     - Runs without a figure
+     - Worst of the other runs
+   * - Tracking, 0 to 5 mA, whole range (tracking), and the track bench's own rows drive_idle, op_bias_track, op_gate_track
+     - 8 of 750 runs (tt, ff_cold, ss_cold)
+     - 8.66 mV of 15 mV at ff_hot, VREF = VIN - 0.4 V; gate drive at most 20.1 nA of 100 nA
+   * - PSRR at 10 kHz with 5 mA (psrr_10k_5ma), op_bias_psrr, op_gate_psrr
+     - 1 of 10 (ss_cold, 5 mA, VREF = VIN - 0.4 V)
+     - 43.5 dB of 40 dB at ss_hot
+   * - VREF ramp at 0.05 V/us (vramp_ring, vramp_lag), op_bias_vramp, op_gate_vramp
+     - 1 of 15 (ss_cold, 5 mA)
+     - ring 0.60 mV of 5 mV, lag 7.47 mV of 15 mV at ss_hot
+   * - Trimmed tracking (tracking_trimmed, own)
+     - 1 of 150 (ff_cold, sample 21)
+     - 2.80 mV of 5 mV at ff_hot
+   * - Trim drift (trim_drift, own)
+     - 1 of 30 (tt, sample 24)
+     - 2.38 mV of 4 mV
+   * - DVDD absent (dvdd_absent_vout, dvdd_absent_gate, dvdd_absent_current_corners, own)
+     - 1 of 20 (ff_cold, DVDD ramping, VREF = VIN - 0.4 V): the transient stops as DVDD nears the detector's threshold
+     - VOUT 6.5 mV of 50 mV, G within 0.09 mV of VIN, 0.51 uA of 5 uA
+
+The plan's CI budget (30 min for ``.ci/run``, 12,000 CPU-s of benches) is
+missed: CITIME and CPUTOTAL CPU-s in that run. Two stretch rows are missed:
+PSRR at 1 MHz (9.40 dB at ss_hot, VREF 0.4 V), because above the 1 to 2 MHz
+crossover only the output capacitor holds VOUT, and gm flatness within 8 %
+(10.02 % at ff_hot, 3.6 V), from the hand-over bumps of this topology.
 
 Keep these limits in mind when you use protrack: VREF may slew at up to
 0.05 V/us, the external load capacitance must not exceed 100 pF, and VOUT must
 not be driven back into the regulator. The quiescent current, which the
-specification bounds at tt, is 147.1 uA at ff_hot, because the minimum load
+specification bounds at tt, was 147.1 uA at ff_hot (iq bench, commit 1bc1319), because the minimum load
 follows the bias current.

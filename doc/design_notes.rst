@@ -1321,3 +1321,19 @@ Trim search window
    ff_cold the two windows of the same transients agree within 10 uV at
    every step of the search (both windows measured in one run of each
    folder, by hand), where the codes lie 0.5 to 1 mV apart.
+
+Trim range points: shorter settle
+   The reference now moves between 0.5 and 2.5 us and VOUT - VREF is read
+   over 6.5 to 7.5 us instead of 9 to 10 us. The slowest tail, the fall to
+   0.4 V at ss_hot, has settled within about 15 uV there: in one run of
+   seven mismatch samples over the corners (run folders of the CI run of
+   commit 62b9b19, rerun by hand), the ends of the range moved by at most
+   0.009 mV against the 10 us runs, and the chosen codes did not move.
+
+Model's trim sweeps
+   The coarse sweeps of the amplifier block with the DAC's currents span
+   +-45 mV instead of +-80 mV around the untrimmed offset, which still holds
+   the DAC's largest shift (31.6 mV at ff_hot). The fine window stays at
+   +-0.6 mV: at +-0.3 mV the curve at ff_hot, code +8, never reached the
+   V_SG that the load needs. The model's trim rows moved by at most 0.006 mV
+   (model bench at ff_hot and ss_cold, ``signoff sim``).

@@ -716,8 +716,10 @@ to the output stage's margins, which come next.
        to NaN. It was first seeded in the step deck, then tied to G in the
        circuit by a long PMOS (xmb), which the trim bench at ff_cold needed
        as well (design notes).
-     - ``make crossings``, recorded in ``doc/crossings.rst`` with every row
-       measured
+     - the step bench at that crossing (``signoff sim`` of the crossings
+       configuration), all six rows measured at both reference ends, recorded
+       in ``doc/crossings.rst`` with the shifters' worst pairing and shutdown
+       at ff, 3.6 V, 125 C; MAKECROSSINGS
    * - L3
      - The sign-off's benches grew from about 2,100 to 5,400 CPU-s, with the
        trim search and the extracted top level still to come.
@@ -728,15 +730,22 @@ to the output stage's margins, which come next.
        seeds the level shifters and the bias's detector, without which its
        operating point at ss_cold took 18 s instead of 0.3 s.
      - each bench's CPU time in ``doc/records.rst``, written by
-       ``make bench-times`` from the sign-off run
+       ``make bench-times`` from the CI run; the budget is still missed
+       (CITIME, CPUTOTAL CPU-s) and stays open as ``ci_budget`` in
+       ``signoff/pending``. The step bench's hold after the release was
+       shortened, the trim's drift runs skip the range points, the trim's
+       range points no longer restart the operating point, and the p
+       diode's fault moved from the model bench to the func bench
+       (design notes).
    * - L6
      - At hot corners SUN is high while VIN is 0.3 to 0.8 V and the bias
        carries no current; with EN and the DVDD detector, SUN must mean that
        the bias runs.
      - wrong behaviour at power-up
-     - A rise filter on SUN (0.3u/20u pull-up into 1 pF, then two
-       inverters): at low VIN the pull-up is too weak to lift SUN, at full
-       VIN SUN rises within about 2 us. A dead-bias leg was tried first and
+     - A rise filter on SUN (0.3u/40u pull-up into 1 pF, then two
+       inverters, the first with its threshold raised): at low VIN the
+       pull-up is too weak to lift SUN, at full VIN SUN rises within a few
+       microseconds. A 0.3u/20u pull-up let SUN reach 794 mV at ff_hot. A dead-bias leg was tried first and
        left SUN at 811 to 847 mV (design notes).
      - own row ``slowstart_sun_dead`` (SUN while the bias copy carries less
        than 0.5 uA, at most 300 mV) at every corner, both reference ends

@@ -6,41 +6,137 @@ supply domain on IHP SG13G2. VOUT follows an external reference VREF from
 and temperatures from -40 C to 125 C. Its error amplifier carries the
 Prodanov-Green constant-gm rail-to-rail input stage, built here on the kit's
 sg13_hv devices, so the loop's crossover stays fixed over the whole
-reference range.
+reference range. The microcontroller switches it on and off (EN) and trims
+its offset (TRIM[5:0]) from its own 1.2 V core domain (DVDD).
 
 ```
-VIN ──┬───────────────┬──────────────────────────────────┬────────
-      │               │                                  │
- ┌────┴────┐  BN, BP  │ pt_ea                            │ source
- │ pt_bias │─────────►│ ┌────────┐ DN1 DN2  ┌─────────┐  │
- │ start-up│  SUN     │ │ pt_cgm │ DP1 DP2  │ pt_gain │  G  ┌─────────┐
- └────┬────┘─────────►│ │        │─────────►│ G hold  ├──┬─►│ pt_pass │
-      │        VSNS ──┼►│ INP    │          └─────────┘  │  └────┬────┘
-      │        VREF ──┼►│ INN    │   ┌──────────┐ pull-up│       │ drain
-      │               │ └────────┘   │ pt_drive ├────────┘       ├──── VOUT
-      │               │  VSNS, VREF ►│          │     pt_cout ───┤
-      │               │              └──────────┘     pt_load ───┘
-      │               │   DN2, DP2 ── Cc ── VOUT
-VSS ──┴───────────────┴─────────────────────────────────────────────
+    DVDD, EN, TRIM[5:0]
+          │
+     ┌────┴─────┐  ENH, ENL: shutdown of pt_bias, pt_gain, pt_load
+     │ pt_shift ├──────────────────────────┐
+     │ DVDD det.│  T0..T5                  │
+     └────┬─────┘─────────┐                │
+          │               ▼                ▼
+    VIN ──┼──┬───────────────────────────────────────────┬────────
+          │  │            │ pt_ea                        │ source
+     ┌────┴──┴─┐ BN, BP   │ ┌────────┐ DN1 DN2 ┌─────────┐│
+     │ pt_bias │─────────►│ │ pt_cgm │ DP1 DP2 │ pt_gain ││ G  ┌─────────┐
+     │ start-up│ SUN      │ │        │────┬───►│ G holds ├┴──┬►│ pt_pass │
+     └────┬────┘─────────►│ │ INP    │    │    └─────────┘   │ └────┬────┘
+          │        VSNS ──┼►│ INN    │ ┌──┴──────┐ ┌────────┐│      │ drain
+          │        VREF ──┼►└────────┘ │ pt_trim │ │pt_drive├┘      ├──── VOUT
+          │               │            └─────────┘ └────────┘ pt_cout ──┤
+          │               │  DN2, DP2 ── Cc ── VOUT           pt_load ──┘
+    VSS ──┴───────────────┴─────────────────────────────────────────────
 ```
 
-| pin | direction | function |
+| pin | direction | range | function |
+|---|---|---|---|
+| VIN | supply | 2.4 V to 3.6 V | input rail, the pass device's source |
+| VSS | supply | 0 V | ground |
+| VREF | input | 0.4 V to VIN - 0.4 V | reference, a MOS gate |
+| VOUT | output | VREF, 0 to 5 mA | regulated output, the pass device's drain |
+| VSNS | input | VOUT | sense input, tied to VOUT at the load |
+| DVDD | supply | 0 V, or 1.08 V to 1.32 V | supply of the control inputs, the 1.2 V core domain; it draws only leakage |
+| EN | input, DVDD domain | 0 V or DVDD | high: regulate; low: shut down |
+| TRIM[5:0] | input, DVDD domain | 0 V or DVDD | offset trim, two's complement; code 0 leaves the offset untrimmed |
+
+## Results
+
+From `.ci/run` on a fresh clone of commit c10fa6f with an empty HOME (the CI
+run of this issue; `signoff run signoff/protrack.toml` ended SIGNOFF OPEN,
+with the open rows of `signoff/pending`). Each figure is the worst over the
+five corners of the specification (tt 3.3 V 27 C; ss at 2.4 V, -40 C and
+125 C; ff at 3.6 V, -40 C and 125 C), simulated with the input stage
+extracted from its layout and the other blocks as schematic. Tracking rows
+are mean + 3 sigma of 30 mismatch samples.
+
+| row | limit | worst | where | margin | status |
+|---|---|---|---|---|---|
+| gm flatness (gm_flat) | <= 15 % | 10.02 % | ff_hot, 3.6 V | 4.98 % | met |
+| gm flatness, stretch | <= 8 % | 10.02 % | ff_hot, 3.6 V | -2.02 % | missed (stretch) |
+| phase margin, 0 to 5 mA | >= 45 deg | 62.42 deg | ff_hot, 0 mA, VREF = VIN - 0.4 V | 17.4 deg | met |
+| dropout at 5 mA | <= 300 mV | 151.4 mV | ss_hot, 2.4 V | 148.6 mV | met |
+| tracking, 0 to 5 mA, whole range | -15 to 15 mV | 8.66 mV | ff_hot, VREF = VIN - 0.4 V | 6.34 mV | open: 8 of 750 runs found no operating point |
+| quiescent current | <= 120 uA | 102.4 uA | tt | 17.6 uA | met |
+| load step undershoot, 0.1 to 5 mA in 1 us | <= 200 mV | 39.06 mV | ss_hot, VREF = VIN - 0.4 V | 160.9 mV | met |
+| PSRR at 10 kHz | >= 40 dB | 45.73 dB | ss_hot, VREF 0.4 V | 5.73 dB | met |
+| PSRR at 1 MHz, stretch | >= 25 dB | 9.40 dB | ss_hot, VREF 0.4 V | -15.6 dB | missed (stretch) |
+| start-up: bias current | >= 0.5 uA | 1.98 uA | ss_cold | 1.48 uA | met |
+| start-up: settled error | -15 to 15 mV | 2.27 mV | ff_hot, VREF = VIN - 0.4 V | 12.7 mV | met |
+| start-up: overshoot | <= 100 mV | 20.0 mV | ff_cold, VREF 0.4 V | 80.0 mV | met |
+| function at tt | <= 15 mV | 3.02 mV | tt | 11.98 mV | met |
+| function, every corner | <= 15 mV | 3.95 mV | ss_hot | 11.05 mV | met |
+| model agreement | <= 3 mV | 0.047 mV | ff_hot | 2.95 mV | met |
+| trimmed tracking, 1 mA, whole range (own) | <= 5 mV | 2.80 mV | ff_hot | 2.20 mV | open: 6 of 150 runs found no operating point |
+| shutdown current, VIN and DVDD (own) | <= 1 uA at tt, <= 5 uA | 0.307 uA (tt), 0.537 uA | tt; ff_hot | 0.69 uA | met |
+
+The untrimmed tracking error is 8.66 mV at its worst; with the code that a
+binary search on TRIM finds at mid-range it falls to 2.80 mV over the whole
+reference range. The open rows lose a few runs to operating points that
+ngspice does not find (every node ends at NaN); the figures above are the
+worst of the runs that converged, and the section *Not met* lists every open
+row.
+
+### Modes
+
+| mode | condition | current | output |
+|---|---|---|---|
+| regulate | EN high, DVDD present, VIN >= 2.4 V | 102.4 uA at tt, no load (68.7 to 147 uA over the corners, commit 1bc1319) | VOUT at VREF |
+| shutdown | EN low | 0.307 uA at tt, 0.116 to 0.537 uA over the corners (VIN and DVDD together) | G at VIN, VOUT discharged through 10 kohm below 50 mV within 11.4 us |
+| DVDD absent | DVDD below the detector's threshold, whatever EN and TRIM | 0.30 uA at tt, at most 0.51 uA | as shutdown; VOUT below 6.5 mV |
+
+The shutdown and DVDD rows come from the shutdown and dvdd benches of the
+same CI run; the discharge time is with 100 pF at VREF = VIN - 0.4 V.
+
+### Trim
+
+TRIM[5:0] is two's complement. Code 0 injects nothing, and each step raises
+VOUT by one LSB: 0.71 mV at tt, 0.52 mV (ss_cold) to 0.97 mV (ff_hot), every
+one of the 63 steps positive (smallest step 0.059 mV at tt). The range is
+-16.7 mV to +15.6 mV at its narrowest (ss_cold), -22.7 mV to +19.2 mV at tt
+(trimstep bench). A part trimmed at 27 C moves by at most 2.38 mV (mean +
+3 sigma, 29 of 30 samples) at -40 C or 125 C.
+
+| code | TRIM[5:0] | nominal step at tt |
 |---|---|---|
-| VIN | supply | input rail, 2.4 V to 3.6 V |
-| VSS | supply | ground |
-| VREF | input | reference, 0.4 V to VIN - 0.4 V |
-| VOUT | output | regulated output, 0 to 5 mA |
-| VSNS | input | sense input, tied to VOUT at the load |
+| -32 | 100000 | -22.7 mV |
+| -8 | 111000 | -5.6 mV |
+| -1 | 111111 | -0.7 mV |
+| 0 | 000000 | 0 |
+| +1 | 000001 | +0.7 mV |
+| +8 | 001000 | +5.6 mV |
+| +31 | 011111 | +19.2 mV |
+
+Trim at mid-range (VREF = VIN / 2), 1 mA, by a binary search on the code for
+the smallest |VOUT - VREF| at VSNS; the same code holds over the whole range.
+
+### Power-up orders
+
+Every order of VIN, DVDD and EN is safe. While DVDD is absent or below the
+DVDD detector's threshold (0.73 V to 0.96 V over the corners), the level
+shifters hold EN low and TRIM at 0 and the regulator is shut down
+(dvdd bench: VIN present, DVDD at 0 V or ramping in 10 us with EN low and
+TRIM at -32). With EN rising at full VIN, EN rising while VIN ramps, or EN
+tied to DVDD, VOUT settles within the tracking limit of VREF in at most
+16.9 us (ss_hot, EN tied high, counted from the start of a 10 us VIN ramp;
+4.5 to 10.3 us after EN rises at full VIN), with an overshoot of at most
+20.0 mV (enable bench). SUN, the bias's running signal, stays below 120 mV while the bias
+carries under 0.5 uA on a 1 ms VIN ramp (slowstart bench, ss_cold).
+
+### Using it
 
 VSNS must be tied to VOUT at the load. The regulator works at unity gain
 and holds the voltage at VSNS equal to VREF. The external load capacitance on
 VOUT must not exceed 100 pF, and VOUT must not be driven back into the
 regulator: above about 200 pF, or with current pushed into VOUT at no load,
 the phase margin falls below 45 deg. The 150 pF output capacitor is on chip.
-VREF may slew at up to 0.05 V/us, where VOUT lags it by at most 10 mV. From
-about 0.2 V/us the lag reaches the gate drive's dead band, and VOUT rings by a
-few millivolts while VREF falls (5.8 mV peak to peak at 0.2 V/us, ss_cold, no
-load).
+VREF may slew at up to 0.05 V/us, where VOUT lags it by at most 7.5 mV.
+From about 0.2 V/us the lag reaches the gate drive's dead band, and VOUT
+rings by a few millivolts while VREF falls (5.8 mV peak to peak at 0.2 V/us,
+ss_cold, no load, commit 6a4e432).
+
+## Cells
 
 The circuit is hand-written SPICE, one block a file in `cells/`, on the
 kit's sg13_hv devices, rppd resistors and MIM capacitors. Devices are sized
@@ -55,7 +151,9 @@ from the gm/ID tables that `tools/gmid/gmid.py` builds from ngspice sweeps.
 | `pt_ea` | level: input stage, gain stage, gate drive, current-buffer compensation (1.84 pF MIM from VOUT to each output mirror source, DN2 and DP2) |
 | `pt_pass` | PMOS pass device, 400u/0.5u in 40 fingers |
 | `pt_cout` | 150 pF MIM output capacitor, 0.1 mm2 |
-| `pt_load` | cascoded minimum load of 24 bias units, 58 uA at tt |
+| `pt_load` | cascoded minimum load of 24 bias units, 58 uA at tt; its cascode leg is off in shutdown, when a 10 kohm rppd discharges VOUT |
+| `pt_shift` | one level shifter a bit from DVDD to VIN, with no static current, and the DVDD detector that holds every latch safe while DVDD is absent |
+| `pt_trim` | offset trim DAC: 63 NMOS units on BN (1.43 uA at tt at every code), TRIM[4:0] binary into DN2, TRIM[5] 32 units into DN1; an off bit's current is steered to VIN |
 | `protrack` | top level |
 
 The selector is twice, not three times, a pair device's aspect, because the
@@ -69,6 +167,14 @@ the gate as common-gate buffers. The crossover then stays between 1.0 and
 the first version let it move from 0.68 MHz to 10.5 MHz with the pass
 current.
 
+Quiescent current at tt from VIN, block by block (regulate, no load,
+102.4 uA in all): pt_shift 0.30 uA, pt_bias 5.50 uA, pt_ea 38.0 uA (the
+trim DAC's 1.43 uA and the gate drive's 5 uA included), pt_load's own VIN
+leg 0.30 uA, and the pass 58.3 uA, which the minimum load sinks from VOUT
+(operating point of the iq bench at tt from the CI run of commit c4cfc07,
+rerun by hand with a 0 V source in each block's VIN). DVDD draws 1.09 nA at tt
+(shift bench).
+
 ![pt_cgm layout](doc/img/pt_cgm_layout.png)
 
 The input stage is drawn as the figure shows: each pair shares one row with
@@ -80,125 +186,43 @@ capacitance within 1.7 %. The p row sits in an n-well tied to CSP, the p tail
 in its own n-well on VIN, and a substrate tie ring surrounds the n rows. It
 is 109.7 um by 51.1 um.
 
-## Results
+## All rows
 
-The figures below come from `.ci/run` on a fresh clone of commit 1bc1319,
-where it passed with every configuration at SIGNOFF PASS. Commit 6a4e432,
-first made and run as 0fe4301 and then placed unchanged on top of the
-documentation commits, is the last that changed a cell, bench or
-configuration: it rated the VREF slew at 0.05 V/us instead of 0.1 V/us in
-the vramp bench, and changed only comments and the sign-off's unit keys
-besides. The two vramp
-rows marked 6a4e432 come from `signoff sim signoff/protrack.toml vramp` at
-each corner in a fresh clone of 0fe4301, where `.ci/run` also passed. The
-benches changed after that: the step bench seeds the gate drive's resting
-node, and the transient benches were made leaner, which moved no worst
-figure of theirs by more than 1 mV (design notes, "Bench CPU time"). The
-[datasheet](doc/datasheet.rst) gives the same figures with the main curves, the
-pins and operating conditions, and the changes from the published input
-stage.
-Every whole-regulator figure was simulated with the input stage extracted from
-its layout (capacitance only) and the other blocks as schematic (transistor
-netlists with junction areas and estimated wire loads), and is the worst over
-the five corners of `signoff/protrack.limits.toml`, as printed by `signoff run
-signoff/protrack.toml`. The sign-off's own table says "met on the schematic"
-for these rows, because it names a configuration that holds any schematic
-block that way; the input stage in those runs is still its extracted layout
-(the cell's `layout` key in `signoff/protrack.toml`, and the sign-off's note
-that lists only the other blocks as simulated from their netlists). The rows
-marked (core) come from `signoff run signoff/protrack_core.toml`, which judges
-the extracted input stage alone, with the gain stage and the bias as
-schematic around it. The bench that makes each figure is named in the row's
-figure (bench.figure).
+Every row of `signoff/protrack.toml` in the same CI run (commit c10fa6f),
+the worst over the five corners; rows marked "own" are the project's. For an
+open row the worst is that of the runs that converged. The bench that makes
+each figure is named in its figure (bench.figure).
 
-| row | figure | limit | worst | where | source | status |
-|---|---|---|---|---|---|---|
-| gm_flat | gm.dev_pct | <= 15 % | 10.02 % | ff_hot vdd=3.6 | extracted core | met |
-| gm_flat_stretch | gm.dev_pct | <= 8 % | 10.02 % | ff_hot vdd=3.6 | extracted core | missed (stretch) |
-| phase_margin | loop.pm_deg | >= 45 deg | 63.56 deg | ff_hot iload=0 refpos=1 | extracted core | met |
-| dropout | dropout.dropout_mv | <= 300 mV | 151.3 mV | ss_hot vdd=2.4 | extracted core | met |
-| tracking | track.err_mv | -15 to 15 mV | 8.794 mV | ff_hot refpos=1, 3sigma of 30 samples | extracted core | met |
-| quiescent | iq.iq_ua | <= 120 uA | 100.4 uA | tt | extracted core | met |
-| undershoot | step.undershoot_mv | <= 200 mV | 37.81 mV | ss_hot refpos=1 | extracted core | met |
-| psrr_10k | psrr.psrr_10k_db | >= 40 dB | 45.86 dB | ss_hot refpos=0 | extracted core | met |
-| psrr_1m_stretch | psrr.psrr_1m_db | >= 25 dB | 9.864 dB | ss_hot refpos=0 | extracted core | missed (stretch) |
-| startup_bias | start.bias_ua | >= 0.5 uA | 1.98 uA | ss_cold refpos=1 | extracted core | met |
-| startup_settle | start.settle_mv | -15 to 15 mV | 2.297 mV | ff_hot refpos=1 | extracted core | met |
-| startup_overshoot | start.overshoot_mv | <= 100 mV | 52.41 mV | ff_hot refpos=1 | extracted core | met |
-| function_typical | func.err_mv | <= 15 mV | 2.502 mV | tt | extracted core | met |
-| function | func.err_mv | <= 15 mV | 3.368 mV | ff_hot | extracted core | met |
-| model_agreement | model.agree_mv | <= 3 mV | 0.0667 mV | ss_cold | model and extracted core | met |
-| release_ripple (own) | step.ripple_mv | <= 1 mV | 0.0002231 mV | ss_cold refpos=1 | extracted core | met |
-| startup_settle_noload (own) | start.settle_mv | -15 to 15 mV | 3.149 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
-| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 65.94 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
-| phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 51.92 deg | ff_hot cload=1e-10 iload=0 refpos=1 | extracted core | met |
-| undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 40.67 mV | ss_hot cload=1e-10 refpos=1 | extracted core | met |
-| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 52.84 mV | ff_hot cload=1e-10 refpos=1 | extracted core | met |
-| gain_margin (own) | loop.gain_margin_db | >= 10 dB | 13.12 dB | ss_cold iload=0.005 refpos=0 | extracted core | met |
-| gain_margin_cload (own) | loop.gain_margin_db | >= 10 dB | 13.66 dB | ss_cold cload=1e-10 iload=0.005 refpos=0 | extracted core | met |
-| release_overshoot (own) | step.release_overshoot_mv | <= 200 mV | 59.64 mV | ss_hot refpos=0 | extracted core | met |
-| tracking_load (own) | track.err_mv | -15 to 15 mV | 3.149 mV | ff_hot iload=0 refpos=1 | extracted core | met |
-| dropout_recovery (own) | recover.overshoot_mv | <= 100 mV | 80.9 mV | ff_hot iload=0 refpos=1 | extracted core | met |
-| op_bias_recover (own) | recover.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 refpos=1 | extracted core | met |
-| op_gate_recover (own) | recover.vsg_mv | 300 to 2000 mV | 471.1 mV | ff_hot iload=0 refpos=1 | extracted core | met |
-| dropout_recovery_settle (own) | recover.settle_mv | -15 to 15 mV | 3.149 mV | ff_hot iload=0 refpos=1 | extracted core | met |
-| startup_ring (own) | start.ring_mv | <= 300 mV | 127.2 mV | ff_cold refpos=1 | extracted core | met |
-| startup_ring_noload (own) | start.ring_mv | <= 300 mV | 62.06 mV | ff_hot loaded=0 refpos=1 | extracted core | met |
-| startup_ring_cload (own) | start.ring_mv | <= 300 mV | 148.5 mV | ff_cold cload=1e-10 refpos=1 | extracted core | met |
-| slowstart_hold (own) | slowstart.sunlow_mv | <= 50 mV | 1.222 mV | ff_hot refpos=1 | extracted core | met |
-| slowstart_sun (own) | slowstart.sun_vin_mv | >= 1500 mV | 1613 mV | ff_hot refpos=0 | extracted core | met |
-| slowstart_overshoot (own) | slowstart.overshoot_mv | <= 100 mV | 9.243 mV | ff_cold refpos=1 | extracted core | met |
-| slowstart_settle (own) | slowstart.settle_mv | -15 to 15 mV | 2.297 mV | ff_hot refpos=1 | extracted core | met |
-| psrr_10k_5ma (own) | psrr.psrr_10k_db | >= 40 dB | 43.39 dB | ss_hot iload=0.005 refpos=1 | extracted core | met |
-| drive_idle (own) | track.drive_na | <= 100 nA | 20.8 nA | ff_hot refpos=1 sample 27 | extracted core | met |
-| vramp_ring (own) | vramp.ramp_pp_mv | <= 5 mV | 0.5992 mV | ss_hot iload=0 | extracted core, commit 6a4e432 | met |
-| vramp_lag (own) | vramp.lag_mv | <= 15 mV | 7.488 mV | ss_hot iload=0 | extracted core, commit 6a4e432 | met |
-| op_bias_vramp (own) | vramp.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 | extracted core | met |
-| op_gate_vramp (own) | vramp.vsg_mv | 300 to 2000 mV | 471.1 mV | ff_hot iload=0 | extracted core | met |
-| model_systematic (own) | model.sys_mv | -15 to 15 mV | 2.256 mV | ff_hot | model | met |
-| op_bias_loop (own) | loop.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold cload=1e-10 iload=0.005 refpos=1 | extracted core | met |
-| op_gate_loop (own) | loop.vsg_mv | 300 to 2000 mV | 459.3 mV | ff_hot cload=0 iload=0 refpos=0 | extracted core | met |
-| op_bias_track (own) | track.op_bias_ua | >= 0.5 uA | 1.626 uA | ss_cold refpos=0.5 sample 11 | extracted core | met |
-| op_gate_track (own) | track.vsg_mv | 300 to 2000 mV | 745.5 mV | ff_hot refpos=0 sample 17 | extracted core | met |
-| op_bias_psrr (own) | psrr.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 refpos=1 | extracted core | met |
-| op_gate_psrr (own) | psrr.vsg_mv | 300 to 2000 mV | 749.3 mV | ff_hot iload=0.001 refpos=0 | extracted core | met |
-| op_bias_step (own) | step.op_bias_ua | >= 0.5 uA | 1.752 uA | ss_cold refpos=1 | extracted core | met |
-| op_gate_step (own) | step.vsg_mv | 300 to 2000 mV | 523.8 mV | ff_hot refpos=0 | extracted core | met |
-| op_bias_func (own) | func.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold | extracted core | met |
-| op_gate_func (own) | func.vsg_mv | 300 to 2000 mV | 749.3 mV | ff_hot | extracted core | met |
-| gm_flat (core) | gm.dev_pct | <= 15 % | 10.02 % | ff_hot vdd=3.6 | extracted core alone | met |
-| dn_cap_match (core) | drain_cap.dn_mismatch_pct | <= 10 % | 1.038 % | ss_hot | extracted core alone | met |
-| dp_cap_match (core) | drain_cap.dp_mismatch_pct | <= 10 % | 1.745 % | ff_cold | extracted core alone | met |
+TABLE
 
-Rows marked "own" belong to the project's configuration, not to the
-specification's locked limits. No row is open, and `signoff/pending` is
-empty. The rows op_bias_* and op_gate_* hold the bias current and VIN - G at
-each bench's operating point to the running state, because ngspice still
-finds some operating points only through its transient fallback, which the
-sign-off prints as a note for each such bench (every operating point at
-ss_cold among them). The row drive_idle holds the gate drive's current at
-every operating point of the track bench, 30 mismatch samples included, to
-show that the drive rests there.
+## Not met
 
-The quiescent current, which the specification bounds at tt only, is
-100.4 uA at tt, 68.7 uA at ss_cold, 105.0 uA at ss_hot, 101.2 uA at ff_cold
-and 147.1 uA at ff_hot (`signoff sim` of the iq bench at each corner on
-commit 1bc1319). The minimum load follows the bias current, so it is largest
-at ff_hot.
+`signoff/pending` lists every open item, and CI prints it. Every row that
+was measured in every run is met at the five corners; the open rows are
+these:
 
-At the fifteen crossings that the specification's ranges allow, every
-binding row that was measured holds ([crossings run](doc/crossings.rst) on
-commit 1bc1319): phase margin at least 63.2 deg (51.6 deg with 100 pF), gain
-margin at least 12.5 dB, PSRR at 10 kHz at least 46.4 dB, start-up overshoot
-at most 70.2 mV and recovery overshoot at most 86.4 mV (both at ss, 3.6 V,
-125 C), and the VREF ramp at 0.1 V/us rings by at most 1.2 mV. The step
-bench found no operating point at ff with wcs passives, -40 C, VREF 0.4 V
-in that run, so its six rows have no figure there. The step bench now
-seeds the gate drive's resting node and measures all six at that crossing
-(design notes, "No operating point at ff, wcs, -40 C, 3.6 V, VREF 0.4 V");
-the crossings run has not been repeated since. The two crossings where the first,
-Miller-compensated circuit lost its phase margin are kept as rows in
-`signoff/protrack_crossings.toml`.
+- **Runs without an operating point.** In some runs ngspice finds no
+  operating point at all: Newton, gmin stepping, source stepping and the
+  transient fallback each end with every node at NaN, on the kit's PSP
+  transistors, mostly at the cold corners. Such a run gives no figure, so
+  its rows stay open with the worst figure of the runs that did converge:
+  tracking and its track-bench rows (8 of 750 runs; 8.66 mV of 15), PSRR at
+  10 kHz with 5 mA and the VREF ramp rows (one run each at ss_cold, 5 mA;
+  43.5 dB of 40 and 0.60 mV of 5 from the others), the trimmed tracking (1
+  of 150; 2.80 mV of 5), the trim drift (1 of 30; 2.38 mV of 4) and the
+  DVDD-absent rows (one run at ff_cold whose transient stops as DVDD nears
+  the detector's threshold; 6.5 mV of 50 from the others). The solution
+  itself is well defined where it is found (no node floats: a 1 Gohm shunt
+  moves none by more than 18 mV), and the design notes record three
+  attempts at the solver's options and seeds, each of which moved the
+  failures to other runs ("Operating points that ngspice cannot find").
+- **CI's budget.** `.ci/run` took CITIME on 8 cores and the benches about
+  CPUTOTAL CPU-s (the plan's budget: 30 min and 12,000 CPU-s). The records
+  list each bench's CPU time.
+- **Two stretch rows** are missed: PSRR at 1 MHz (9.40 dB at ss_hot, VREF
+  0.4 V, of 25 dB), because above the 1 to 2 MHz crossover only the output
+  capacitor holds VOUT, and gm within 8 % (10.02 % at ff_hot), from the
+  hand-over bumps of this topology. The margins issue takes both up.
 
 ## Running it
 
@@ -243,45 +267,25 @@ side (`signoff sim signoff/protrack.toml model --corner tt`).
 `.ci/run` installs what it needs, builds everything, runs the tests and the
 kit-rule script, and then `signoff run` on each configuration in `signoff/`.
 
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed on the machine.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`, with its best figure and the
-reason. Every configuration ends SIGNOFF PASS now. There are three
-configurations:
+reason. In the CI run of commit CIRUN `signoff/protrack.toml` ends SIGNOFF
+OPEN with the rows above; the other two end SIGNOFF PASS.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/protrack.toml` | models | every row of the specification and the project's own rows on the whole regulator, with the extracted input stage, the model bench, and the fault of the p diode's bias sink |
+| `signoff/protrack.toml` | models | every row of the specification and the project's own rows on the whole regulator, with the extracted input stage, the model bench, the p diode's fault (caught by the func bench at tt) and the level shifter's fault (a latch that cannot be written) |
 | `signoff/protrack_core.toml` | analog | the drawn input stage alone: DRC, LVS, gm flatness on its extraction, the match of each pair's two drain capacitances (drain_cap bench), the layout fault and the fault of the selector at the published ratio |
 | `signoff/protrack_crossings.toml` | models | the loop rows at the two crossings where the first circuit missed |
 
-In the run of `.ci/run` on a fresh clone of commit 0fe4301 (now 6a4e432) with an empty HOME,
-the three sign-offs took 1214 s, 20 s and 6 s on 8 cores, and the whole of
-`.ci/run` 22 minutes, within its 30-minute aim (25 minutes 29 seconds for
-1bc1319). The crossings run shared the machine during both. The start bench's 1 ns steps, the
-recovery and slow-ramp benches and the 750 mismatch runs of the track bench
-took most of it. These benches now take their fine steps only where a
-figure is measured, which cut their CPU time by about two thirds (design
-notes, "Bench CPU time"), and `make bench-times` lists each bench's CPU
-time from the last sign-off run. The configuration `crossings/crossings.toml` sits outside
-`signoff/` on purpose, so that CI does not run it.
-
-## Not met
-
-Every row of the specification and every own row is met at the five
-corners. The two stretch rows are missed: PSRR at 1 MHz (9.86 dB at ss_hot), because
-above the 1 to 2 MHz crossover only the output capacitor holds VOUT, and gm
-within 8 % (10.02 % at ff_hot), from the hand-over bumps of this topology.
-The design notes record each attempt, the four at the start-up overshoot
-among them.
-
-`signoff run signoff/protrack.toml --release` was run once, in a fresh clone
-of the code of commit 6a4e432 (run before that commit was placed on top of
-the documentation commits; its cells, benches and configuration are the
-same). It ended SIGNOFF PASS with all 51 rows and the planted fault passed
-and nothing open, in 28 minutes while other runs shared the machine.
+In that run on a fresh clone with an empty HOME on an idle 8-core machine,
+the three sign-offs took SIGNOFFTIMES, and the whole of `.ci/run` CITIME.
+The configuration `crossings/crossings.toml` sits outside `signoff/` on
+purpose, so that CI does not run it; `doc/crossings.rst` records its runs.
 
 ## Licence
 
