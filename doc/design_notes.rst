@@ -1331,9 +1331,12 @@ Trim range points: shorter settle
    0.009 mV against the 10 us runs, and the chosen codes did not move.
 
 Model's trim sweeps
-   The coarse sweeps of the amplifier block with the DAC's currents span
-   +-45 mV instead of +-80 mV around the untrimmed offset, which still holds
-   the DAC's largest shift (31.6 mV at ff_hot). The fine window stays at
-   +-0.6 mV: at +-0.3 mV the curve at ff_hot, code +8, never reached the
-   V_SG that the load needs. The model's trim rows moved by at most 0.006 mV
-   (model bench at ff_hot and ss_cold, ``signoff sim``).
+   To save CPU time, the coarse sweeps of the amplifier block with the DAC's
+   currents were narrowed from +-80 mV to +-45 mV around the untrimmed
+   offset, which still holds the DAC's largest shift (31.6 mV at ff_hot),
+   and the model's trim rows moved by at most 0.006 mV at ff_hot and ss_cold
+   (``signoff sim`` of the model bench). In the CI run of commit 9801020 the
+   narrower sweep at ff_cold, code +24, VREF 0.4 V, started where ngspice
+   found no operating point, and the model bench failed there; the +-80 mV
+   window is back. Narrowing the fine window from +-0.6 mV to +-0.3 mV was
+   tried first and missed the V_SG that the load needs at ff_hot, code +8.

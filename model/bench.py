@@ -25,11 +25,12 @@ TRIM_KNOTS = ([0, 8, 16, 24, 31], [-32, -1])
 
 # sweeps of those runs, half-width and step
 # The coarse window holds the largest shift of the DAC's range (31.6 mV at ff_hot) with
-# margin. The fine window, centred where V_SG is 1 V, must also hold the crossing at the
-# V_SG that the load needs; 0.3 mV missed it at ff_hot, code +8. Once the gate drive joins
-# in near code 31 the gain reaches 7000, so the fine step must stay near 1 uV for the
-# offset's fit.
-TRIM_SWEEPS = ((0.045, 0.25e-3), (0.6e-3, 1e-6))
+# margin; a 45 mV window, tried to save time, started one sweep at ff_cold where ngspice
+# found no operating point. The fine window, centred where V_SG is 1 V, must also hold the
+# crossing at the V_SG that the load needs; 0.3 mV missed it at ff_hot, code +8. Once the
+# gate drive joins in near code 31 the gain reaches 7000, so the fine step must stay near
+# 1 uV for the offset's fit.
+TRIM_SWEEPS = ((0.08, 0.25e-3), (0.6e-3, 1e-6))
 
 LOAD = 1e-3
 VSG0 = 1.0

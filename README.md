@@ -43,7 +43,7 @@ its offset (TRIM[5:0]) from its own 1.2 V core domain (DVDD).
 
 ## Results
 
-From `.ci/run` on a fresh clone of commit c10fa6f with an empty HOME (the CI
+From `.ci/run` on a fresh clone of commit CIRUN with an empty HOME (the CI
 run of this issue; `signoff run signoff/protrack.toml` ended SIGNOFF OPEN,
 with the open rows of `signoff/pending`). Each figure is the worst over the
 five corners of the specification (tt 3.3 V 27 C; ss at 2.4 V, -40 C and
@@ -68,7 +68,7 @@ are mean + 3 sigma of 30 mismatch samples.
 | function at tt | <= 15 mV | 3.02 mV | tt | 11.98 mV | met |
 | function, every corner | <= 15 mV | 3.95 mV | ss_hot | 11.05 mV | met |
 | model agreement | <= 3 mV | 0.047 mV | ff_hot | 2.95 mV | met |
-| trimmed tracking, 1 mA, whole range (own) | <= 5 mV | 2.80 mV | ff_hot | 2.20 mV | open: 6 of 150 runs found no operating point |
+| trimmed tracking, 1 mA, whole range (own) | <= 5 mV | 2.80 mV | ff_hot | 2.20 mV | open: 1 of 150 runs found no operating point |
 | shutdown current, VIN and DVDD (own) | <= 1 uA at tt, <= 5 uA | 0.307 uA (tt), 0.537 uA | tt; ff_hot | 0.69 uA | met |
 
 The untrimmed tracking error is 8.66 mV at its worst; with the code that a
@@ -188,7 +188,7 @@ is 109.7 um by 51.1 um.
 
 ## All rows
 
-Every row of `signoff/protrack.toml` in the same CI run (commit c10fa6f),
+Every row of `signoff/protrack.toml` in the same CI run (commit CIRUN),
 the worst over the five corners; rows marked "own" are the project's. For an
 open row the worst is that of the runs that converged. The bench that makes
 each figure is named in its figure (bench.figure).
@@ -254,7 +254,9 @@ over 10 Hz to 10 MHz at every corner and the gm bench at every crossing, and
 writes `doc/records.rst`. `make bench-times` writes the CPU time of each
 bench of the last sign-off run in `build/signoff/protrack` into the same
 records, and fails on a run folder that lacks its deck or its log. `make
-rppd-noise` compares one kit resistor's `.noise` with 4kTR.
+row-table` prints the row table of the last sign-off run, in Markdown for
+this README and in RST for the datasheet. `make rppd-noise` compares one kit
+resistor's `.noise` with 4kTR.
 
 The Python model in `model/` computes the systematic tracking error, the PSRR,
 the output noise and the offset trim (its LSB, its range, the code that a trim
