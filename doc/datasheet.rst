@@ -212,7 +212,7 @@ path from the input to the gate around the compensation.
 Modes, trim and power-up
 ------------------------
 
-The figures of this section come from the CI run of commit CIRUN (``.ci/run``
+The figures of this section come from the CI run of commit f655622 (``.ci/run``
 on a fresh clone, ``signoff run signoff/protrack.toml``), worst over the
 five corners, schematic blocks with the extracted input stage.
 
@@ -300,7 +300,7 @@ Results
 -------
 
 The table below is written by ``tools/rowtable/rowtable.py`` (``make
-row-table``) from the report of the CI run of commit CIRUN: ``.ci/run`` on a
+row-table``) from the report of the CI run of commit f655622: ``.ci/run`` on a
 fresh clone with an empty HOME, ``signoff run signoff/protrack.toml``. The
 whole-regulator figures were simulated with the input stage extracted from
 its layout (capacitance only) and the other blocks as schematic (transistor
@@ -315,10 +315,552 @@ signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
 3.6 V, and its two drains of each pair differ by at most 1.04 % (n pair) and
 1.75 % (p pair) in extracted capacitance.
 
-ROWTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - gm_flat
+     - gm.dev_pct
+     - <= 15 %
+     - 10.02 %
+     - ff_hot vdd=3.6
+     - met
+   * - phase_margin
+     - loop.pm_deg
+     - >= 45 deg
+     - 62.42 deg
+     - ff_hot iload=0 refpos=1
+     - met
+   * - dropout
+     - dropout.dropout_mv
+     - <= 300 mV
+     - 151.4 mV
+     - ss_hot vdd=2.4
+     - met
+   * - tracking
+     - track.err_mv
+     - -15 to 15 mV
+     - -
+     - 8 of 750 runs gave no value: at tt refpos=0 sample 6
+     - open
+   * - quiescent
+     - iq.iq_ua
+     - <= 120 uA
+     - 102.4 uA
+     - tt
+     - met
+   * - undershoot
+     - step.undershoot_mv
+     - <= 200 mV
+     - 39.06 mV
+     - ss_hot refpos=1
+     - met
+   * - psrr_10k
+     - psrr.psrr_10k_db
+     - >= 40 dB
+     - 45.73 dB
+     - ss_hot refpos=0
+     - met
+   * - startup_bias
+     - start.bias_ua
+     - >= 0.5 uA
+     - 1.98 uA
+     - ss_cold refpos=1
+     - met
+   * - startup_settle
+     - start.settle_mv
+     - -15 to 15 mV
+     - 2.268 mV
+     - ff_hot refpos=1
+     - met
+   * - startup_overshoot
+     - start.overshoot_mv
+     - <= 100 mV
+     - 20 mV
+     - ff_cold refpos=0
+     - met
+   * - function_typical
+     - func.err_mv
+     - <= 15 mV
+     - 3.022 mV
+     - tt
+     - met
+   * - function
+     - func.err_mv
+     - <= 15 mV
+     - 3.949 mV
+     - ss_hot
+     - met
+   * - model_agreement
+     - model.agree_mv
+     - <= 3 mV
+     - 0.0466 mV
+     - ff_hot
+     - met
+   * - release_ripple (own)
+     - step.ripple_mv
+     - <= 1 mV
+     - 1.602e-05 mV
+     - ss_cold refpos=0
+     - met
+   * - startup_settle_noload (own)
+     - start.settle_mv
+     - -15 to 15 mV
+     - 3.12 mV
+     - ff_hot loaded=0 refpos=1
+     - met
+   * - startup_overshoot_noload (own)
+     - start.overshoot_mv
+     - <= 100 mV
+     - 21.58 mV
+     - ff_cold loaded=0 refpos=1
+     - met
+   * - phase_margin_cload (own)
+     - loop.pm_deg
+     - >= 45 deg
+     - 50.9 deg
+     - ff_hot cload=1e-10 iload=0 refpos=1
+     - met
+   * - undershoot_cload (own)
+     - step.undershoot_mv
+     - <= 200 mV
+     - 42.1 mV
+     - ss_hot cload=1e-10 refpos=1
+     - met
+   * - startup_overshoot_cload (own)
+     - start.overshoot_mv
+     - <= 100 mV
+     - 21.06 mV
+     - ff_cold cload=1e-10 refpos=1
+     - met
+   * - gain_margin (own)
+     - loop.gain_margin_db
+     - >= 10 dB
+     - 13.12 dB
+     - ss_cold iload=0.005 refpos=0
+     - met
+   * - gain_margin_cload (own)
+     - loop.gain_margin_db
+     - >= 10 dB
+     - 13.66 dB
+     - ss_cold cload=1e-10 iload=0.005 refpos=0
+     - met
+   * - release_overshoot (own)
+     - step.release_overshoot_mv
+     - <= 200 mV
+     - 62.39 mV
+     - ss_hot refpos=0
+     - met
+   * - tracking_load (own)
+     - track.err_mv
+     - -15 to 15 mV
+     - 3.118 mV
+     - ff_hot iload=0 refpos=1
+     - met
+   * - dropout_recovery (own)
+     - recover.overshoot_mv
+     - <= 100 mV
+     - 81.61 mV
+     - ff_hot iload=0 refpos=1
+     - met
+   * - op_bias_recover (own)
+     - recover.op_bias_ua
+     - >= 0.5 uA
+     - 1.751 uA
+     - ss_cold iload=0.005 refpos=1
+     - met
+   * - op_gate_recover (own)
+     - recover.vsg_mv
+     - 300 to 2000 mV
+     - 471.1 mV
+     - ff_hot iload=0 refpos=1
+     - met
+   * - dropout_recovery_settle (own)
+     - recover.settle_mv
+     - -15 to 15 mV
+     - 3.12 mV
+     - ff_hot iload=0 refpos=1
+     - met
+   * - startup_ring (own)
+     - start.ring_mv
+     - <= 300 mV
+     - 26.95 mV
+     - ff_cold refpos=1
+     - met
+   * - startup_ring_noload (own)
+     - start.ring_mv
+     - <= 300 mV
+     - 108.7 mV
+     - ff_cold loaded=0 refpos=1
+     - met
+   * - startup_ring_cload (own)
+     - start.ring_mv
+     - <= 300 mV
+     - 43.19 mV
+     - ff_cold cload=1e-10 refpos=1
+     - met
+   * - slowstart_hold (own)
+     - slowstart.sunlow_mv
+     - <= 50 mV
+     - 0.2072 mV
+     - ff_hot refpos=1
+     - met
+   * - slowstart_sun (own)
+     - slowstart.sun_vin_mv
+     - >= 1500 mV
+     - 1645 mV
+     - ff_hot refpos=1
+     - met
+   * - slowstart_overshoot (own)
+     - slowstart.overshoot_mv
+     - <= 100 mV
+     - 9.248 mV
+     - ff_cold refpos=1
+     - met
+   * - slowstart_settle (own)
+     - slowstart.settle_mv
+     - -15 to 15 mV
+     - 2.268 mV
+     - ff_hot refpos=1
+     - met
+   * - psrr_10k_5ma (own)
+     - psrr.psrr_10k_db
+     - >= 40 dB
+     - -
+     - 1 of 10 runs gave no value: at ss_cold iload=0.005 refpos=1
+     - open
+   * - drive_idle (own)
+     - track.drive_na
+     - <= 100 nA
+     - -
+     - 8 of 750 runs gave no value: at tt refpos=0 sample 6
+     - open
+   * - vramp_ring (own)
+     - vramp.ramp_pp_mv
+     - <= 5 mV
+     - -
+     - 1 of 15 runs gave no value: at ss_cold iload=0.005
+     - open
+   * - vramp_lag (own)
+     - vramp.lag_mv
+     - <= 15 mV
+     - -
+     - 1 of 15 runs gave no value: at ss_cold iload=0.005
+     - open
+   * - op_bias_vramp (own)
+     - vramp.op_bias_ua
+     - >= 0.5 uA
+     - -
+     - 1 of 15 runs gave no value: at ss_cold iload=0.005
+     - open
+   * - op_gate_vramp (own)
+     - vramp.vsg_mv
+     - 300 to 2000 mV
+     - -
+     - 1 of 15 runs gave no value: at ss_cold iload=0.005
+     - open
+   * - tracking_trimmed (own)
+     - trim.err_mv
+     - <= 5 mV
+     - -
+     - 1 of 150 runs gave no value: at ff_cold drift=0 sample 21
+     - open
+   * - trim_drift (own)
+     - trim.drift_mv
+     - <= 4 mV
+     - -
+     - 1 of 30 runs gave no value: at tt drift=1 sample 24
+     - open
+   * - trim_lsb (own)
+     - trimstep.lsb_mv
+     - 0.5 to 1.0 mV
+     - 0.5208 mV
+     - ss_cold
+     - met
+   * - trim_monotonic (own)
+     - trimstep.step_min_mv
+     - >= 0 mV
+     - 0.059 mV
+     - tt
+     - met
+   * - trim_range_low (own)
+     - trimstep.range_low_mv
+     - <= -15 mV
+     - -16.75 mV
+     - ss_cold
+     - met
+   * - trim_range_high (own)
+     - trimstep.range_high_mv
+     - >= 15 mV
+     - 15.56 mV
+     - ss_cold
+     - met
+   * - shutdown_current (own)
+     - shutdown.off_ua
+     - <= 1 uA
+     - 0.3073 uA
+     - tt cload=1e-10 refpos=0
+     - met
+   * - shutdown_current_corners (own)
+     - shutdown.off_ua
+     - <= 5 uA
+     - 0.5372 uA
+     - ff_hot cload=1e-10 refpos=0
+     - met
+   * - shutdown_gate (own)
+     - shutdown.gate_mv
+     - <= 50 mV
+     - 0 mV
+     - tt cload=0 refpos=0
+     - met
+   * - shutdown_discharge (own)
+     - shutdown.off_us
+     - <= 20 us
+     - 11.39 us
+     - ss_hot cload=1e-10 refpos=1
+     - met
+   * - shutdown_vout (own)
+     - shutdown.vout_off_mv
+     - <= 50 mV
+     - 0.4243 mV
+     - ff_hot cload=1e-10 refpos=0
+     - met
+   * - op_bias_shutdown (own)
+     - shutdown.op_bias_ua
+     - >= 0.5 uA
+     - 1.752 uA
+     - ss_cold cload=0 refpos=1
+     - met
+   * - op_gate_shutdown (own)
+     - shutdown.vsg_mv
+     - 300 to 2000 mV
+     - 459.3 mV
+     - ff_hot cload=0 refpos=0
+     - met
+   * - dvdd_absent_vout (own)
+     - dvdd.vout_max_mv
+     - <= 50 mV
+     - -
+     - 1 of 20 runs gave no value: at ff_cold ramp=1 refpos=1
+     - open
+   * - dvdd_absent_gate (own)
+     - dvdd.gate_mv
+     - <= 50 mV
+     - -
+     - 1 of 20 runs gave no value: at ff_cold ramp=1 refpos=1
+     - open
+   * - dvdd_absent_current (own)
+     - dvdd.off_ua
+     - <= 1 uA
+     - 0.302 uA
+     - tt ramp=1 refpos=1
+     - met
+   * - dvdd_absent_current_corners (own)
+     - dvdd.off_ua
+     - <= 5 uA
+     - -
+     - 1 of 20 runs gave no value: at ff_cold ramp=1 refpos=1
+     - open
+   * - enable_time (own)
+     - enable.on_us
+     - <= 50 us
+     - 16.85 us
+     - ss_hot ramp=2 refpos=1
+     - met
+   * - enable_overshoot (own)
+     - enable.overshoot_mv
+     - <= 100 mV
+     - 20 mV
+     - ff_cold ramp=2 refpos=0
+     - met
+   * - enable_settle (own)
+     - enable.settle_mv
+     - -15 to 15 mV
+     - 2.268 mV
+     - ff_hot ramp=0 refpos=1
+     - met
+   * - enable_bias (own)
+     - enable.bias_ua
+     - >= 0.5 uA
+     - 1.98 uA
+     - ss_cold ramp=0 refpos=1
+     - met
+   * - slowstart_sun_dead (own)
+     - slowstart.sun_dead_mv
+     - <= 300 mV
+     - 120.3 mV
+     - ss_cold refpos=1
+     - met
+   * - model_systematic (own)
+     - model.sys_mv
+     - -15 to 15 mV
+     - 2.228 mV
+     - ff_hot
+     - met
+   * - model_trim_lsb (own)
+     - model.trim_lsb_gap_pct
+     - -3 to 3 %
+     - 0.392 %
+     - ff_hot
+     - met
+   * - model_trim_code (own)
+     - model.trim_code_gap
+     - <= 1 codes
+     - 0 codes
+     - tt
+     - met
+   * - model_trim_residual (own)
+     - model.trim_agree_mv
+     - <= 0.5 mV
+     - 0.0618 mV
+     - ff_hot
+     - met
+   * - op_bias_loop (own)
+     - loop.op_bias_ua
+     - >= 0.5 uA
+     - 1.751 uA
+     - ss_cold cload=0 iload=0.005 refpos=1
+     - met
+   * - op_gate_loop (own)
+     - loop.vsg_mv
+     - 300 to 2000 mV
+     - 459.3 mV
+     - ff_hot cload=0 iload=0 refpos=0
+     - met
+   * - op_bias_track (own)
+     - track.op_bias_ua
+     - >= 0.5 uA
+     - -
+     - 8 of 750 runs gave no value: at tt refpos=0 sample 6
+     - open
+   * - op_gate_track (own)
+     - track.vsg_mv
+     - 300 to 2000 mV
+     - -
+     - 8 of 750 runs gave no value: at tt refpos=0 sample 6
+     - open
+   * - op_bias_psrr (own)
+     - psrr.op_bias_ua
+     - >= 0.5 uA
+     - -
+     - 1 of 20 runs gave no value: at ss_cold iload=0.005 refpos=1
+     - open
+   * - op_gate_psrr (own)
+     - psrr.vsg_mv
+     - 300 to 2000 mV
+     - -
+     - 1 of 20 runs gave no value: at ss_cold iload=0.005 refpos=1
+     - open
+   * - op_bias_step (own)
+     - step.op_bias_ua
+     - >= 0.5 uA
+     - 1.752 uA
+     - ss_cold refpos=1
+     - met
+   * - op_gate_step (own)
+     - step.vsg_mv
+     - 300 to 2000 mV
+     - 523.8 mV
+     - ff_hot refpos=0
+     - met
+   * - op_bias_func (own)
+     - func.op_bias_ua
+     - >= 0.5 uA
+     - 1.752 uA
+     - ss_cold
+     - met
+   * - op_gate_func (own)
+     - func.vsg_mv
+     - 300 to 2000 mV
+     - 749.3 mV
+     - ff_hot
+     - met
+   * - shift_write (own)
+     - shift.write_mv
+     - <= 900 mV
+     - 736.5 mV
+     - ss_cold
+     - met
+   * - shift_detect_margin (own)
+     - shift.write_margin_mv
+     - >= 60 mV
+     - 121.5 mV
+     - ss_hot
+     - met
+   * - shift_detect_margin_mismatch (own)
+     - shift.write_margin_mv
+     - >= 60 mV
+     - 112.5 mV
+     - ss_hot sample 10
+     - met
+   * - shift_detect_on (own)
+     - shift.det_on_mv
+     - <= 1000 mV
+     - 867.5 mV
+     - ss_cold
+     - met
+   * - shift_detect_off (own)
+     - shift.det_off_mv
+     - >= 400 mV
+     - 537.7 mV
+     - ss_hot
+     - met
+   * - shift_hysteresis (own)
+     - shift.hyst_mv
+     - >= 50 mV
+     - 125.9 mV
+     - ff_cold
+     - met
+   * - shift_enable_on (own)
+     - shift.en_on_mv
+     - <= 1000 mV
+     - 868.2 mV
+     - ss_cold
+     - met
+   * - shift_iq_vin (own)
+     - shift.iq_vin_na
+     - <= 1000 nA
+     - 485.3 nA
+     - ff_cold
+     - met
+   * - shift_iq_dvdd (own)
+     - shift.iq_dvdd_na
+     - <= 200 nA
+     - 114.9 nA
+     - ff_hot
+     - met
+   * - shift_delay (own)
+     - shift.delay_ns
+     - <= 100 ns
+     - 31.46 ns
+     - ss_hot
+     - met
+   * - shift_ramp_up (own)
+     - shift.up_err_mv
+     - <= 50 mV
+     - 0.001 mV
+     - ff_hot
+     - met
+   * - shift_ramp_safe (own)
+     - shift.off_peak_mv
+     - <= 200 mV
+     - 48 mV
+     - ss_hot
+     - met
+   * - shift_ramp_enl (own)
+     - shift.off_enl_mv
+     - <= 50 mV
+     - 0 mV
+     - tt
+     - met
 The stretch rows: gm flatness within 8 %, 10.02 % at ff_hot, 3.6 V; PSRR at
 1 MHz of at least 25 dB, 9.40 dB at ss_hot, VREF 0.4 V; trimmed tracking
-within 3 mV, STRETCHTRIM.
+within 3 mV, not measured in 1 of 150 runs (ff_cold, sample 21); the other 149 give 2.80 mV at ff_hot, within it.
 
 The own rows op_bias_* and op_gate_* hold each bench's operating point to
 the running state (bias current at least 0.5 uA, VIN - G between 0.3 V and
@@ -520,7 +1062,7 @@ Every row that was measured in every run is met at the five corners. The
 rows below stay open in ``signoff/pending`` because some of their runs found
 no operating point (ngspice's Newton, gmin and source stepping and transient
 fallback all end at NaN on the kit's PSP transistors); the figure is the
-worst of the runs that converged in the CI run of commit CIRUN.
+worst of the runs that converged in the CI run of commit f655622.
 
 .. list-table::
    :header-rows: 1
@@ -547,8 +1089,9 @@ worst of the runs that converged in the CI run of commit CIRUN.
      - 1 of 20 (ff_cold, DVDD ramping, VREF = VIN - 0.4 V): the transient stops as DVDD nears the detector's threshold
      - VOUT 6.5 mV of 50 mV, G within 0.09 mV of VIN, 0.51 uA of 5 uA
 
-The plan's CI budget (30 min for ``.ci/run``, 12,000 CPU-s of benches) is
-missed: CITIME and CPUTOTAL CPU-s in that run. Two stretch rows are missed:
+The plan's CI budget of 12,000 CPU-s of benches is missed: about 12,750
+CPU-s in that run, whose whole ``.ci/run`` took 29.6 min (1,774 s), within
+its 30 min. Two stretch rows are missed:
 PSRR at 1 MHz (9.40 dB at ss_hot, VREF 0.4 V), because above the 1 to 2 MHz
 crossover only the output capacitor holds VOUT, and gm flatness within 8 %
 (10.02 % at ff_hot, 3.6 V), from the hand-over bumps of this topology.

@@ -1340,3 +1340,18 @@ Model's trim sweeps
    found no operating point, and the model bench failed there; the +-80 mV
    window is back. Narrowing the fine window from +-0.6 mV to +-0.3 mV was
    tried first and missed the V_SG that the load needs at ff_hot, code +8.
+
+CPU time with the control pins
+   The sign-off's benches took about 14,100 CPU-s in the CI run of commit
+   c4cfc07 (39 min for ``.ci/run``), 4,990 of them in the trim search and
+   3,000 in the model bench and its rerun under the p diode's fault. The
+   step bench's hold after the release (130 to 80 us), the drift runs' range
+   points, the trim's reset operating points and its 4 us search transients
+   (now 3 us), and the fault's move to the func bench brought the run of
+   commit f655622 to 12,667 CPU-s in the rows' runs and 69 s of faults, and
+   ``.ci/run`` to 29.6 min. The plan's 12,000 CPU-s is still missed; the
+   largest remaining costs are the trim search (4,305), the track bench's
+   750 mismatch runs (2,099, of which its 8 runs without an operating point
+   spend some 40 s each in ngspice's fallbacks), the model (1,535) and the
+   start bench's 2 ns steps (1,090). A narrower sweep in the model saved
+   about 280 CPU-s and was withdrawn (see "Model's trim sweeps").

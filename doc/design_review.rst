@@ -719,7 +719,8 @@ to the output stage's margins, which come next.
      - the step bench at that crossing (``signoff sim`` of the crossings
        configuration), all six rows measured at both reference ends, recorded
        in ``doc/crossings.rst`` with the shifters' worst pairing and shutdown
-       at ff, 3.6 V, 125 C; MAKECROSSINGS
+       at ff, 3.6 V, 125 C; the full ``make crossings`` was not repeated
+       on this circuit
    * - L3
      - The sign-off's benches grew from about 2,100 to 5,400 CPU-s, with the
        trim search and the extracted top level still to come.
@@ -730,8 +731,9 @@ to the output stage's margins, which come next.
        seeds the level shifters and the bias's detector, without which its
        operating point at ss_cold took 18 s instead of 0.3 s.
      - each bench's CPU time in ``doc/records.rst``, written by
-       ``make bench-times`` from the CI run; the budget is still missed
-       (CITIME, CPUTOTAL CPU-s) and stays open as ``ci_budget`` in
+       ``make bench-times`` from the CI run of commit f655622: ``.ci/run``
+       took 29.6 min, within its 30 min, but the benches about 12,750 CPU-s
+       against 12,000, which stays open as ``ci_budget`` in
        ``signoff/pending``. The step bench's hold after the release was
        shortened, the trim's drift runs skip the range points, the trim's
        range points no longer restart the operating point, and the p
