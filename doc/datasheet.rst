@@ -858,9 +858,11 @@ signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
      - 0 mV
      - tt
      - met
+
 The stretch rows: gm flatness within 8 %, 10.02 % at ff_hot, 3.6 V; PSRR at
 1 MHz of at least 25 dB, 9.40 dB at ss_hot, VREF 0.4 V; trimmed tracking
-within 3 mV, not measured in 1 of 150 runs (ff_cold, sample 21); the other 149 give 2.80 mV at ff_hot, within it.
+within 3 mV, not measured in 1 of 150 runs (ff_cold, sample 21), while the
+other 149 give 2.80 mV at ff_hot, within it.
 
 The own rows op_bias_* and op_gate_* hold each bench's operating point to
 the running state (bias current at least 0.5 uA, VIN - G between 0.3 V and

@@ -189,9 +189,13 @@ is 109.7 um by 51.1 um.
 ## All rows
 
 Every row of `signoff/protrack.toml` in the same CI run (commit f655622),
-the worst over the five corners; rows marked "own" are the project's. For an
-open row the worst is that of the runs that converged. The bench that makes
-each figure is named in its figure (bench.figure).
+the worst over the five corners, written by `make row-table`; rows marked
+"own" are the project's. An open row shows the runs that gave no value; the
+worst figure of its other runs is in *Not met* and in `signoff/pending`. The
+bench that makes each figure is named in its figure (bench.figure). The
+stretch rows are not in the sign-off's row list: gm within 8 % (10.02 %,
+ff_hot), PSRR at 1 MHz (9.40 dB, ss_hot) and the trimmed tracking within
+3 mV (2.80 mV in 149 of 150 runs).
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
