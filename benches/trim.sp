@@ -91,7 +91,6 @@ let dvdd_v = 0
 let drift_v = 0
 let vmid = 0
 let vspan = 0
-let vset_v = 0
 let trim_code = 0
 let mid_mv = 0
 let cold_mv = 0
@@ -154,9 +153,8 @@ repeat 13
   end
   if (step ge 9)*(step le 13)
     let point = (step eq 10)*0.25 + (step eq 11)*0.5 + (step eq 12)*0.75 + (step eq 13)*1
-    let vset_v = 0.4 + point*vspan
     let tried = (step ne 11)*(drift_v lt 0.5)
-    let level = vset_v - vmid
+    let level = 0.4 + point*vspan - vmid
     alter @vrstep[pwl] = [ 0 0 0.5u 0 2.5u $&level 1 $&level ]
   end
   if tried gt 0.5
@@ -229,8 +227,6 @@ if drift_v gt 0.5
   alterparam b4 = $&level
   let level = floor(word/32)
   alterparam b5 = $&level
-  let vset_v = vmid
-  alterparam vset = $&vset_v
   reset
   dc temp 27 -40 -8.375
   let cold_mv = 1000*((v(vout)[8]-v(vrefs)[8]) - (v(vout)[0]-v(vrefs)[0]))
