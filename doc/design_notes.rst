@@ -1319,8 +1319,10 @@ Trim search window
    The search's transients now end at 3 us and read VOUT over 2 to 3 us
    instead of 3 to 4 us. In one mismatch sample at tt, ss_cold, ss_hot and
    ff_cold the two windows of the same transients agree within 10 uV at
-   every step of the search (both windows measured in one run of each
-   folder, by hand), where the codes lie 0.5 to 1 mV apart.
+   every step of the search (both windows measured in one rerun by hand of
+   sample 3's run folder from the CI run of commit c4cfc07, with the range
+   points already as reference steps), where the codes lie 0.5 to 1 mV
+   apart.
 
 Trim range points: shorter settle
    The reference now moves between 0.5 and 2.5 us and VOUT - VREF is read

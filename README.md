@@ -80,6 +80,9 @@ row.
 
 ### Modes
 
+Every figure of this section and the next three comes from the same CI run
+of commit f655622 unless it names another run.
+
 | mode | condition | current | output |
 |---|---|---|---|
 | regulate | EN high, DVDD present, VIN >= 2.4 V | 102.4 uA at tt, no load (68.7 to 147 uA over the corners, commit 1bc1319) | VOUT at VREF |
@@ -114,7 +117,8 @@ the smallest |VOUT - VREF| at VSNS; the same code holds over the whole range.
 ### Power-up orders
 
 Every order of VIN, DVDD and EN is safe. While DVDD is absent or below the
-DVDD detector's threshold (0.73 V to 0.96 V over the corners), the level
+DVDD detector's threshold (0.73 V to 0.96 V over the corners and the
+crossings, shift bench; the crossings by `signoff sim` on commit c10fa6f), the level
 shifters hold EN low and TRIM at 0 and the regulator is shut down
 (dvdd bench: VIN present, DVDD at 0 V or ramping in 10 us with EN low and
 TRIM at -32). With EN rising at full VIN, EN rising while VIN ramps, or EN
@@ -315,6 +319,11 @@ these:
   (12,667 in the rows' runs, about 80 in the two faults' runs) against the
   plan's 12,000, 4,305 of them in the trim search and 1,535 in the model.
   The records list each bench's CPU time (run folder times of that run).
+- **The model's fault.** The p diode's planted fault moves the model's
+  figure (-72.98 mV against -72.97 mV from the transistors at ff_cold, model
+  bench rerun by hand on a copy with the patch), but the sign-off catches it
+  with the func bench, because the model bench under the fault found no
+  operating point at ff_cold; no fault entry holds the model to it in CI.
 - **Two stretch rows** are missed: PSRR at 1 MHz (9.40 dB at ss_hot, VREF
   0.4 V, of 25 dB), because above the 1 to 2 MHz crossover only the output
   capacitor holds VOUT, and gm within 8 % (10.02 % at ff_hot), from the
