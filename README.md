@@ -314,8 +314,9 @@ these:
   moves none by more than 18 mV), and the design notes record three
   attempts at the solver's options and seeds, each of which moved the
   failures to other runs ("Operating points that ngspice cannot find").
-- **CI's CPU budget.** `.ci/run` took 29.6 min (1,774 s) on 8 cores, within
-  the plan's 30 min, but the sign-off's benches took about 12,750 CPU-s
+- **CI's budget.** `.ci/run` took 29.6 min (1,774 s) on 8 cores, within
+  the plan's 30 min, but 30.4 min in the run of commit 707bdf7 in a clone
+  under /tmp, so the time sits at the limit; and the sign-off's benches took about 12,750 CPU-s
   (12,667 in the rows' runs, about 80 in the two faults' runs) against the
   plan's 12,000, 4,305 of them in the trim search and 1,535 in the model.
   The records list each bench's CPU time (run folder times of that run).
