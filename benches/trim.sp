@@ -13,12 +13,12 @@ protrack trimmed tracking error at 1 mA
 .param b5=0
 
 * drive supply and reference through their source impedances, reference at vset
-* vrstep adds nothing until the control section gives it a step to another point of
-* the range.
+* vrstep adds nothing until the control section gives it a staircase through the other
+* points of the range.
 vsup vsup 0 {vdd}
 rsup vsup vin 1
 vrefs vrefs vrm {vset}
-vrstep vrm 0 pwl(0 0 0.5u 0 2.5u 0 1 0)
+vrstep vrm 0 pwl(0 0 0.5u 0 2.5u 0 7.5u 0 9.5u 0 14.5u 0 16.5u 0 21.5u 0 23.5u 0 1 0)
 rref vrefs vref 1k
 
 * drive the core-domain pins as a 1.2 V CMOS output would: EN high, TRIM from a DC
@@ -86,7 +86,6 @@ let hi_known = 0
 let tried = 0
 let either = 0
 let step = 0
-let point = 0
 let dvdd_v = 0
 let drift_v = 0
 let vmid = 0
@@ -98,6 +97,12 @@ let hot_mv = 0
 let err_mv = 0
 let bottom_mv = 0
 let top_mv = 0
+let quarter_mv = 0
+let three_mv = 0
+let l0 = 0
+let l1 = 0
+let l2 = 0
+let l3 = 0
 let drift_mv = 0
 let untrimmed_mv = 0
 let op_bias_ua = 0
@@ -114,52 +119,33 @@ let vsg_mv = 1000*(v(vin)-v(xdut.g))
 let untrimmed_mv = 1000*(v(vout)-v(vrefs))
 
 * search the code at mid-range, then run it over the range and the temperatures
-* Every step is a transient that starts at code 0, where the operating point is sure;
-* the pulse sources write the code at 0.5 us, and VOUT - VREF is read over the last
-* microsecond of 3 us, which reads within 0.01 mV of 3 to 4 us at tt, ss_cold, ss_hot
-* and ff_cold. VOUT rises with the code, so the error is negative below the
-* best code; the ends -32 and 31 are tried only where the search ends beside one of
-* them. Steps 9, 10, 12 and 13 run the chosen code with the reference moved from
-* mid-range to 0.4 V, a quarter, three quarters and VIN - 0.4 V between 0.5 and 2.5 us,
-* and read VOUT - VREF over the last microsecond of 7.5 us, where the slowest tail (the
-* fall to 0.4 V at ss_hot) has settled within about 0.015 mV; mid-range is the search's
-* own run of the chosen code. They start from the same operating point as the search, because
-* a reset's fresh operating point at another reference failed at ff_cold in 5 of 30
-* samples. A drift run needs only the code, so it skips those four steps; its err_mv
-* is the mid-range error alone, and no row reads it.
-repeat 13
+* The operating point is the search's first step, at code 0, where it is sure. Every
+* later step is a transient that starts there; the pulse sources write the code at
+* 0.5 us, and VOUT - VREF is read over the last microsecond of 3 us, which reads within
+* 0.01 mV of 3 to 4 us at tt, ss_cold, ss_hot and ff_cold. VOUT rises with the code, so
+* the error is negative below the best code; five halvings close the range that code 0
+* leaves, and the ends -32 and 31 are tried only where the search ends beside one of
+* them.
+if untrimmed_mv lt 0
+  let lo = 0
+  let err_lo = untrimmed_mv/1000
+  let lo_known = 1
+else
+  let hi = 0
+  let err_hi = untrimmed_mv/1000
+  let hi_known = 1
+end
+repeat 7
   let step = step + 1
-  let tried = (step le 6) + (step eq 7)*(lo_known lt 0.5) + (step eq 8)*(hi_known lt 0.5)
+  let tried = (step le 5) + (step eq 6)*(lo_known lt 0.5) + (step eq 7)*(hi_known lt 0.5)
   let code = floor((lo + hi)/2)
-  if step eq 7
+  if step eq 6
     let code = lo
   end
-  if step eq 8
+  if step eq 7
     let code = hi
   end
-  if step ge 9
-    let code = trim_code
-  end
-  if step eq 9
-    let either = (hi_known lt 0.5) + (abs(err_lo) le abs(err_hi))
-    let trim_code = hi
-    let mid_mv = 1000*err_hi
-    if (lo_known gt 0.5)*(either gt 0.5)
-      let trim_code = lo
-      let mid_mv = 1000*err_lo
-    end
-    let err_mv = abs(mid_mv)
-    let code = trim_code
-  end
-  if (step ge 9)*(step le 13)
-    let point = (step eq 10)*0.25 + (step eq 11)*0.5 + (step eq 12)*0.75 + (step eq 13)*1
-    let tried = (step ne 11)*(drift_v lt 0.5)
-    let level = 0.4 + point*vspan - vmid
-    alter @vrstep[pwl] = [ 0 0 0.5u 0 2.5u $&level 1 $&level ]
-  end
   if tried gt 0.5
-
-    * write the code onto the pulse sources as two's complement
     let word = code + 64*(code lt 0)
     let level = dvdd_v*(word - 2*floor(word/2))
     alter @vp0[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
@@ -173,39 +159,79 @@ repeat 13
     alter @vp4[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     let level = dvdd_v*floor(word/32)
     alter @vp5[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-    if step le 8
-      tran 20n 3u 0 100n
-      meas tran vout_code avg v(vout) from=2u to=3u
-      meas tran vref_code avg v(vrefs) from=2u to=3u
-    else
-      tran 20n 7.5u 0 100n
-      meas tran vout_code avg v(vout) from=6.5u to=7.5u
-      meas tran vref_code avg v(vrefs) from=6.5u to=7.5u
-    end
+    tran 20n 3u 0 100n
+    meas tran vout_code avg v(vout) from=2u to=3u
+    meas tran vref_code avg v(vrefs) from=2u to=3u
     let err = vout_code - vref_code
     echo trim step $&step code $&code error $&err
-
-    if step le 8
-      if err lt 0
-        let lo = code
-        let err_lo = err
-        let lo_known = 1
-      else
-        let hi = code
-        let err_hi = err
-        let hi_known = 1
-      end
-    end
-    if (step ge 9)*(step le 13)
-      let err_mv = max(err_mv, 1000*abs(err))
-    end
-    if step eq 9
-      let bottom_mv = 1000*err
-    end
-    if step eq 13
-      let top_mv = 1000*err
+    if err lt 0
+      let lo = code
+      let err_lo = err
+      let lo_known = 1
+    else
+      let hi = code
+      let err_hi = err
+      let hi_known = 1
     end
   end
+end
+
+* keep the nearer of the two codes beside the crossing
+let either = (hi_known lt 0.5) + (abs(err_lo) le abs(err_hi))
+let trim_code = hi
+let mid_mv = 1000*err_hi
+if (lo_known gt 0.5)*(either gt 0.5)
+  let trim_code = lo
+  let mid_mv = 1000*err_lo
+end
+let err_mv = abs(mid_mv)
+
+* run the chosen code over the range in one transient, mid-range being the search's own
+* The code is written at 0.5 us as in the search, and the reference climbs a staircase
+* from mid-range: down to 0.4 V, then up to a quarter, three quarters and VIN - 0.4 V,
+* each move over 2 us and read over the last microsecond of the 5 us after it. The one
+* fall comes first; its tail (ss_hot) is the slowest and settles within about 0.015 mV.
+* The run starts from the search's operating point, because a reset's fresh operating
+* point at another reference failed at ff_cold in 5 of 30 samples. A drift run needs
+* only the code, so it skips this run; its err_mv is the mid-range error alone, and no
+* row reads it.
+if drift_v lt 0.5
+  let word = trim_code + 64*(trim_code lt 0)
+  let level = dvdd_v*(word - 2*floor(word/2))
+  alter @vp0[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
+  let level = dvdd_v*(floor(word/2) - 2*floor(word/4))
+  alter @vp1[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
+  let level = dvdd_v*(floor(word/4) - 2*floor(word/8))
+  alter @vp2[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
+  let level = dvdd_v*(floor(word/8) - 2*floor(word/16))
+  alter @vp3[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
+  let level = dvdd_v*(floor(word/16) - 2*floor(word/32))
+  alter @vp4[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
+  let level = dvdd_v*floor(word/32)
+  alter @vp5[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
+  let l0 = 0.4 - vmid
+  let l1 = 0.4 + 0.25*vspan - vmid
+  let l2 = 0.4 + 0.75*vspan - vmid
+  let l3 = 0.4 + vspan - vmid
+  alter @vrstep[pwl] = [ 0 0 0.5u 0 2.5u $&l0 7.5u $&l0 9.5u $&l1 14.5u $&l1 16.5u $&l2 21.5u $&l2 23.5u $&l3 1 $&l3 ]
+  tran 20n 28.5u 0 100n
+  meas tran vout_0 avg v(vout) from=6.5u to=7.5u
+  meas tran vref_0 avg v(vrefs) from=6.5u to=7.5u
+  meas tran vout_1 avg v(vout) from=13.5u to=14.5u
+  meas tran vref_1 avg v(vrefs) from=13.5u to=14.5u
+  meas tran vout_2 avg v(vout) from=20.5u to=21.5u
+  meas tran vref_2 avg v(vrefs) from=20.5u to=21.5u
+  meas tran vout_3 avg v(vout) from=27.5u to=28.5u
+  meas tran vref_3 avg v(vrefs) from=27.5u to=28.5u
+  let bottom_mv = 1000*(vout_0 - vref_0)
+  let top_mv = 1000*(vout_3 - vref_3)
+  let quarter_mv = 1000*(vout_1 - vref_1)
+  let three_mv = 1000*(vout_2 - vref_2)
+  echo trim range bottom $&bottom_mv quarter $&quarter_mv three quarters $&three_mv top $&top_mv
+  let err_mv = max(err_mv, abs(bottom_mv))
+  let err_mv = max(err_mv, abs(quarter_mv))
+  let err_mv = max(err_mv, abs(three_mv))
+  let err_mv = max(err_mv, abs(top_mv))
 end
 
 * run the trimmed part from 27 C to -40 C and to 125 C at mid-range

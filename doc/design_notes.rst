@@ -1357,3 +1357,34 @@ CPU time with the control pins
    spend some 40 s each in ngspice's fallbacks), the model (1,535) and the
    start bench's 2 ns steps (1,090). A narrower sweep in the model saved
    about 280 CPU-s and was withdrawn (see "Model's trim sweeps").
+
+Trim search from its own operating point
+   The search's operating point at code 0 is now its first step, so five
+   halvings of the 32 codes that it leaves on one side take five 3 us
+   transients instead of six. The chosen code then runs over the range in
+   one 28.5 us transient instead of four of 7.5 us: the code is written once
+   at 0.5 us, and the reference falls from mid-range to 0.4 V, then climbs to
+   a quarter, three quarters and VIN - 0.4 V, each move over 2 us and each
+   read over the last microsecond of the 5 us after it, as before. Writing
+   the code costs about 110 of the 160 steps of a search transient, where
+   the level shifters switch, so each write saved counts. Over the 150
+   mismatch samples of the five corners (``signoff sim`` of the trim bench
+   at each corner, against the run folders of the CI run of commit e00182d)
+   every chosen code is the same and the figures moved by at most
+   0.004 mV. The 30 samples at tt took 500 CPU-s instead of 677, at ff_cold
+   799 instead of 1,065 and at ss_cold 743 instead of 1,061 (the crossings
+   run ran beside them at low priority). Sample 21 at ff_cold still finds no
+   operating point.
+
+Model's untrimmed sweeps
+   The untrimmed amplifier block's coarse sweep over +-300 mV steps 0.5 mV
+   instead of 100 uV: 1,200 points instead of 6,000, 3.8 s instead of 10.1 s
+   a run at ss_cold, refpos 0 (its deck rerun by hand). Its fine sweeps'
+   windows moved by less than 0.01 mV, and still span V_SG from above 1.7 V
+   to below 0.3 V; every figure of the model moved by at most 0.0001
+   (``signoff sim`` of the model bench at all five corners). The same step
+   in the trim's coarse sweeps (+-80 mV) also left every figure within
+   0.003 at ss_cold, ff_cold and ff_hot, but at ss_cold, code +31,
+   VREF 0.4 V, where the gate drive bends the curve, the fine window moved
+   to one that starts at V_SG 0.65 V instead of 1.53 V, barely holding the
+   0.99 V that the load needs; that step stays 0.25 mV.

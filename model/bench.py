@@ -50,11 +50,13 @@ def complex_column(data, real, imaginary):
     return data[real] + 1j * data[imaginary]
 
 
-def amplifier_dc(work, header, netlist, refpos, sunk=None, centre=0.0, sweeps=((0.3, 100e-6), (1.5e-3, 2e-6))):
+def amplifier_dc(work, header, netlist, refpos, sunk=None, centre=0.0, sweeps=((0.3, 0.5e-3), (1.5e-3, 2e-6))):
     """The EA's open-loop curve at VCM = VREF, the BN that its bias sets, and DN1 and DN2 along it.
 
     sunk is None, or a label and the test currents sunk from DN1 and DN2. sweeps gives the
     half-width and step of a coarse sweep around centre and of a fine one around its crossing.
+    The default coarse step of 0.5 mV puts the crossing within one step, and the fine sweep's
+    +-1.5 mV still spans V_SG from above 1.7 V to below 0.3 V at every corner.
     """
     params = {"refpos": refpos}
     tag = ""

@@ -173,9 +173,10 @@ def test_trim_prints_no_drift_without_the_switch(tmp_path):
 
 
 def test_trim_fails_where_an_operating_point_fails(tmp_path):
-    # The search tries code -1 first; a stale operating point must not carry on.
+    # Code 0 leaves +0.3 mV, so the search tries code -16 next; a stale operating point
+    # must not carry on.
     with pytest.raises((RuntimeError, KeyError)):
-        figures = run_deck("trim", tmp_path, stub_fail_code=-1)
+        figures = run_deck("trim", tmp_path, stub_offset=0.3e-3, stub_fail_code=-16)
         figures["trim_code"]
 
 
