@@ -50,14 +50,21 @@ vcload cload_v 0 {cload}
 + v(xdut.xbias.sunr)={vdd} v(xdut.xbias.sunrb)=0 v(xdut.xbias.det)={vdd} v(xdut.xbias.detb)=0 v(xdut.xbias.start)=0
 
 .control
-op
-let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
-let vsg_mv = 1000*(v(vin)-v(xdut.g))
-let pass_gm_over_cout_hz = @n.xdut.xpass.xmp.nsg13_hv_pmos[gm]/(2*pi*(150p + v(cload_v)))
-print op_bias_ua vsg_mv pass_gm_over_cout_hz
-
 * find the loop gain crossing
 ac dec 40 10 1e9
+
+* prove that the AC analysis's own operating point is the running state
+* The devices keep the state of that point after the sweep: the bias branch's current,
+* and the pass's V_GS, which PSP gives as VIN - G for a PMOS. They are kept in the
+* constants plot, where each prints as one number.
+set acplot = $curplot
+setplot const
+let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
+let vsg_mv = 1000*@n.xdut.xpass.xmp.nsg13_hv_pmos[vgs]
+let pass_gm_over_cout_hz = @n.xdut.xpass.xmp.nsg13_hv_pmos[gm]/(2*pi*(150p + @vcload[dc]))
+print op_bias_ua vsg_mv pass_gm_over_cout_hz
+setplot $acplot
+
 let t = -v(vout)/v(vsns)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

@@ -105,10 +105,19 @@ let l2 = 0
 let l3 = 0
 let drift_mv = 0
 let untrimmed_mv = 0
+let vsg_op = 0
+let bias_now = 0
+let vsg_now = 0
+let farther = 0
 let op_bias_ua = 0
 let vsg_mv = 0
 
 * untrimmed operating point at mid-range
+* Every transient and sweep below finds an operating point of its own, at code 0, and
+* any of them may take ngspice's transient fallback, so op_bias_ua is the least bias
+* current and vsg_mv the V_SG farthest from this first point, over all of them (each
+* transient's first point, every point of each sweep).
+save all @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 op
 let dvdd_v = v(dvdds)
 let drift_v = v(ndrift)
@@ -116,6 +125,7 @@ let vmid = v(vrefs)
 let vspan = v(vsup) - 0.8
 let op_bias_ua = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 let vsg_mv = 1000*(v(vin)-v(xdut.g))
+let vsg_op = vsg_mv
 let untrimmed_mv = 1000*(v(vout)-v(vrefs))
 
 * search the code at mid-range, then run it over the range and the temperatures
@@ -164,6 +174,11 @@ repeat 7
     meas tran vref_code avg v(vrefs) from=2u to=3u
     let err = vout_code - vref_code
     echo trim step $&step code $&code error $&err
+    let bias_now = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids][0]
+    let op_bias_ua = min(op_bias_ua, bias_now)
+    let vsg_now = 1000*(v(vin)[0]-v(xdut.g)[0])
+    let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
+    let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
     if err lt 0
       let lo = code
       let err_lo = err
@@ -223,6 +238,11 @@ if drift_v lt 0.5
   meas tran vref_2 avg v(vrefs) from=20.5u to=21.5u
   meas tran vout_3 avg v(vout) from=27.5u to=28.5u
   meas tran vref_3 avg v(vrefs) from=27.5u to=28.5u
+  let bias_now = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids][0]
+  let op_bias_ua = min(op_bias_ua, bias_now)
+  let vsg_now = 1000*(v(vin)[0]-v(xdut.g)[0])
+  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
+  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
   let bottom_mv = 1000*(vout_0 - vref_0)
   let top_mv = 1000*(vout_3 - vref_3)
   let quarter_mv = 1000*(vout_1 - vref_1)
@@ -254,10 +274,29 @@ if drift_v gt 0.5
   let level = floor(word/32)
   alterparam b5 = $&level
   reset
+  save all @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
   dc temp 27 -40 -8.375
   let cold_mv = 1000*((v(vout)[8]-v(vrefs)[8]) - (v(vout)[0]-v(vrefs)[0]))
+  let bias_now = 1e6*vecmin(@n.xdut.xbias.xm1.nsg13_hv_nmos[ids])
+  let op_bias_ua = min(op_bias_ua, bias_now)
+  let vsg_far = 1000*(v(vin)-v(xdut.g))
+  let vsg_now = vecmax(vsg_far)
+  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
+  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
+  let vsg_now = vecmin(vsg_far)
+  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
+  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
   dc temp 27 125 12.25
   let hot_mv = 1000*((v(vout)[8]-v(vrefs)[8]) - (v(vout)[0]-v(vrefs)[0]))
+  let bias_now = 1e6*vecmin(@n.xdut.xbias.xm1.nsg13_hv_nmos[ids])
+  let op_bias_ua = min(op_bias_ua, bias_now)
+  let vsg_far = 1000*(v(vin)-v(xdut.g))
+  let vsg_now = vecmax(vsg_far)
+  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
+  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
+  let vsg_now = vecmin(vsg_far)
+  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
+  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
 end
 
 * print from the constants plot, so that each figure keeps its own name

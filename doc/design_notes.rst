@@ -1388,3 +1388,24 @@ Model's untrimmed sweeps
    VREF 0.4 V, where the gate drive bends the curve, the fine window moved
    to one that starts at V_SG 0.65 V instead of 1.53 V, barely holding the
    0.99 V that the load needs; that step stays 0.25 mV.
+
+Operating points that no row proved
+   The sign-off notes that some operating points of the loop and trim
+   benches were found only by ngspice's transient fallback. Their op_ rows
+   read the deck's first ``op``, but every later analysis finds an
+   operating point of its own, and in the CI run of commit a8520cf six AC
+   analyses of the loop bench (ss_cold, 5 mA) and the operating points of
+   four trim runs after the first (one search transient at tt sample 18,
+   one drift sweep) took the fallback, with no row on their state. The loop
+   bench now runs no separate ``op``: its op_bias and V_SG are read from
+   the devices after the AC sweep, so they are the state of that sweep's
+   own operating point (the same figures to the last digit at ss_cold,
+   tt and ff_hot, decks rerun by hand from the run folders). The trim bench
+   prints the least bias current and the V_SG farthest from its first
+   operating point over every operating point of the run: each transient's
+   first point and every point of the drift's two temperature sweeps. New
+   rows op_bias_trim and op_gate_trim (the search, five corners) and
+   op_bias_drift and op_gate_drift (the drift runs at tt) hold them. At tt
+   the search's figures stay between 2.30 and 2.59 uA and 887.6 and
+   893.5 mV; a drift run's reach 1.91 uA and 815 mV at 125 C, where the
+   pass needs less V_SG (``signoff sim`` of the trim bench at tt).

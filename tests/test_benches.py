@@ -233,6 +233,13 @@ def test_loop_crossings_of_three_poles(tmp_path):
     assert figures["gain_margin_db"] == pytest.approx(-20 * np.log10(at_180), abs=0.1)
 
 
+def test_loop_reads_the_state_of_its_own_operating_point(tmp_path):
+    # the stub's bias unit carries 2.5 uA, and its pass sits at V_SG = 3 - 2 V
+    figures = run_bench("loop", "stub_loop.spice", regulator(iload=1e-3), tmp_path)
+    assert figures["op_bias_ua"] == pytest.approx(2.5, rel=0.01)
+    assert figures["vsg_mv"] == pytest.approx(1000, abs=0.5)
+
+
 def test_loop_fails_where_the_phase_never_reaches_180(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench("loop", "stub_loop_two_pole.spice", regulator(iload=1e-3), tmp_path)

@@ -51,10 +51,14 @@ CONTROL = {
     "stub_off_dvdd": 0.2e-6,
     "stub_vsg": 0.8,
     "stub_vsg_off": 0.0,
+    "stub_vsg_tc_cold": 0.0,
+    "stub_vsg_tc_hot": 0.0,
     "stub_sun_vin": 1.7,
     "stub_sun_glitch": 0.0,
     "stub_bias": 2.5e-6,
     "stub_bias_vin": 0.0,
+    "stub_bias_tc_cold": 0.0,
+    "stub_bias_tc_hot": 0.0,
     "stub_abort_at": 1.0,
     "stub_fail_code": 99,
 }
@@ -165,6 +169,31 @@ def test_trim_drift_takes_the_worse_temperature(tmp_path, cold, hot):
     assert figures["cold_mv"] == pytest.approx(-67 * 1000 * cold, abs=0.01)
     assert figures["hot_mv"] == pytest.approx(98 * 1000 * hot, abs=0.01)
     assert figures["drift_mv"] == pytest.approx(max(67 * 1000 * cold, 98 * 1000 * hot), abs=0.01)
+
+
+@pytest.mark.parametrize("drift", [0, 1])
+def test_trim_prints_the_state_of_its_operating_points(tmp_path, drift):
+    figures = run_deck("trim", tmp_path, drift=drift, stub_offset=5.3e-3, stub_vsg=0.8, stub_bias=2.5e-6)
+    assert figures["op_bias_ua"] == pytest.approx(2.5, rel=0.01)
+    assert figures["vsg_mv"] == pytest.approx(800, abs=0.5)
+
+
+@pytest.mark.parametrize("cold, hot, least", [
+    (2e-3, 0.0, 2.5 * (1 - 67 * 2e-3)),    # lowest at -40 C
+    (0.0, -2e-3, 2.5 * (1 - 98 * 2e-3)),   # lowest at 125 C
+])
+def test_trim_drift_takes_the_least_bias_of_either_sweep(tmp_path, cold, hot, least):
+    figures = run_deck("trim", tmp_path, drift=1, stub_bias=2.5e-6, stub_bias_tc_cold=cold, stub_bias_tc_hot=hot)
+    assert figures["op_bias_ua"] == pytest.approx(least, rel=0.01)
+
+
+@pytest.mark.parametrize("cold, hot, farthest", [
+    (-1e-3, -0.5e-3, 800 + 67),   # +67 mV at -40 C against -49 mV at 125 C
+    (-0.5e-3, -1e-3, 800 - 98),   # +33.5 mV at -40 C against -98 mV at 125 C
+])
+def test_trim_drift_takes_the_gate_farthest_from_the_search(tmp_path, cold, hot, farthest):
+    figures = run_deck("trim", tmp_path, drift=1, stub_vsg=0.8, stub_vsg_tc_cold=cold, stub_vsg_tc_hot=hot)
+    assert figures["vsg_mv"] == pytest.approx(farthest, abs=0.5)
 
 
 def test_trim_prints_no_drift_without_the_switch(tmp_path):

@@ -41,8 +41,8 @@ vb2 BUMP2 VSS pwl(0 0 {stub_bump2_at} 0 {stub_bump2_at+1u} 1 {stub_bump2_at+10u}
 biq VIN VSS i = v(LOGIC) * stub_iq + (1 - v(LOGIC)) * stub_off_vin
 bid DVDD VSS i = stub_high(v(DVDD) - 0.5*dvdd) * (v(LOGIC) * stub_iq_dvdd + (1 - v(LOGIC)) * stub_off_dvdd)
 
-* gate, level-shifted enables and SUN
-bg G VSS v = v(VIN) - v(ON) * stub_vsg - (1 - v(ON)) * stub_vsg_off
+* gate, level-shifted enables and SUN; V_SG moves {stub_vsg_tc_cold} or {stub_vsg_tc_hot} a kelvin from 27 C
+bg G VSS v = v(VIN) - v(ON) * (stub_vsg + (temper < 27 ? stub_vsg_tc_cold : stub_vsg_tc_hot) * (temper - 27)) - (1 - v(ON)) * stub_vsg_off
 benh ENH VSS v = v(LOGIC) * v(VIN)
 benl ENL VSS v = (1 - v(LOGIC)) * v(VIN)
 bsun SUN VSS v = v(VIN) * max(v(LOGIC) * stub_high(v(VIN) - stub_sun_vin), stub_high(v(VIN) - 0.3) * stub_high(stub_sun_glitch - v(VIN)))
@@ -64,8 +64,9 @@ xea VSS control_ea
 .ends protrack
 
 .subckt control_bias_unit VIN VSS BN LOGIC
-* the bias unit diode, named as in pt_bias, fed {stub_bias} while enabled above {stub_bias_vin}
-bbn VIN BN i = stub_bias * v(LOGIC) * stub_high(v(VIN) - stub_bias_vin)
+* the bias unit diode, named as in pt_bias, fed {stub_bias} while enabled above {stub_bias_vin},
+* changed by {stub_bias_tc_cold} or {stub_bias_tc_hot} a kelvin from 27 C
+bbn VIN BN i = stub_bias * (1 + (temper < 27 ? stub_bias_tc_cold : stub_bias_tc_hot) * (temper - 27)) * v(LOGIC) * stub_high(v(VIN) - stub_bias_vin)
 rbn BN VSS 1g
 xm1 BN BN VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * the detector and SUN filter nets that the benches seed
