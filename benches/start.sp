@@ -37,11 +37,13 @@ xmbias bias_d xdut.bn 0 0 sg13_hv_nmos w=16u l=2u as=5.4p ad=5.4p ps=32.7u pd=32
 * save only what the figures and the plots read
 save v(vin) v(vref) v(vout) i(vbias)
 
-* 2 ns steps over the whole run
-* Gear damps a 7 MHz ring by 1.5 % a period at 5 ns and by 0.1 % at 2 ns. Every corner
-* settles within 0.2 mV 5 us after the ramp, so the window 15 to 20 us after it still
-* shows a slow tail.
-tran 5n 30u 0 2n
+* 4 ns steps over the whole run
+* Gear damps a 7 MHz ring by 1.5 % a period at 5 ns and by 0.1 % at 2 ns. At 4 ns the
+* largest rings read 108.60 and 42.15 mV against 108.69 and 43.19 mV at 2 ns (ff_cold,
+* VREF = VIN - 0.4 V, no load and 100 pF), and the overshoot moves by 0.02 mV. Every
+* corner settles within 0.2 mV 5 us after the ramp, so the window 15 to 20 us after it
+* still shows a slow tail.
+tran 5n 30u 0 4n
 meas tran bias_a avg i(vbias) from=25u to=30u
 meas tran vfinal avg v(vout) from=25u to=30u
 meas tran vpeak max v(vout) from=0 to=30u

@@ -1409,3 +1409,24 @@ Operating points that no row proved
    the search's figures stay between 2.30 and 2.59 uA and 887.6 and
    893.5 mV; a drift run's reach 1.91 uA and 815 mV at 125 C, where the
    pass needs less V_SG (``signoff sim`` of the trim bench at tt).
+
+Start bench at 4 ns
+   The start bench's 2 ns steps over 30 us made it the third cost of the
+   sign-off (1,211 CPU-s in the CI run of commit db508af). At 4 ns the
+   largest rings read 108.60 mV (ff_cold, VREF = VIN - 0.4 V, no load) and
+   42.15 mV (the same with 100 pF) against 108.69 and 43.19 mV at 2 ns, the
+   overshoots move by at most 0.02 mV and the settled errors not at all
+   (its decks rerun by hand from the run folders, then ``signoff sim`` of
+   the start bench at every corner); a run takes about 20 s instead of 36 s
+   on an idle machine. At 5 ns the ring with 100 pF fell 3.6 %, so the step
+   stays at 4 ns.
+
+CPU time on a slower machine
+   The CI run of commit db508af took 28.9 min, and its benches 12,268 CPU-s
+   by the run folders' times. Benches that no change touched took 12 to
+   19 % longer than in the run of commit f655622 (track 2,492 against
+   2,099, start 1,211 against 1,090, step 856 against 767), so the machine
+   itself ran slower that day: a start run that took 48 s there took 36 s
+   alone on the idle machine afterwards, as in the earlier runs. Against
+   the run of f655622 the trim bench fell from 4,305 to 3,234 CPU-s, the
+   model from 1,535 to 1,427 and the loop from 370 to 252.
