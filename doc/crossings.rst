@@ -4,7 +4,8 @@ Crossings
 The locked corners hold the slow process at the lowest input and the fast
 process at the highest. The specification's ranges also allow the crossings
 below, and ``make crossings`` runs the whole regulator's benches there (gm,
-loop, psrr, step, start, track without mismatch, dropout and iq) outside CI.
+loop, psrr, step, start, recover, vramp, slowstart, track without mismatch,
+dropout, iq, shift, shutdown, dvdd and enable) outside CI.
 It adds these corners to ``signoff/protrack.toml`` in
 ``crossings/crossings.toml`` and judges every row of that configuration corner
 by corner with ``signoff sim``. The input stage is the extracted layout, the
@@ -60,12 +61,13 @@ Results
 -------
 
 The table below is the one that ``make crossings`` printed into
-``build/crossings/table.rst`` on commit 1bc1319, with the gate drive, the
-cascode and the benches recover, vramp and slowstart added to the run. For
-each row it gives the worst figure over the fifteen crossing corners, where
-it falls and the corners where the row missed. The vramp bench ran there at
-0.1 V/us, twice the rating that commit 6a4e432 later set. The run printed 637
-row verdicts and took 113 minutes while other runs shared the machine.
+``build/crossings/table.rst`` on commit 2acaed8, the circuit with enable,
+trim and the DVDD detector. For each row it gives the worst figure over the
+fifteen crossing corners, where it falls and the corners where the row
+missed. The run printed 1,032 row verdicts and took 121 minutes at low
+priority while a CI run and single-bench runs shared the machine. The table
+is the run's own; the reruns described below it measured what it left out,
+and none of their figures is worse than the table's.
 
 .. list-table::
    :header-rows: 1
@@ -87,22 +89,22 @@ row verdicts and took 113 minutes while other runs shared the machine.
      - ss_cold_3v6, ss_hot_3v6, ff_hot_2v4, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold_2v4, sf_hot_2v4, sf_cold_3v6, sf_hot_3v6, fs_hot_2v4, fs_hot_3v6
    * - phase_margin
      - at least 45
-     - 63.24 deg
+     - 62.48 deg
      - ff_hot_2v4
      - none
    * - phase_margin_cload
      - at least 45
-     - 51.59 deg
+     - 50.99 deg
      - ff_hot_2v4
      - none
    * - gain_margin
      - at least 10
-     - 12.48 dB
+     - 12.68 dB
      - ff_cold_wcs
      - none
    * - gain_margin_cload
      - at least 10
-     - 13 dB
+     - 13.23 dB
      - ff_cold_wcs
      - none
    * - op_bias_loop
@@ -117,17 +119,17 @@ row verdicts and took 113 minutes while other runs shared the machine.
      - none
    * - psrr_10k
      - at least 40
-     - 46.39 dB
+     - 46.26 dB
      - ss_hot_3v6
      - none
    * - psrr_1m_stretch
      - at least 25
-     - 10.23 dB
+     - 9.674 dB
      - ss_hot_3v6
      - ss_cold_3v6, ss_hot_3v6, ff_hot_2v4, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold_2v4, sf_hot_2v4, sf_cold_3v6, sf_hot_3v6, fs_cold_2v4, fs_hot_2v4, fs_cold_3v6, fs_hot_3v6
    * - psrr_10k_5ma
      - at least 40
-     - 43.57 dB
+     - 43.41 dB
      - ss_hot_3v6
      - none
    * - op_bias_psrr
@@ -142,28 +144,28 @@ row verdicts and took 113 minutes while other runs shared the machine.
      - none
    * - undershoot
      - at most 200
-     - 37.37 mV
+     - 38.66 mV
      - ss_hot_bcs
      - none
    * - release_ripple
      - at most 1
-     - 0.0001983 mV
-     - ss_cold_3v6
+     - 3.264e-05 mV
+     - sf_cold_2v4
      - none
    * - undershoot_cload
      - at most 200
-     - 40.86 mV
+     - 42.24 mV
      - ss_hot_bcs
      - none
    * - release_overshoot
      - at most 200
-     - 55.86 mV
+     - 58.76 mV
      - ss_hot_bcs
      - none
    * - op_bias_step
      - at least 0.5
-     - 1.914 uA
-     - ss_cold_3v6
+     - 1.907 uA
+     - ff_cold_wcs
      - none
    * - op_gate_step
      - at least 300, at most 2000
@@ -177,47 +179,47 @@ row verdicts and took 113 minutes while other runs shared the machine.
      - none
    * - startup_settle
      - at least -15, at most 15
-     - 2.326 mV
+     - 2.311 mV
      - fs_hot_3v6
      - none
    * - startup_overshoot
      - at most 100
-     - 56.65 mV
-     - ss_hot_3v6
+     - 24.23 mV
+     - ff_cold_wcs
      - none
    * - startup_settle_noload
      - at least -15, at most 15
-     - 3.027 mV
+     - 3.013 mV
      - fs_hot_3v6
      - none
    * - startup_overshoot_noload
      - at most 100
-     - 70.17 mV
-     - ss_hot_3v6
+     - 26.14 mV
+     - ff_cold_wcs
      - none
    * - startup_overshoot_cload
      - at most 100
-     - 57.23 mV
-     - ss_hot_3v6
+     - 24.42 mV
+     - ff_cold_wcs
      - none
    * - startup_ring
      - at most 300
-     - 256.9 mV
+     - 28.79 mV
      - ss_cold_3v6
      - none
    * - startup_ring_noload
      - at most 300
-     - 90.54 mV
-     - ss_cold_bcs
+     - 68.3 mV
+     - ss_hot_3v6
      - none
    * - startup_ring_cload
      - at most 300
-     - 256.8 mV
-     - ss_cold_3v6
+     - 11.83 mV
+     - ss_hot_3v6
      - none
    * - dropout_recovery
      - at most 100
-     - 86.36 mV
+     - 87.12 mV
      - ss_hot_3v6
      - none
    * - op_bias_recover
@@ -227,22 +229,22 @@ row verdicts and took 113 minutes while other runs shared the machine.
      - none
    * - op_gate_recover
      - at least 300, at most 2000
-     - 753.8 mV
-     - ss_cold_bcs
+     - 746.8 mV
+     - ss_cold_3v6
      - none
    * - dropout_recovery_settle
      - at least -15, at most 15
-     - 3.027 mV
+     - 3.013 mV
      - fs_hot_3v6
      - none
    * - vramp_ring
      - at most 5
-     - 1.216 mV
-     - sf_cold_2v4
+     - 0.6321 mV
+     - ss_cold_3v6
      - none
    * - vramp_lag
      - at most 15
-     - 13.76 mV
+     - 7.896 mV
      - ss_hot_3v6
      - none
    * - op_bias_vramp
@@ -257,91 +259,221 @@ row verdicts and took 113 minutes while other runs shared the machine.
      - none
    * - slowstart_hold
      - at most 50
-     - 0.3551 mV
+     - 0.2205 mV
      - ff_hot_wcs
      - none
    * - slowstart_sun
      - at least 1500
-     - 1519 mV
+     - 1563 mV
      - ff_hot_wcs
      - none
    * - slowstart_overshoot
      - at most 100
-     - 10.88 mV
+     - 10.89 mV
      - ff_cold_wcs
      - none
    * - slowstart_settle
      - at least -15, at most 15
-     - 2.326 mV
+     - 2.311 mV
      - fs_hot_3v6
+     - none
+   * - slowstart_sun_dead
+     - at most 300
+     - 124.3 mV
+     - ss_cold_3v6
      - none
    * - tracking_load
      - at least -15, at most 15
-     - 3.027 mV
+     - 3.013 mV
      - fs_hot_3v6
      - none
    * - dropout
      - at most 300
-     - 152.4 mV
+     - 152.5 mV
      - ss_hot_bcs
      - none
    * - quiescent
      - at most 120
-     - 135.5 uA
+     - 138.1 uA
      - ff_hot_2v4
-     - ff_hot_2v4, ss_hot_bcs, sf_hot_3v6, fs_hot_3v6
+     - ff_hot_2v4, ss_hot_bcs, sf_hot_2v4, sf_hot_3v6, fs_hot_2v4, fs_hot_3v6
+   * - shift_write
+     - at most 900
+     - 740 mV
+     - ss_cold_3v6
+     - none
+   * - shift_detect_margin
+     - at least 60
+     - 117.5 mV
+     - ss_hot_bcs
+     - none
+   * - shift_detect_on
+     - at most 1000
+     - 958.6 mV
+     - ss_cold_3v6
+     - none
+   * - shift_detect_off
+     - at least 400
+     - 472.8 mV
+     - ff_hot_2v4
+     - none
+   * - shift_hysteresis
+     - at least 50
+     - 123.7 mV
+     - ss_cold_bcs
+     - none
+   * - shift_enable_on
+     - at most 1000
+     - 959 mV
+     - ss_cold_3v6
+     - none
+   * - shift_iq_vin
+     - at most 1000
+     - 485.3 nA
+     - ff_cold_wcs
+     - none
+   * - shift_iq_dvdd
+     - at most 200
+     - 114.9 nA
+     - ff_hot_2v4
+     - none
+   * - shift_delay
+     - at most 100
+     - 30.81 ns
+     - ss_hot_bcs
+     - none
+   * - shift_ramp_up
+     - at most 50
+     - 0.001 mV
+     - ff_hot_2v4
+     - none
+   * - shift_ramp_safe
+     - at most 200
+     - 62.75 mV
+     - sf_hot_3v6
+     - none
+   * - shift_ramp_enl
+     - at most 50
+     - 0 mV
+     - ss_cold_3v6
+     - none
+   * - shutdown_current
+     - at most 1
+     - 0.5381 uA
+     - ff_hot_wcs
+     - none
+   * - shutdown_current_corners
+     - at most 5
+     - 0.5381 uA
+     - ff_hot_wcs
+     - none
+   * - shutdown_gate
+     - at most 50
+     - 0 mV
+     - ss_cold_3v6
+     - none
+   * - shutdown_discharge
+     - at most 20
+     - 12.74 us
+     - ss_hot_3v6
+     - none
+   * - shutdown_vout
+     - at most 50
+     - 0.529 mV
+     - ff_hot_wcs
+     - none
+   * - op_bias_shutdown
+     - at least 0.5
+     - 1.907 uA
+     - ff_cold_wcs
+     - none
+   * - op_gate_shutdown
+     - at least 300, at most 2000
+     - 747.5 mV
+     - ss_cold_bcs
+     - none
+   * - dvdd_absent_vout
+     - at most 50
+     - 7.839 mV
+     - ss_cold_3v6
+     - none
+   * - dvdd_absent_gate
+     - at most 50
+     - 0.116 mV
+     - ss_hot_3v6
+     - none
+   * - dvdd_absent_current
+     - at most 1
+     - 0.5122 uA
+     - ff_hot_wcs
+     - none
+   * - dvdd_absent_current_corners
+     - at most 5
+     - 0.5122 uA
+     - ff_hot_wcs
+     - none
+   * - enable_time
+     - at most 50
+     - 15.5 us
+     - fs_hot_2v4
+     - none
+   * - enable_overshoot
+     - at most 100
+     - 24.24 mV
+     - ff_cold_wcs
+     - none
+   * - enable_settle
+     - at least -15, at most 15
+     - 2.311 mV
+     - fs_hot_3v6
+     - none
+   * - enable_bias
+     - at least 0.5
+     - 2.24 uA
+     - fs_cold_2v4
+     - none
 
 No binding row of the specification or of the project misses at a crossing.
-The four misses that the run lists are the quiescent row, which the
-specification bounds at the typical corner only: 135.5 uA at ff, 2.4 V,
-125 C, 134.8 uA at ss, 2.4 V, 125 C with bcs passives, and 129.1 uA and
-128.1 uA at sf and fs, 3.6 V, 125 C, where the minimum load follows the
-higher bias current. The two stretch rows miss as they do at the locked
-corners.
+The six misses that the run lists are the quiescent row, which the
+specification bounds at the typical corner only: 138.1 uA at ff, 2.4 V,
+125 C, 137.3 uA at ss, 2.4 V, 125 C with bcs passives, and 120.5 to
+131.7 uA at sf and fs, 125 C, where the minimum load follows the higher
+bias current. The two stretch rows miss as they do at the locked corners.
+The step bench at ff with wcs passives, -40 C, 3.6 V, where it found no
+operating point on commit 1bc1319 (L2 in the design review), measured all
+six of its rows, with an undershoot of at most 38.7 mV over the crossings.
+At the crossings that the control pins added, shutdown at ff with wcs
+passives, 3.6 V, 125 C draws 0.538 uA from VIN and DVDD, and at ss, 3.6 V,
+-40 C the latches are written from 740 mV of DVDD and released by the
+detector at 959 mV; the detector's margin over the write point is smallest
+at ss, 2.4 V, 125 C with bcs passives, 117.5 mV (at least 60).
 
-Eight rows were not measured, and they are listed here as misses of the run:
+The run failed 33 verdicts, and they are listed here as misses of the run:
 
-- The step bench at ff with wcs passives, -40 C, 3.6 V, VREF 0.4 V (with and
-  without 100 pF) found no operating point ("Transient op failed, timestep
-  too small"), so undershoot, undershoot_cload, release_overshoot,
-  release_ripple, op_bias_step and op_gate_step have no figure there. The
-  step bench's seed has the gate at VIN - 0.9 V, and the operating point at
-  these corners is not found from it. Not mended.
-- startup_ring and startup_ring_cload at ss with bcs passives, 2.4 V, 125 C
-  printed 5.7 mV and 5.6 mV, which the sign-off's unit check doubted at
-  that commit. The start bench now declares ``ring_mv`` as printed
-  (commit 6a4e432).
-
-The largest start-up ring with 100 pF, 256.8 mV at ss, 3.6 V, -40 C, is
-within its 300 mV row but close to it.
-
-The step bench, the level shifters and shutdown since the control pins
------------------------------------------------------------------------
-
-The whole ``make crossings`` has not been repeated on the circuit with the
-control pins: its fifteen corners take longer than this issue's session
-allowed beside the CI run. Three of its benches were run at the crossings
-that this issue names, with ``signoff sim crossings/crossings.toml BENCH
---corner CORNER --samples 0`` in the work tree of commit c10fa6f (the
-input stage as schematic), and every row of those benches was measured:
-
-- **The step bench at ff, wcs passives, -40 C, 3.6 V** (the crossing where
-  it found no operating point before, L2 in the design review): undershoot
-  26.6 mV (28.5 mV with 100 pF), release overshoot 44.6 mV at VREF 0.4 V,
-  ripple below 0.001 mV, bias 1.91 uA and VIN - G 674 to 685 mV at the
-  operating point. All six rows have figures at both reference ends, with
-  and without 100 pF.
-- **The level shifters at their worst pairing, DVDD 1.08 V with VIN 3.6 V
-  at -40 C**, on the four processes: the latches are written from 595 mV
-  (ff, wcs) to 740 mV (ss) of DVDD, and the DVDD detector releases them at
-  867 to 959 mV, so its margin over the write point is 219 mV at ss (at
-  least 60), and its hysteresis 131 to 139 mV. The shifters draw at most
-  485 nA from VIN and 0.83 nA from DVDD; every latch output stays within
-  27 mV of its safe state while DVDD ramps.
-- **Shutdown at ff, wcs passives, 3.6 V, 125 C**: 0.538 uA from VIN and
-  DVDD together (at most 1 uA, the typical corner's limit, held here too),
-  G at VIN, VOUT at 0.53 mV, discharged below 50 mV within 12.7 us with
-  100 pF at VREF = VIN - 0.4 V.
+- **Seven overshoots of 2.5 to 3.2 mV** (startup_overshoot,
+  startup_overshoot_cload and enable_overshoot at sf and fs, 2.4 V, -40 C,
+  and startup_overshoot at ss, 2.4 V, -40 C with bcs passives) were not
+  judged, because the sign-off's unit check doubted figures so far below
+  their 100 mV limit. The start and enable benches now declare
+  ``overshoot_mv`` as printed in mV (commit 505f538), and a rerun of both
+  benches at those three crossings (``signoff sim crossings/crossings.toml
+  start enable --corner CORNER --samples 0``, with the start bench at 4 ns
+  steps) judged all of them: at most 3.15 mV at start-up and 3.24 mV at
+  enable, at ss, 2.4 V, -40 C with bcs passives.
+- **Four runs found no operating point** (every node at NaN, as in the
+  sign-off's open rows): the recover bench at ss, 2.4 V, -40 C with bcs
+  passives, 1 mA, VREF = VIN - 0.4 V (four rows); the vramp bench at fs,
+  2.4 V, -40 C, 5 mA (four rows); and the loop bench with 100 pF, 5 mA,
+  VREF = VIN - 0.4 V at fs, 2.4 V, -40 C and 125 C (four rows each). The
+  loop bench now reads its operating point from its AC sweep instead of a
+  separate ``op`` (commit db508af), and rerun so at both fs crossings it
+  measured all six rows: phase margin at least 55.6 deg with 100 pF, gain
+  margin at least 13.5 dB. The recover and vramp runs were not rerun.
+- **The 1 ms ramp's transient stopped** ("timestep too small" at node vin,
+  near 0.73 and 0.79 ms) at ss, 2.4 V, -40 C with bcs passives and at sf,
+  2.4 V, -40 C, VREF 0.4 V, so the five slowstart rows have no figure
+  there. Not mended; the same kind of stop ends one dvdd run at ff_cold in
+  the sign-off.
 
 Earlier runs
 ------------
@@ -352,6 +484,22 @@ Earlier runs
 
    * - Run
      - Result
+   * - ``make crossings`` on commit 1bc1319, with the gate drive, the
+       cascode and the benches recover, vramp and slowstart
+     - 637 row verdicts in 113 minutes. No binding row missed but the
+       quiescent row at four hot crossings (at most 135.5 uA; the
+       specification bounds it at tt). The step bench at ff with wcs
+       passives, -40 C, 3.6 V, VREF 0.4 V found no operating point, so six
+       rows had no figure there (L2). The largest start-up ring with 100 pF
+       was 256.8 mV at ss, 3.6 V, -40 C, of 300 mV.
+   * - The step, shift and shutdown benches at the crossings named for the
+       control pins, on commit c10fa6f, by ``signoff sim``
+     - The step bench at ff with wcs passives, -40 C, 3.6 V measured all six
+       rows (undershoot 26.6 mV, 28.5 mV with 100 pF). The level shifters at
+       DVDD 1.08 V with VIN 3.6 V at -40 C were written from 595 to 740 mV
+       of DVDD, and the detector released them at 867 to 959 mV, a margin
+       of at least 219 mV. Shutdown at ff with wcs passives, 3.6 V, 125 C
+       drew 0.538 uA.
    * - ``make crossings`` on commit a70e243, the circuit before the gate
        drive
      - All 405 row verdicts were measured and no run failed. Only the

@@ -212,7 +212,7 @@ path from the input to the gate around the compensation.
 Modes, trim and power-up
 ------------------------
 
-The figures of this section come from the CI run of commit f655622 (``.ci/run``
+The figures of this section come from the CI run of commit 505f538 (``.ci/run``
 on a fresh clone, ``signoff run signoff/protrack.toml``), worst over the
 five corners, schematic blocks with the extracted input stage.
 
@@ -278,10 +278,10 @@ codes add less.
 
 Trim each part at mid-range (VREF = VIN / 2) and 1 mA: a binary search on
 the code for the smallest VOUT - VREF at VSNS. With that code the tracking
-error over the whole reference range is 2.80 mV, mean + 3 sigma of 30
+error over the whole reference range is 2.83 mV, mean + 3 sigma of 30
 mismatch samples at ff_hot, against 8.66 mV untrimmed (trim and track
 benches; one sample of 30 at ff_cold found no operating point, see *What is
-not met*). A part trimmed at 27 C moves by at most 2.38 mV at -40 C or
+not met*). A part trimmed at 27 C moves by at most 2.41 mV at -40 C or
 125 C (mean + 3 sigma, 29 of 30 samples at tt).
 
 Every power-up order of VIN, DVDD and EN is safe:
@@ -300,7 +300,7 @@ Results
 -------
 
 The table below is written by ``tools/rowtable/rowtable.py`` (``make
-row-table``) from the report of the CI run of commit f655622: ``.ci/run`` on a
+row-table``) from the report of the CI run of commit 505f538: ``.ci/run`` on a
 fresh clone with an empty HOME, ``signoff run signoff/protrack.toml``. The
 whole-regulator figures were simulated with the input stage extracted from
 its layout (capacitance only) and the other blocks as schematic (transistor
@@ -417,7 +417,7 @@ signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
    * - startup_overshoot_noload (own)
      - start.overshoot_mv
      - <= 100 mV
-     - 21.58 mV
+     - 21.56 mV
      - ff_cold loaded=0 refpos=1
      - met
    * - phase_margin_cload (own)
@@ -435,7 +435,7 @@ signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
    * - startup_overshoot_cload (own)
      - start.overshoot_mv
      - <= 100 mV
-     - 21.06 mV
+     - 21.05 mV
      - ff_cold cload=1e-10 refpos=1
      - met
    * - gain_margin (own)
@@ -489,19 +489,19 @@ signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
    * - startup_ring (own)
      - start.ring_mv
      - <= 300 mV
-     - 26.95 mV
-     - ff_cold refpos=1
+     - 26.9 mV
+     - tt refpos=1
      - met
    * - startup_ring_noload (own)
      - start.ring_mv
      - <= 300 mV
-     - 108.7 mV
+     - 108.6 mV
      - ff_cold loaded=0 refpos=1
      - met
    * - startup_ring_cload (own)
      - start.ring_mv
      - <= 300 mV
-     - 43.19 mV
+     - 42.15 mV
      - ff_cold cload=1e-10 refpos=1
      - met
    * - slowstart_hold (own)
@@ -573,6 +573,30 @@ signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
    * - trim_drift (own)
      - trim.drift_mv
      - <= 4 mV
+     - -
+     - 1 of 30 runs gave no value: at tt drift=1 sample 24
+     - open
+   * - op_bias_trim (own)
+     - trim.op_bias_ua
+     - >= 0.5 uA
+     - -
+     - 1 of 150 runs gave no value: at ff_cold drift=0 sample 21
+     - open
+   * - op_gate_trim (own)
+     - trim.vsg_mv
+     - 300 to 2000 mV
+     - -
+     - 1 of 150 runs gave no value: at ff_cold drift=0 sample 21
+     - open
+   * - op_bias_drift (own)
+     - trim.op_bias_ua
+     - >= 0.5 uA
+     - -
+     - 1 of 30 runs gave no value: at tt drift=1 sample 24
+     - open
+   * - op_gate_drift (own)
+     - trim.vsg_mv
+     - 300 to 2000 mV
      - -
      - 1 of 30 runs gave no value: at tt drift=1 sample 24
      - open
@@ -862,7 +886,7 @@ signoff/protrack_core.toml``) gives a gm flatness of 10.02 % at ff_hot,
 The stretch rows: gm flatness within 8 %, 10.02 % at ff_hot, 3.6 V; PSRR at
 1 MHz of at least 25 dB, 9.40 dB at ss_hot, VREF 0.4 V; trimmed tracking
 within 3 mV, not measured in 1 of 150 runs (ff_cold, sample 21), while the
-other 149 give 2.80 mV at ff_hot, within it.
+other 149 give 2.83 mV at ff_hot, within it.
 
 The own rows op_bias_* and op_gate_* hold each bench's operating point to
 the running state (bias current at least 0.5 uA, VIN - G between 0.3 V and
@@ -1064,7 +1088,7 @@ Every row that was measured in every run is met at the five corners. The
 rows below stay open in ``signoff/pending`` because some of their runs found
 no operating point (ngspice's Newton, gmin and source stepping and transient
 fallback all end at NaN on the kit's PSP transistors); the figure is the
-worst of the runs that converged in the CI run of commit f655622.
+worst of the runs that converged in the CI run of commit 505f538.
 
 .. list-table::
    :header-rows: 1
@@ -1081,19 +1105,19 @@ worst of the runs that converged in the CI run of commit f655622.
    * - VREF ramp at 0.05 V/us (vramp_ring, vramp_lag), op_bias_vramp, op_gate_vramp
      - 1 of 15 (ss_cold, 5 mA)
      - ring 0.60 mV of 5 mV, lag 7.47 mV of 15 mV at ss_hot
-   * - Trimmed tracking (tracking_trimmed, own)
+   * - Trimmed tracking (tracking_trimmed, own), op_bias_trim, op_gate_trim
      - 1 of 150 (ff_cold, sample 21)
-     - 2.80 mV of 5 mV at ff_hot
-   * - Trim drift (trim_drift, own)
+     - 2.83 mV of 5 mV at ff_hot; bias at least 1.58 uA, VIN - G 751 to 998 mV over every operating point of the search
+   * - Trim drift (trim_drift, own), op_bias_drift, op_gate_drift
      - 1 of 30 (tt, sample 24)
-     - 2.38 mV of 4 mV
+     - 2.41 mV of 4 mV; bias at least 1.91 uA, VIN - G 815 to 822 mV
    * - DVDD absent (dvdd_absent_vout, dvdd_absent_gate, dvdd_absent_current_corners, own)
      - 1 of 20 (ff_cold, DVDD ramping, VREF = VIN - 0.4 V): the transient stops as DVDD nears the detector's threshold
      - VOUT 6.5 mV of 50 mV, G within 0.09 mV of VIN, 0.51 uA of 5 uA
 
-The plan's CI budget of 12,000 CPU-s of benches is missed: about 12,750
-CPU-s in that run, whose whole ``.ci/run`` took 29.6 min (1,774 s), within
-its 30 min. Two stretch rows are missed:
+In that run the sign-off's benches took 11,245 CPU-s, and the whole
+``.ci/run`` 26.8 min (1,606 s), within the plan's 12,000 CPU-s and 30 min.
+Two stretch rows are missed:
 PSRR at 1 MHz (9.40 dB at ss_hot, VREF 0.4 V), because above the 1 to 2 MHz
 crossover only the output capacitor holds VOUT, and gm flatness within 8 %
 (10.02 % at ff_hot, 3.6 V), from the hand-over bumps of this topology.

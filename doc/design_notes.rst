@@ -1429,4 +1429,7 @@ CPU time on a slower machine
    itself ran slower that day: a start run that took 48 s there took 36 s
    alone on the idle machine afterwards, as in the earlier runs. Against
    the run of f655622 the trim bench fell from 4,305 to 3,234 CPU-s, the
-   model from 1,535 to 1,427 and the loop from 370 to 252.
+   model from 1,535 to 1,427 and the loop from 370 to 252. With the start
+   bench at 4 ns the CI run of commit 505f538 took 26.8 min, and its
+   benches 11,245 CPU-s (start 636) plus 76 s in the faults' runs, within
+   the plan's 12,000 CPU-s and 30 min on the same slower machine.

@@ -716,11 +716,13 @@ to the output stage's margins, which come next.
        to NaN. It was first seeded in the step deck, then tied to G in the
        circuit by a long PMOS (xmb), which the trim bench at ff_cold needed
        as well (design notes).
-     - the step bench at that crossing (``signoff sim`` of the crossings
-       configuration), all six rows measured at both reference ends, recorded
-       in ``doc/crossings.rst`` with the shifters' worst pairing and shutdown
-       at ff, 3.6 V, 125 C; the full ``make crossings`` was not repeated
-       on this circuit
+     - ``make crossings`` on commit 2acaed8, recorded in
+       ``doc/crossings.rst``: the step bench measured all six rows at that
+       crossing and at every other. The run is not clean: two runs of the
+       recover and vramp benches found no operating point and two 1 ms ramps
+       stopped, so 18 row verdicts have no figure (listed there as misses of
+       the run); the loop bench's eight, lost the same way, were measured on
+       a rerun
    * - L3
      - The sign-off's benches grew from about 2,100 to 5,400 CPU-s, with the
        trim search and the extracted top level still to come.
@@ -731,13 +733,15 @@ to the output stage's margins, which come next.
        seeds the level shifters and the bias's detector, without which its
        operating point at ss_cold took 18 s instead of 0.3 s.
      - each bench's CPU time in ``doc/records.rst``, written by
-       ``make bench-times`` from the CI run of commit f655622: ``.ci/run``
-       took 29.6 min, within its 30 min, but the benches about 12,750 CPU-s
-       against 12,000, which stays open as ``ci_budget`` in
-       ``signoff/pending``. The step bench's hold after the release was
-       shortened, the trim's drift runs skip the range points, the trim's
-       range points no longer restart the operating point, and the p
-       diode's fault moved from the model bench to the func bench
+       ``make bench-times`` from the CI run of commit 505f538: ``.ci/run``
+       took 26.8 min, within its 30 min, and the benches 11,245 CPU-s (76 s
+       more in the faults' runs), within 12,000. The step
+       bench's hold after the release was shortened, the trim's drift runs
+       skip the range points, the trim search starts at its own operating
+       point and runs its code over the range in one transient, the model's
+       untrimmed sweeps step coarser, the loop bench runs no separate
+       operating point, the start bench steps 4 ns instead of 2 ns, and the
+       p diode's fault moved from the model bench to the func bench
        (design notes).
    * - L6
      - At hot corners SUN is high while VIN is 0.3 to 0.8 V and the bias

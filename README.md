@@ -43,7 +43,7 @@ its offset (TRIM[5:0]) from its own 1.2 V core domain (DVDD).
 
 ## Results
 
-From `.ci/run` on a fresh clone of commit f655622 with an empty HOME (the CI
+From `.ci/run` on a fresh clone of commit 505f538 with an empty HOME (the CI
 run of this issue; `signoff run signoff/protrack.toml` ended SIGNOFF OPEN,
 with the open rows of `signoff/pending`). Each figure is the worst over the
 five corners of the specification (tt 3.3 V 27 C; ss at 2.4 V, -40 C and
@@ -68,11 +68,11 @@ are mean + 3 sigma of 30 mismatch samples.
 | function at tt | <= 15 mV | 3.02 mV | tt | 11.98 mV | met |
 | function, every corner | <= 15 mV | 3.95 mV | ss_hot | 11.05 mV | met |
 | model agreement | <= 3 mV | 0.047 mV | ff_hot | 2.95 mV | met |
-| trimmed tracking, 1 mA, whole range (own) | <= 5 mV | 2.80 mV | ff_hot | 2.20 mV | open: 1 of 150 runs found no operating point |
+| trimmed tracking, 1 mA, whole range (own) | <= 5 mV | 2.83 mV | ff_hot | 2.17 mV | open: 1 of 150 runs found no operating point |
 | shutdown current, VIN and DVDD (own) | <= 1 uA at tt, <= 5 uA | 0.307 uA (tt), 0.537 uA | tt; ff_hot | 0.69 uA | met |
 
 The untrimmed tracking error is 8.66 mV at its worst; with the code that a
-binary search on TRIM finds at mid-range it falls to 2.80 mV over the whole
+binary search on TRIM finds at mid-range it falls to 2.83 mV over the whole
 reference range. The open rows lose a few runs to operating points that
 ngspice does not find (every node ends at NaN); the figures above are the
 worst of the runs that converged, and the section *Not met* lists every open
@@ -81,7 +81,7 @@ row.
 ### Modes
 
 Every figure of this section and the next three comes from the same CI run
-of commit f655622 unless it names another run.
+of commit 505f538 unless it names another run.
 
 | mode | condition | current | output |
 |---|---|---|---|
@@ -98,7 +98,7 @@ TRIM[5:0] is two's complement. Code 0 injects nothing, and each step raises
 VOUT by one LSB: 0.71 mV at tt, 0.52 mV (ss_cold) to 0.97 mV (ff_hot), every
 one of the 63 steps positive (smallest step 0.059 mV at tt). The range is
 -16.7 mV to +15.6 mV at its narrowest (ss_cold), -22.7 mV to +19.2 mV at tt
-(trimstep bench). A part trimmed at 27 C moves by at most 2.38 mV (mean +
+(trimstep bench). A part trimmed at 27 C moves by at most 2.41 mV (mean +
 3 sigma, 29 of 30 samples) at -40 C or 125 C.
 
 | code | TRIM[5:0] | nominal step at tt |
@@ -192,14 +192,14 @@ is 109.7 um by 51.1 um.
 
 ## All rows
 
-Every row of `signoff/protrack.toml` in the same CI run (commit f655622),
+Every row of `signoff/protrack.toml` in the same CI run (commit 505f538),
 the worst over the five corners, written by `make row-table`; rows marked
 "own" are the project's. An open row shows the runs that gave no value; the
 worst figure of its other runs is in *Not met* and in `signoff/pending`. The
 bench that makes each figure is named in its figure (bench.figure). The
 stretch rows are not in the sign-off's row list: gm within 8 % (10.02 %,
 ff_hot), PSRR at 1 MHz (9.40 dB, ss_hot) and the trimmed tracking within
-3 mV (2.80 mV in 149 of 150 runs).
+3 mV (2.83 mV in 149 of 150 runs).
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
@@ -218,10 +218,10 @@ ff_hot), PSRR at 1 MHz (9.40 dB, ss_hot) and the trimmed tracking within
 | model_agreement | model.agree_mv | <= 3 mV | 0.0466 mV | ff_hot | met |
 | release_ripple (own) | step.ripple_mv | <= 1 mV | 1.602e-05 mV | ss_cold refpos=0 | met |
 | startup_settle_noload (own) | start.settle_mv | -15 to 15 mV | 3.12 mV | ff_hot loaded=0 refpos=1 | met |
-| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 21.58 mV | ff_cold loaded=0 refpos=1 | met |
+| startup_overshoot_noload (own) | start.overshoot_mv | <= 100 mV | 21.56 mV | ff_cold loaded=0 refpos=1 | met |
 | phase_margin_cload (own) | loop.pm_deg | >= 45 deg | 50.9 deg | ff_hot cload=1e-10 iload=0 refpos=1 | met |
 | undershoot_cload (own) | step.undershoot_mv | <= 200 mV | 42.1 mV | ss_hot cload=1e-10 refpos=1 | met |
-| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 21.06 mV | ff_cold cload=1e-10 refpos=1 | met |
+| startup_overshoot_cload (own) | start.overshoot_mv | <= 100 mV | 21.05 mV | ff_cold cload=1e-10 refpos=1 | met |
 | gain_margin (own) | loop.gain_margin_db | >= 10 dB | 13.12 dB | ss_cold iload=0.005 refpos=0 | met |
 | gain_margin_cload (own) | loop.gain_margin_db | >= 10 dB | 13.66 dB | ss_cold cload=1e-10 iload=0.005 refpos=0 | met |
 | release_overshoot (own) | step.release_overshoot_mv | <= 200 mV | 62.39 mV | ss_hot refpos=0 | met |
@@ -230,9 +230,9 @@ ff_hot), PSRR at 1 MHz (9.40 dB, ss_hot) and the trimmed tracking within
 | op_bias_recover (own) | recover.op_bias_ua | >= 0.5 uA | 1.751 uA | ss_cold iload=0.005 refpos=1 | met |
 | op_gate_recover (own) | recover.vsg_mv | 300 to 2000 mV | 471.1 mV | ff_hot iload=0 refpos=1 | met |
 | dropout_recovery_settle (own) | recover.settle_mv | -15 to 15 mV | 3.12 mV | ff_hot iload=0 refpos=1 | met |
-| startup_ring (own) | start.ring_mv | <= 300 mV | 26.95 mV | ff_cold refpos=1 | met |
-| startup_ring_noload (own) | start.ring_mv | <= 300 mV | 108.7 mV | ff_cold loaded=0 refpos=1 | met |
-| startup_ring_cload (own) | start.ring_mv | <= 300 mV | 43.19 mV | ff_cold cload=1e-10 refpos=1 | met |
+| startup_ring (own) | start.ring_mv | <= 300 mV | 26.9 mV | tt refpos=1 | met |
+| startup_ring_noload (own) | start.ring_mv | <= 300 mV | 108.6 mV | ff_cold loaded=0 refpos=1 | met |
+| startup_ring_cload (own) | start.ring_mv | <= 300 mV | 42.15 mV | ff_cold cload=1e-10 refpos=1 | met |
 | slowstart_hold (own) | slowstart.sunlow_mv | <= 50 mV | 0.2072 mV | ff_hot refpos=1 | met |
 | slowstart_sun (own) | slowstart.sun_vin_mv | >= 1500 mV | 1645 mV | ff_hot refpos=1 | met |
 | slowstart_overshoot (own) | slowstart.overshoot_mv | <= 100 mV | 9.248 mV | ff_cold refpos=1 | met |
@@ -245,6 +245,10 @@ ff_hot), PSRR at 1 MHz (9.40 dB, ss_hot) and the trimmed tracking within
 | op_gate_vramp (own) | vramp.vsg_mv | 300 to 2000 mV | - | 1 of 15 runs gave no value: at ss_cold iload=0.005 | open |
 | tracking_trimmed (own) | trim.err_mv | <= 5 mV | - | 1 of 150 runs gave no value: at ff_cold drift=0 sample 21 | open |
 | trim_drift (own) | trim.drift_mv | <= 4 mV | - | 1 of 30 runs gave no value: at tt drift=1 sample 24 | open |
+| op_bias_trim (own) | trim.op_bias_ua | >= 0.5 uA | - | 1 of 150 runs gave no value: at ff_cold drift=0 sample 21 | open |
+| op_gate_trim (own) | trim.vsg_mv | 300 to 2000 mV | - | 1 of 150 runs gave no value: at ff_cold drift=0 sample 21 | open |
+| op_bias_drift (own) | trim.op_bias_ua | >= 0.5 uA | - | 1 of 30 runs gave no value: at tt drift=1 sample 24 | open |
+| op_gate_drift (own) | trim.vsg_mv | 300 to 2000 mV | - | 1 of 30 runs gave no value: at tt drift=1 sample 24 | open |
 | trim_lsb (own) | trimstep.lsb_mv | 0.5 to 1.0 mV | 0.5208 mV | ss_cold | met |
 | trim_monotonic (own) | trimstep.step_min_mv | >= 0 mV | 0.059 mV | tt | met |
 | trim_range_low (own) | trimstep.range_low_mv | <= -15 mV | -16.75 mV | ss_cold | met |
@@ -307,19 +311,14 @@ these:
   tracking and its track-bench rows (8 of 750 runs; 8.66 mV of 15), PSRR at
   10 kHz with 5 mA and the VREF ramp rows (one run each at ss_cold, 5 mA;
   43.5 dB of 40 and 0.60 mV of 5 from the others), the trimmed tracking (1
-  of 150; 2.80 mV of 5), the trim drift (1 of 30; 2.38 mV of 4) and the
+  of 150; 2.83 mV of 5), the trim drift (1 of 30; 2.41 mV of 4), the trim
+  bench's rows on the state of its operating points (the same two runs) and the
   DVDD-absent rows (one run at ff_cold whose transient stops as DVDD nears
   the detector's threshold; 6.5 mV of 50 from the others). The solution
   itself is well defined where it is found (no node floats: a 1 Gohm shunt
   moves none by more than 18 mV), and the design notes record three
   attempts at the solver's options and seeds, each of which moved the
   failures to other runs ("Operating points that ngspice cannot find").
-- **CI's budget.** `.ci/run` took 29.6 min (1,774 s) on 8 cores, within
-  the plan's 30 min, but 30.4 min in the run of commit 707bdf7 in a clone
-  under /tmp, so the time sits at the limit; and the sign-off's benches took about 12,750 CPU-s
-  (12,667 in the rows' runs, about 80 in the two faults' runs) against the
-  plan's 12,000, 4,305 of them in the trim search and 1,535 in the model.
-  The records list each bench's CPU time (run folder times of that run).
 - **The model's fault.** The p diode's planted fault moves the model's
   figure (-72.98 mV against -72.97 mV from the transistors at ff_cold, model
   bench rerun by hand on a copy with the patch), but the sign-off catches it
@@ -381,7 +380,7 @@ kit-rule script, and then `signoff run` on each configuration in `signoff/`.
 The project needs the sign-off command `signoff`, installed on the machine.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`, with its best figure and the
-reason. In the CI run of commit f655622 `signoff/protrack.toml` ends SIGNOFF
+reason. In the CI run of commit 505f538 `signoff/protrack.toml` ends SIGNOFF
 OPEN with the rows above; the other two end SIGNOFF PASS.
 
 | configuration | kind | what it judges |
@@ -391,7 +390,10 @@ OPEN with the rows above; the other two end SIGNOFF PASS.
 | `signoff/protrack_crossings.toml` | models | the loop rows at the two crossings where the first circuit missed |
 
 In that run on a fresh clone with an empty HOME on an idle 8-core machine,
-the three sign-offs took 1,664 s, 14 s and 16 s, and the whole of `.ci/run` 29.6 min (1,774 s).
+the three sign-offs took 1,492 s, 16 s and 12 s, and the whole of `.ci/run` 26.8 min (1,606 s).
+The sign-off's benches took 11,245 CPU-s in the rows' runs and 76 s in the
+planted faults' runs, against the plan's budget of 12,000 CPU-s and 30 min;
+`doc/records.rst` lists each bench's CPU time (run folder times).
 The configuration `crossings/crossings.toml` sits outside `signoff/` on
 purpose, so that CI does not run it; `doc/crossings.rst` records its runs.
 
