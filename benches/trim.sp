@@ -113,10 +113,10 @@ let op_bias_ua = 0
 let vsg_mv = 0
 
 * untrimmed operating point at mid-range
-* Every transient and sweep below finds an operating point of its own, at code 0, and
-* any of them may take ngspice's transient fallback, so op_bias_ua is the least bias
-* current and vsg_mv the V_SG farthest from this first point, over all of them (each
-* transient's first point, every point of each sweep).
+* Every transient below finds an operating point of its own at code 0, and each drift
+* sweep one at the chosen code; any of them may take ngspice's transient fallback, so
+* op_bias_ua is the least bias current and vsg_mv the V_SG farthest from this first
+* point, over all of them (each transient's first point, every point of each sweep).
 save all @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
 op
 let dvdd_v = v(dvdds)
