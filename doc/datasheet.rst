@@ -1116,7 +1116,9 @@ worst of the runs that converged in the CI run of commit 505f538.
      - VOUT 6.5 mV of 50 mV, G within 0.09 mV of VIN, 0.51 uA of 5 uA
 
 In that run the sign-off's benches took 11,245 CPU-s, and the whole
-``.ci/run`` 26.8 min (1,606 s), within the plan's 12,000 CPU-s and 30 min.
+``.ci/run`` 26.8 min (1,606 s), within the plan's 12,000 CPU-s and 30 min;
+the same code took 12,189 CPU-s and 28.7 min in the CI run of commit
+7cd7a6f, so the CPU budget is met in one run and missed in the other.
 Two stretch rows are missed:
 PSRR at 1 MHz (9.40 dB at ss_hot, VREF 0.4 V), because above the 1 to 2 MHz
 crossover only the output capacitor holds VOUT, and gm flatness within 8 %

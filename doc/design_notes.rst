@@ -1432,4 +1432,11 @@ CPU time on a slower machine
    model from 1,535 to 1,427 and the loop from 370 to 252. With the start
    bench at 4 ns the CI run of commit 505f538 took 26.8 min, and its
    benches 11,245 CPU-s (start 636) plus 76 s in the faults' runs, within
-   the plan's 12,000 CPU-s and 30 min on the same slower machine.
+   the plan's 12,000 CPU-s and 30 min. The next run, of commit 7cd7a6f,
+   which changed only a comment, took 28.7 min and 12,189 CPU-s (step 916
+   against 792, model 1,557 against 1,387): the machine's speed varies by
+   about 8 % from run to run, and the budget sits inside that spread, so it
+   stays open. Meeting it in every run needs about 1,000 CPU-s more; the
+   trim search (3,200), the track bench's 770 runs (2,300 to 2,500, of
+   which a run's own simulation takes 1.25 s of about 3 s under load) and
+   the model (1,400 to 1,550) are the places left.

@@ -735,7 +735,9 @@ to the output stage's margins, which come next.
      - each bench's CPU time in ``doc/records.rst``, written by
        ``make bench-times`` from the CI run of commit 505f538: ``.ci/run``
        took 26.8 min, within its 30 min, and the benches 11,245 CPU-s (76 s
-       more in the faults' runs), within 12,000. The step
+       more in the faults' runs), within 12,000; the run of commit 7cd7a6f,
+       the same code, took 28.7 min and 12,189 CPU-s, so ``ci_budget``
+       stays in ``signoff/pending``. The step
        bench's hold after the release was shortened, the trim's drift runs
        skip the range points, the trim search starts at its own operating
        point and runs its code over the range in one transient, the model's

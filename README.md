@@ -319,6 +319,12 @@ these:
   moves none by more than 18 mV), and the design notes record three
   attempts at the solver's options and seeds, each of which moved the
   failures to other runs ("Operating points that ngspice cannot find").
+- **CI's budget.** The same code took 11,245 CPU-s of benches and 26.8 min
+  in the CI run of commit 505f538 but 12,189 CPU-s and 28.7 min in the run
+  of commit 7cd7a6f, which changed only a comment. The machine's speed
+  varies by about 8 % from run to run, and the plan's 12,000 CPU-s sits
+  inside that spread. The trim search, the track bench's 770 runs and the
+  model take about 60 % of it.
 - **The model's fault.** The p diode's planted fault moves the model's
   figure (-72.98 mV against -72.97 mV from the transistors at ff_cold, model
   bench rerun by hand on a copy with the patch), but the sign-off catches it
@@ -393,7 +399,9 @@ In that run on a fresh clone with an empty HOME on an idle 8-core machine,
 the three sign-offs took 1,492 s, 16 s and 12 s, and the whole of `.ci/run` 26.8 min (1,606 s).
 The sign-off's benches took 11,245 CPU-s in the rows' runs and 76 s in the
 planted faults' runs, against the plan's budget of 12,000 CPU-s and 30 min;
-`doc/records.rst` lists each bench's CPU time (run folder times).
+`doc/records.rst` lists each bench's CPU time (run folder times). The same
+code took 12,189 CPU-s and 28.7 min in the CI run of commit 7cd7a6f, so the
+CPU budget is met in one run and missed in the other (*Not met*).
 The configuration `crossings/crossings.toml` sits outside `signoff/` on
 purpose, so that CI does not run it; `doc/crossings.rst` records its runs.
 
