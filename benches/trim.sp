@@ -109,6 +109,10 @@ let vsg_op = 0
 let bias_now = 0
 let vsg_now = 0
 let farther = 0
+let shift_mv = 0
+let t_step = 0
+let t_end = 0
+let sweep = 0
 let op_bias_ua = 0
 let vsg_mv = 0
 
@@ -145,7 +149,7 @@ else
   let err_hi = untrimmed_mv/1000
   let hi_known = 1
 end
-repeat 7
+repeat 8
   let step = step + 1
   let tried = (step le 5) + (step eq 6)*(lo_known lt 0.5) + (step eq 7)*(hi_known lt 0.5)
   let code = floor((lo + hi)/2)
@@ -155,7 +159,28 @@ repeat 7
   if step eq 7
     let code = hi
   end
+
+  * keep the nearer of the two codes beside the crossing
+  if step eq 8
+    let either = (hi_known lt 0.5) + (abs(err_lo) le abs(err_hi))
+    let trim_code = hi
+    let mid_mv = 1000*err_hi
+    if (lo_known gt 0.5)*(either gt 0.5)
+      let trim_code = lo
+      let mid_mv = 1000*err_lo
+    end
+    let err_mv = abs(mid_mv)
+    let code = trim_code
+    let tried = drift_v lt 0.5
+    let l0 = 0.4 - vmid
+    let l1 = 0.4 + 0.25*vspan - vmid
+    let l2 = 0.4 + 0.75*vspan - vmid
+    let l3 = 0.4 + vspan - vmid
+    alter @vrstep[pwl] = [ 0 0 0.5u 0 2.5u $&l0 7.5u $&l0 9.5u $&l1 14.5u $&l1 16.5u $&l2 21.5u $&l2 23.5u $&l3 1 $&l3 ]
+  end
+
   if tried gt 0.5
+    * write the code onto the pulse sources as two's complement
     let word = code + 64*(code lt 0)
     let level = dvdd_v*(word - 2*floor(word/2))
     alter @vp0[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
@@ -169,89 +194,59 @@ repeat 7
     alter @vp4[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
     let level = dvdd_v*floor(word/32)
     alter @vp5[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-    tran 20n 3u 0 100n
-    meas tran vout_code avg v(vout) from=2u to=3u
-    meas tran vref_code avg v(vrefs) from=2u to=3u
-    let err = vout_code - vref_code
-    echo trim step $&step code $&code error $&err
+
+    if step le 7
+      tran 20n 3u 0 100n
+      meas tran vout_code avg v(vout) from=2u to=3u
+      meas tran vref_code avg v(vrefs) from=2u to=3u
+      let err = vout_code - vref_code
+      echo trim step $&step code $&code error $&err
+      if err lt 0
+        let lo = code
+        let err_lo = err
+        let lo_known = 1
+      else
+        let hi = code
+        let err_hi = err
+        let hi_known = 1
+      end
+    else
+    * run the chosen code over the range in one transient, mid-range being the search's own
+    * The code is written at 0.5 us as in the search, and the reference climbs a staircase
+    * from mid-range: down to 0.4 V, then up to a quarter, three quarters and VIN - 0.4 V,
+    * each move over 2 us and read over the last microsecond of the 5 us after it. The one
+    * fall comes first; its tail (ss_hot) is the slowest and settles within about 0.015 mV.
+    * The run starts from the search's operating point, because a reset's fresh operating
+    * point at another reference failed at ff_cold in 5 of 30 samples. A drift run needs
+    * only the code, so it skips this run; its err_mv is the mid-range error alone, and no
+    * row reads it.
+      tran 20n 28.5u 0 100n
+      meas tran vout_0 avg v(vout) from=6.5u to=7.5u
+      meas tran vref_0 avg v(vrefs) from=6.5u to=7.5u
+      meas tran vout_1 avg v(vout) from=13.5u to=14.5u
+      meas tran vref_1 avg v(vrefs) from=13.5u to=14.5u
+      meas tran vout_2 avg v(vout) from=20.5u to=21.5u
+      meas tran vref_2 avg v(vrefs) from=20.5u to=21.5u
+      meas tran vout_3 avg v(vout) from=27.5u to=28.5u
+      meas tran vref_3 avg v(vrefs) from=27.5u to=28.5u
+      let bottom_mv = 1000*(vout_0 - vref_0)
+      let top_mv = 1000*(vout_3 - vref_3)
+      let quarter_mv = 1000*(vout_1 - vref_1)
+      let three_mv = 1000*(vout_2 - vref_2)
+      echo trim range bottom $&bottom_mv quarter $&quarter_mv three quarters $&three_mv top $&top_mv
+      let err_mv = max(err_mv, abs(bottom_mv))
+      let err_mv = max(err_mv, abs(quarter_mv))
+      let err_mv = max(err_mv, abs(three_mv))
+      let err_mv = max(err_mv, abs(top_mv))
+    end
+
+    * the state of this transient's own operating point
     let bias_now = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids][0]
     let op_bias_ua = min(op_bias_ua, bias_now)
     let vsg_now = 1000*(v(vin)[0]-v(xdut.g)[0])
     let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
     let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
-    if err lt 0
-      let lo = code
-      let err_lo = err
-      let lo_known = 1
-    else
-      let hi = code
-      let err_hi = err
-      let hi_known = 1
-    end
   end
-end
-
-* keep the nearer of the two codes beside the crossing
-let either = (hi_known lt 0.5) + (abs(err_lo) le abs(err_hi))
-let trim_code = hi
-let mid_mv = 1000*err_hi
-if (lo_known gt 0.5)*(either gt 0.5)
-  let trim_code = lo
-  let mid_mv = 1000*err_lo
-end
-let err_mv = abs(mid_mv)
-
-* run the chosen code over the range in one transient, mid-range being the search's own
-* The code is written at 0.5 us as in the search, and the reference climbs a staircase
-* from mid-range: down to 0.4 V, then up to a quarter, three quarters and VIN - 0.4 V,
-* each move over 2 us and read over the last microsecond of the 5 us after it. The one
-* fall comes first; its tail (ss_hot) is the slowest and settles within about 0.015 mV.
-* The run starts from the search's operating point, because a reset's fresh operating
-* point at another reference failed at ff_cold in 5 of 30 samples. A drift run needs
-* only the code, so it skips this run; its err_mv is the mid-range error alone, and no
-* row reads it.
-if drift_v lt 0.5
-  let word = trim_code + 64*(trim_code lt 0)
-  let level = dvdd_v*(word - 2*floor(word/2))
-  alter @vp0[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-  let level = dvdd_v*(floor(word/2) - 2*floor(word/4))
-  alter @vp1[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-  let level = dvdd_v*(floor(word/4) - 2*floor(word/8))
-  alter @vp2[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-  let level = dvdd_v*(floor(word/8) - 2*floor(word/16))
-  alter @vp3[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-  let level = dvdd_v*(floor(word/16) - 2*floor(word/32))
-  alter @vp4[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-  let level = dvdd_v*floor(word/32)
-  alter @vp5[pulse] = [ 0 $&level 0.5u 20n 20n 1 2 ]
-  let l0 = 0.4 - vmid
-  let l1 = 0.4 + 0.25*vspan - vmid
-  let l2 = 0.4 + 0.75*vspan - vmid
-  let l3 = 0.4 + vspan - vmid
-  alter @vrstep[pwl] = [ 0 0 0.5u 0 2.5u $&l0 7.5u $&l0 9.5u $&l1 14.5u $&l1 16.5u $&l2 21.5u $&l2 23.5u $&l3 1 $&l3 ]
-  tran 20n 28.5u 0 100n
-  meas tran vout_0 avg v(vout) from=6.5u to=7.5u
-  meas tran vref_0 avg v(vrefs) from=6.5u to=7.5u
-  meas tran vout_1 avg v(vout) from=13.5u to=14.5u
-  meas tran vref_1 avg v(vrefs) from=13.5u to=14.5u
-  meas tran vout_2 avg v(vout) from=20.5u to=21.5u
-  meas tran vref_2 avg v(vrefs) from=20.5u to=21.5u
-  meas tran vout_3 avg v(vout) from=27.5u to=28.5u
-  meas tran vref_3 avg v(vrefs) from=27.5u to=28.5u
-  let bias_now = 1e6*@n.xdut.xbias.xm1.nsg13_hv_nmos[ids][0]
-  let op_bias_ua = min(op_bias_ua, bias_now)
-  let vsg_now = 1000*(v(vin)[0]-v(xdut.g)[0])
-  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
-  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
-  let bottom_mv = 1000*(vout_0 - vref_0)
-  let top_mv = 1000*(vout_3 - vref_3)
-  let quarter_mv = 1000*(vout_1 - vref_1)
-  let three_mv = 1000*(vout_2 - vref_2)
-  echo trim range bottom $&bottom_mv quarter $&quarter_mv three quarters $&three_mv top $&top_mv
-  let err_mv = max(err_mv, abs(bottom_mv))
-  let err_mv = max(err_mv, abs(quarter_mv))
-  let err_mv = max(err_mv, abs(three_mv))
-  let err_mv = max(err_mv, abs(top_mv))
 end
 
 * run the trimmed part from 27 C to -40 C and to 125 C at mid-range
@@ -259,6 +254,7 @@ end
 * operating point at 27 C holds on the typical process, and each temperature sweep
 * steps on from there; an operating point at -40 C from the seeds failed in 2 of 20
 * samples. The drift is taken against the sweep's own point at 27 C.
+* The first sweep goes down to -40 C, the second up to 125 C, nine points each.
 if drift_v gt 0.5
   let word = trim_code + 64*(trim_code lt 0)
   let level = word - 2*floor(word/2)
@@ -275,28 +271,26 @@ if drift_v gt 0.5
   alterparam b5 = $&level
   reset
   save all @n.xdut.xbias.xm1.nsg13_hv_nmos[ids]
-  dc temp 27 -40 -8.375
-  let cold_mv = 1000*((v(vout)[8]-v(vrefs)[8]) - (v(vout)[0]-v(vrefs)[0]))
-  let bias_now = 1e6*vecmin(@n.xdut.xbias.xm1.nsg13_hv_nmos[ids])
-  let op_bias_ua = min(op_bias_ua, bias_now)
-  let vsg_far = 1000*(v(vin)-v(xdut.g))
-  let vsg_now = vecmax(vsg_far)
-  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
-  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
-  let vsg_now = vecmin(vsg_far)
-  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
-  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
-  dc temp 27 125 12.25
-  let hot_mv = 1000*((v(vout)[8]-v(vrefs)[8]) - (v(vout)[0]-v(vrefs)[0]))
-  let bias_now = 1e6*vecmin(@n.xdut.xbias.xm1.nsg13_hv_nmos[ids])
-  let op_bias_ua = min(op_bias_ua, bias_now)
-  let vsg_far = 1000*(v(vin)-v(xdut.g))
-  let vsg_now = vecmax(vsg_far)
-  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
-  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
-  let vsg_now = vecmin(vsg_far)
-  let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
-  let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
+  let sweep = 0
+  repeat 2
+    let sweep = sweep + 1
+    let t_end = -40 + 165*(sweep eq 2)
+    let t_step = -8.375 + 20.625*(sweep eq 2)
+    dc temp 27 $&t_end $&t_step
+    let shift_mv = 1000*((v(vout)[8]-v(vrefs)[8]) - (v(vout)[0]-v(vrefs)[0]))
+    let cold_mv = cold_mv + (sweep eq 1)*shift_mv
+    let hot_mv = hot_mv + (sweep eq 2)*shift_mv
+
+    * the state over the sweep: its least bias, and whichever end of its V_SG lies farther out
+    let bias_now = 1e6*vecmin(@n.xdut.xbias.xm1.nsg13_hv_nmos[ids])
+    let op_bias_ua = min(op_bias_ua, bias_now)
+    let vsg_far = 1000*(v(vin)-v(xdut.g))
+    let vsg_now = vecmax(vsg_far)
+    let farther = (vsg_op - vecmin(vsg_far)) gt (vsg_now - vsg_op)
+    let vsg_now = vsg_now + farther*(vecmin(vsg_far) - vsg_now)
+    let farther = abs(vsg_now - vsg_op) gt abs(vsg_mv - vsg_op)
+    let vsg_mv = vsg_mv + farther*(vsg_now - vsg_mv)
+  end
 end
 
 * print from the constants plot, so that each figure keeps its own name
