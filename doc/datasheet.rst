@@ -84,8 +84,7 @@ Operating conditions
      - up to 0.05 V/us
      - VOUT lags VREF by at most 10 mV at this rate, with mismatch. From
        about 0.2 V/us the lag reaches the gate drive's dead band, and VOUT
-       rings by a few millivolts while VREF falls (5.8 mV peak to peak at
-       0.2 V/us, ss_cold, no load).
+       oscillates while VREF falls.
    * - External load capacitance
      - 0 to 100 pF
      - The 150 pF output capacitor is on chip; phase margin and gain margin
@@ -99,7 +98,9 @@ Operating conditions
      - 1.08 V to 1.32 V, or 0 V
      - The level shifters' latches are written from 0.47 V (ff, 125 C) to
        0.74 V (ss, -40 C) of DVDD, and the DVDD detector releases them from
-       0.73 V to 0.87 V, up to 0.96 V with VIN at 3.6 V and -40 C. Below the
+       0.73 V to 0.87 V at the five corners, up to 0.96 V with VIN at 3.6 V
+       on the slow process at -40 C, and lower with VIN at 2.4 V on the fast
+       process at 125 C, always above the write point. Below the
        detector's threshold the regulator is shut down whatever EN and TRIM
        say.
 
@@ -287,9 +288,10 @@ not met*). A part trimmed at 27 C moves by at most 2.41 mV at -40 C or
 Every power-up order of VIN, DVDD and EN is safe:
 
 - VIN first, DVDD later: the DVDD detector releases the latches only above
-  0.73 V to 0.96 V of DVDD (hysteresis 131 to 139 mV), above the write
-  point of every latch (0.47 V to 0.74 V), so the regulator stays shut down
-  until DVDD is valid and EN is high.
+  0.73 V to 0.87 V of DVDD at the five corners (hysteresis 131 to 139 mV),
+  lower with VIN at 2.4 V on the fast process at 125 C, and always above the
+  write point of every latch (0.47 V to 0.74 V at the five corners), so the
+  regulator stays shut down until DVDD is valid and EN is high.
 - DVDD first, VIN later, EN tied high: SUN holds the gate at VIN until the
   bias runs; VOUT settles within the tracking limit 16.9 us after the start
   of a 10 us VIN ramp at worst (ss_hot), overshoot at most 20.0 mV.

@@ -757,3 +757,23 @@ to the output stage's margins, which come next.
        left SUN at 811 to 847 mV (design notes).
      - own row ``slowstart_sun_dead`` (SUN while the bias copy carries less
        than 0.5 uA, at most 300 mV) at every corner, both reference ends
+
+Corrections to the documents
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The 0.2 V/us ring figure predates the current circuit, which
+       oscillates; the detector releases below the stated 0.73 V at ff,
+       125 C, VIN 2.4 V.
+     - misleads a user
+     - Figure withdrawn, range narrowed to the five corners.
+     - the datasheet's operating conditions

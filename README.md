@@ -117,8 +117,10 @@ the smallest |VOUT - VREF| at VSNS; the same code holds over the whole range.
 ### Power-up orders
 
 Every order of VIN, DVDD and EN is safe. While DVDD is absent or below the
-DVDD detector's threshold (0.73 V to 0.96 V over the corners and the
-crossings, shift bench; the crossings by `signoff sim` on commit c10fa6f), the level
+DVDD detector's threshold (0.73 V to 0.87 V at the five corners, up to
+0.96 V with VIN at 3.6 V on the slow process at -40 C, and lower with VIN at
+2.4 V on the fast process at 125 C, always above every latch's write point;
+shift bench, the crossings from the crossings run of commit 2acaed8), the level
 shifters hold EN low and TRIM at 0 and the regulator is shut down
 (dvdd bench: VIN present, DVDD at 0 V or ramping in 10 us with EN low and
 TRIM at -32). With EN rising at full VIN, EN rising while VIN ramps, or EN
@@ -137,8 +139,7 @@ regulator: above about 200 pF, or with current pushed into VOUT at no load,
 the phase margin falls below 45 deg. The 150 pF output capacitor is on chip.
 VREF may slew at up to 0.05 V/us, where VOUT lags it by at most 7.5 mV.
 From about 0.2 V/us the lag reaches the gate drive's dead band, and VOUT
-rings by a few millivolts while VREF falls (5.8 mV peak to peak at 0.2 V/us,
-ss_cold, no load, commit 6a4e432).
+oscillates while VREF falls.
 
 ## Cells
 
