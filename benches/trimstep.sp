@@ -73,8 +73,6 @@ repeat 64
 end
 
 * steps from one code to the next, and the LSB from the middle codes
-* Beyond VREF by the gate drive's dead band the drive clamps VOUT, so the end codes
-* give smaller steps there, and the range is printed as it is.
 let steps = level[1,63] - level[0,62]
 let step_min_mv = 1000*vecmin(steps)
 let step_max_mv = 1000*vecmax(steps)

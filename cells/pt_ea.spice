@@ -3,8 +3,8 @@
 .subckt pt_ea VIN VSS INP INN BN BP SUN ENH OUT VOUT T0 T1 T2 T3 T4 T5
 xcgm VIN VSS INP INN BN BP DN1 DN2 DP1 DP2 pt_cgm
 xgain VIN VSS BN BP SUN ENH DN1 DN2 DP1 DP2 OUT pt_gain
-xdrive VIN VSS INP INN BN OUT pt_drive
-xtrim VIN VSS BN DN1 DN2 T0 T1 T2 T3 T4 T5 pt_trim
+xdrive VIN VSS INP INN BN OUT DSR pt_drive
+xtrim VIN VSS BN DN1 DN2 DSR T0 T1 T2 T3 T4 T5 pt_trim
 
 * current-buffer compensation
 * The output mirror devices pass the capacitor current to OUT from their source nodes,

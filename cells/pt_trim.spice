@@ -1,5 +1,5 @@
 * protrack offset trim DAC
-.subckt pt_trim VIN VSS BN DN1 DN2 T0 T1 T2 T3 T4 T5
+.subckt pt_trim VIN VSS BN DN1 DN2 DSR T0 T1 T2 T3 T4 T5
 
 * binary sinks, steered into DN2 by TRIM[4:0]
 * The unit finger is 1u/13.7u, near I0/110 on BN: one LSB is 0.52 to 0.96 mV at VSNS.
@@ -32,6 +32,32 @@ xv4 VIN TB4 S4 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw5 DN1 T5 S5 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xv5 VIN TB5 S5 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* gate drive sinks, steered into its reference diode
+* The code moves the amplifier's balance point away from VREF, and the gate drive's
+* dead band must move with it, or the drive conducts at the operating point and
+* closes a second loop around the compensation. The same units sunk from the drive's
+* reference diode shift its threshold by about one amplifier LSB a code. TRIM[4:0] add
+* binary units, and the 32 units of xd5 flow while TRIM[5] is low, so code -32 sinks
+* nothing and code 0 sinks the 32 units that make the drive's dead band.
+xd0 R0 BN VSS VSS sg13_hv_nmos w=1u l=13.7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 unit
+xd1 R1 BN VSS VSS sg13_hv_nmos w=2u l=13.7u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 2 units
+xd2 R2 BN VSS VSS sg13_hv_nmos w=4u l=13.7u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ 4 units
+xd3 R3 BN VSS VSS sg13_hv_nmos w=8u l=13.7u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ 8 units
+xd4 R4 BN VSS VSS sg13_hv_nmos w=16u l=13.7u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u $ 16 units
+xd5 R5 BN VSS VSS sg13_hv_nmos w=32u l=13.7u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u $ 32 units, on at codes 0 to 31
+xu0 DSR T0 R0 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy0 VIN TB0 R0 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu1 DSR T1 R1 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy1 VIN TB1 R1 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu2 DSR T2 R2 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy2 VIN TB2 R2 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu3 DSR T3 R3 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy3 VIN TB3 R3 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu4 DSR T4 R4 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy4 VIN TB4 R4 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu5 DSR TB5 R5 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xy5 VIN T5 R5 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * bit complements
 xi0p TB0 T0 VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xi0n TB0 T0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -49,4 +75,7 @@ xi5n TB5 T5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * estimated wire loads
 xw6 S4 VSS cparasitic c=5f
 xw7 S5 VSS cparasitic c=5f
+xw8 R4 VSS cparasitic c=5f
+xw9 R5 VSS cparasitic c=5f
+xw10 DSR VSS cparasitic c=10f
 .ends pt_trim

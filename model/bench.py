@@ -20,16 +20,13 @@ ENDS = [0, 1]
 ENDS_AND_MIDDLE = [0, 0.5, 1]
 
 # codes at which the amplifier block runs with the DAC's currents, TRIM[5] off and on
-# Above code 8 the gate drive bends F_0, so it gets more knots than F_1, which stays straight.
 TRIM_KNOTS = ([0, 8, 16, 24, 31], [-32, -1])
 
 # sweeps of those runs, half-width and step
 # The coarse window holds the largest shift of the DAC's range (31.6 mV at ff_hot) with
 # margin; a 45 mV window, tried to save time, started one sweep at ff_cold where ngspice
 # found no operating point. The fine window, centred where V_SG is 1 V, must also hold the
-# crossing at the V_SG that the load needs; 0.3 mV missed it at ff_hot, code +8. Once the
-# gate drive joins in near code 31 the gain reaches 7000, so the fine step must stay near
-# 1 uV for the offset's fit.
+# crossing at the V_SG that the load needs; 0.3 mV missed it at ff_hot, code +8.
 TRIM_SWEEPS = ((0.08, 0.25e-3), (0.6e-3, 1e-6))
 
 LOAD = 1e-3
@@ -53,7 +50,8 @@ def complex_column(data, real, imaginary):
 def amplifier_dc(work, header, netlist, refpos, sunk=None, centre=0.0, sweeps=((0.3, 0.5e-3), (1.5e-3, 2e-6))):
     """The EA's open-loop curve at VCM = VREF, the BN that its bias sets, and DN1 and DN2 along it.
 
-    sunk is None, or a label and the test currents sunk from DN1 and DN2. sweeps gives the
+    sunk is None, or a label, the test currents sunk from DN1 and DN2, and the one sunk from
+    the gate drive's reference diode beyond code 0's (negative: sourced). sweeps gives the
     half-width and step of a coarse sweep around centre and of a fine one around its crossing.
     The default coarse step of 0.5 mV puts the crossing within one step, and the fine sweep's
     +-1.5 mV still spans V_SG from above 1.7 V to below 0.3 V at every corner.
@@ -61,7 +59,7 @@ def amplifier_dc(work, header, netlist, refpos, sunk=None, centre=0.0, sweeps=((
     params = {"refpos": refpos}
     tag = ""
     if sunk:
-        label, params["idn1"], params["idn2"] = sunk
+        label, params["idn1"], params["idn2"], params["idsr"] = sunk
         tag = f"_{label}"
 
     # find the crossing coarsely, then sweep finely around it
@@ -145,15 +143,15 @@ def trim_responses(work, header, netlist, refpos, dc, currents):
     """F_0 and F_1 at one reference point, from the EA block with the DAC's currents at a few codes.
 
     Each shift is that of the input at which the EA puts the gate where the pass carries the
-    load. Near code 31 the gate drive raises the EA's gain tenfold, which a shift taken at
-    V_SG,0 would carry into the gate drive term.
+    load, with the gate drive's sinks at the same code.
     """
     untrimmed, _ = model.amplifier_offset(dc["amplifier"]["vd"], dc["amplifier"]["vsg"], dc["need"])
     shifts = {0: 0.0}
     for code in TRIM_KNOTS[0][1:] + TRIM_KNOTS[1]:
         dn1, dn2 = model.dac_currents(code, currents)
-        amplifier = amplifier_dc(work, header, netlist, refpos, (f"code{code:+d}", dn1, dn2), centre=dc["vos"],
-                                 sweeps=TRIM_SWEEPS)
+        drive = code * model.unit_current(currents)
+        amplifier = amplifier_dc(work, header, netlist, refpos, (f"code{code:+d}", dn1, dn2, drive),
+                                 centre=dc["vos"], sweeps=TRIM_SWEEPS)
         trimmed, _ = model.amplifier_offset(amplifier["vd"], amplifier["vsg"], dc["need"])
         shifts[code] = trimmed - untrimmed
     return tuple(model.trim_response([model.dac_currents(code, currents)[1] for code in codes],

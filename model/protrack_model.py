@@ -60,9 +60,8 @@ passes dV_os to VOUT as it passes V_os itself:
     LSB       = [eps(8) - eps(-8)] / 16
 
 Near code 0 the gains are G_DN2 = dV_os/dI_DN2 (positive) and G_DN1 = dV_os/dI_DN1
-(negative). From about 10 mV of VOUT - VREF the gate drive starts to hold VOUT
-back, so F_0 bends where F_1 stays straight. Near code 31 the drive also raises the
-EA's gain tenfold, which is why dV_os is taken at V_SG,need and not at V_SG,0. A
+(negative). The gate drive's dead band moves with the code, so the drive stays idle
+and dV_os is the amplifier's alone, taken at V_SG,need where the pass carries the load. A
 trim at mid-range picks c by the trim bench's binary search on eps(c) there, and
 the residual at each reference point is eps(c) with that point's own eps, F_s and
 T_0.

@@ -240,6 +240,28 @@ def test_loop_reads_the_state_of_its_own_operating_point(tmp_path):
     assert figures["vsg_mv"] == pytest.approx(1000, abs=0.5)
 
 
+@pytest.mark.parametrize("code", [22, -27])
+def test_loop_reads_the_latched_code(tmp_path, code):
+    # 22 is 010110 and -27 is 100101: a reversed bit order reads 26 and -23
+    figures = run_bench("loop", "stub_loop.spice", regulator(iload=1e-3, code=code), tmp_path)
+    assert figures["op_code"] == code
+
+
+@pytest.mark.parametrize("offset", [20e-3, -20e-3])
+def test_loop_reads_the_balance_point(tmp_path, offset):
+    # the stub's DC gain of 1000 holds VSNS at 1000/1001 of VREF + offset
+    params = regulator(iload=1e-3, stub_offset=offset)
+    vref = 0.4 + params["refpos"] * (params["vdd"] - 0.8)
+    figures = run_bench("loop", "stub_loop.spice", params, tmp_path)
+    assert figures["op_shift_mv"] == pytest.approx(1000 * (1000 * offset - vref) / 1001, abs=0.05)
+
+
+@pytest.mark.parametrize("drive", [40e-9, 1e-6])
+def test_loop_reads_the_drive_current(tmp_path, drive):
+    figures = run_bench("loop", "stub_loop.spice", regulator(iload=1e-3, stub_drive=drive), tmp_path)
+    assert figures["drive_na"] == pytest.approx(1e9 * drive, rel=0.01)
+
+
 def test_loop_fails_where_the_phase_never_reaches_180(tmp_path):
     with pytest.raises(RuntimeError):
         run_bench("loop", "stub_loop_two_pole.spice", regulator(iload=1e-3), tmp_path)

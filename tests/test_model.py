@@ -561,9 +561,11 @@ def test_trim_steps_in_both_orders():
 
 def test_trim_responses_from_a_straight_amplifier(tmp_path, monkeypatch):
     # an amplifier block whose offset moves -20 mV/uA with DN1's current and +30 mV/uA with DN2's,
-    # and whose gain rises from 800 to 8000 at code 31, as the gate drive's does
+    # and whose gain rises from 800 to 8000 at code 31, so a shift read at V_SG,0 would differ
     def amplifier(work, header, netlist, refpos, sunk=None, centre=0.0, sweeps=None):
-        _, dn1, dn2 = sunk
+        _, dn1, dn2, drive = sunk
+        # the gate drive's sinks move by the code's units: dn2 - dn1 on an exact DAC
+        assert drive == pytest.approx(dn2 - dn1, abs=1e-15)
         vos = 1e-3 - 20e3 * dn1 + 30e3 * dn2
         gain = 8000 if dn2 > 30 * UNIT and dn1 == 0 else 800
         vd = np.linspace(centre - 0.08, centre + 0.08, 160001)

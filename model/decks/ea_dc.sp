@@ -19,11 +19,15 @@ protrack error amplifier, gate drive against input difference
 .include model/decks/ea_block.inc
 
 * sink test currents from the input pair's drains, where the trim DAC injects
-* They stand in for pt_trim's sinks, whose own switches stay off in this block.
+* They stand in for pt_trim's sinks, whose own switches stay at code 0 in this block.
+* idsr moves the gate drive's sinks from code 0's to the code's, so that the drive's
+* dead band follows the code as in the regulator.
 .param idn1=0
 .param idn2=0
+.param idsr=0
 itest1 xea.dn1 0 {idn1}
 itest2 xea.dn2 0 {idn2}
+itest3 xea.dsr 0 {idsr}
 
 * sweep limits, as sources that the control section can read
 vlow low 0 {low}

@@ -11,6 +11,9 @@ xbias vin 0 bn bp sun vin 0 pt_bias
 vdn1 dn1 0 {vdn1}
 vdn2 dn2 0 {vdn2}
 
+* hold the gate drive's reference diode near its running level
+vdsr dsr 0 {vdd-0.8}
+
 * switch the bits from VIN-level sources, as the level shifters do
 vt0 t0 0 0
 vt1 t1 0 0
@@ -18,7 +21,7 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
-xtrim vin 0 bn dn1 dn2 t0 t1 t2 t3 t4 t5 pt_trim
+xtrim vin 0 bn dn1 dn2 dsr t0 t1 t2 t3 t4 t5 pt_trim
 
 * estimated wire loads, as in the regulator
 xw1 bn 0 cparasitic c=20f

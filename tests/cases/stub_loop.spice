@@ -1,10 +1,15 @@
 * deliberate bench stub: a three-pole loop with known crossings
 * gm 1 mS into 1 Mohm and 159.15 pF gives a 1 kHz pole and a 1 MHz integrator
 * crossing; further poles sit at 1 MHz and 10 MHz, so the phase reaches -180 deg
-* near 3.2 MHz.
+* near 3.2 MHz. The amplifier balances VSNS against VREF + {stub_offset}, so with a
+* DC gain of 1000 VSNS - VREF = (1000 {stub_offset} - VREF) / 1001. Each TRIM pin is
+* copied to T0 to T5 at VIN / DVDD times its level, the gates of the bit inverters
+* xea.xtrim.xi0n to xi5n, and the gate drive's output device xea.xdrive.xmo carries
+* {stub_drive}.
 
 .subckt protrack VIN VSS VREF VOUT VSNS DVDD EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-g1 VSS X VREF VSNS 1m
+voff VREFO VREF {stub_offset}
+g1 VSS X VREFO VSNS 1m
 r1 X VSS 1meg
 c1 X VSS 159.15p
 e2 Y VSS X VSS 1
@@ -22,14 +27,14 @@ renl ENL VSS 1meg
 rg G VSS 1meg
 xbias VIN VSS BN stub_bias_unit
 xshift VSS stub_shift_nets
-rtn0 T0 VSS 1meg
-rtn1 T1 VSS 1meg
-rtn2 T2 VSS 1meg
-rtn3 T3 VSS 1meg
-rtn4 T4 VSS 1meg
-rtn5 T5 VSS 1meg
+et0 T0 VSS TRIM0 VSS {vdd/dvdd}
+et1 T1 VSS TRIM1 VSS {vdd/dvdd}
+et2 T2 VSS TRIM2 VSS {vdd/dvdd}
+et3 T3 VSS TRIM3 VSS {vdd/dvdd}
+et4 T4 VSS TRIM4 VSS {vdd/dvdd}
+et5 T5 VSS TRIM5 VSS {vdd/dvdd}
 xpass VIN stub_pass
-xea VIN stub_ea
+xea VIN VSS VSNS VREF T0 T1 T2 T3 T4 T5 stub_ea
 .ends protrack
 
 .subckt stub_bias_unit VIN VSS BN
@@ -52,16 +57,36 @@ xmp d g s s sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 vd d 0 0
 .ends stub_pass
 
-.subckt stub_ea VIN
-xdrive VIN stub_drive_cell
+.subckt stub_ea VIN VSS INP INN T0 T1 T2 T3 T4 T5
+xdrive VIN VSS INP INN stub_drive_cell
+xtrim VIN VSS T0 T1 T2 T3 T4 T5 stub_trim_cell
 .ends stub_ea
 
-.subckt stub_drive_cell VIN
-* the gate drive's comparison node, which the bench seeds
-rsx sx 0 1meg
+.subckt stub_drive_cell VIN VSS INP INN
+* the sense pair on one tail, so that its V_GS differ by exactly VSNS - VREF
+* Buffers keep the pair's capacitance out of the stub's loop.
+ep PB VSS INP VSS 1
+en NB VSS INN VSS 1
+xms1 VIN PB CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xms2 VIN NB CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+it CST VSS 5u
+* the output device as a diode fed its current
+vs s 0 3
+xmo sx sx s s sg13_hv_pmos w=40u l=0.5u ng=4 as=9.54p ad=6.84p ps=57.18u pd=38.28u
+idr sx 0 {stub_drive}
 * the drive's resting node, seeded by the benches
 rdo DO 0 1meg
 .ends stub_drive_cell
+
+.subckt stub_trim_cell VIN VSS T0 T1 T2 T3 T4 T5
+* the bit inverters' NMOS devices, whose gates carry the latched bits
+xi0n VIN T0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi1n VIN T1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2n VIN T2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi3n VIN T3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi4n VIN T4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi5n VIN T5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends stub_trim_cell
 
 .subckt stub_shift_nets VSS
 * the level shifters' latch and detector nets that the benches seed
