@@ -53,7 +53,8 @@ vcload cload_v 0 {cload}
 * seed the operating point at the running state, with the gate drive idle
 * The level shifters, at the code, and the bias's detector are seeded too; without
 * them Newton fails at ss_cold and takes the slow transient fallback (18 s, not 0.3 s).
-.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9} v(vout)={0.4+refpos*(vdd-0.8)}
+* The gate's seed follows the load, as in the recover deck.
+.nodeset v(xdut.sun)={vdd} v(xdut.xea.xdrive.sx)={vdd} v(xdut.g)={vdd-0.9-80*iload} v(vout)={0.4+refpos*(vdd-0.8)}
 + v(xdut.enh)={vdd} v(xdut.enl)=0 v(xdut.xshift.ready)={vdd} v(xdut.xshift.hold)=0
 + v(xdut.xshift.xdetect.x)=0 v(xdut.xshift.qen)={vdd} v(xdut.xshift.qenb)=0
 + v(xdut.xshift.xlen.inb)=0 v(xdut.xshift.xdenh.ab)=0 v(xdut.xshift.xdenl.ab)={vdd}

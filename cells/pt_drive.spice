@@ -10,11 +10,11 @@ xms1 SX INP CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20
 xms2 SR INN CST VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * current comparison
-* xmc2 offers SX the reference side's current plus what pt_trim sinks from SR, 32
-* units (0.29 I0) at code 0, so SX rests at VIN and nothing flows in xmd until the
-* sense side carries that much more. The dead band is 15 to 25 mV of VSNS - VREF at
-* code 0 (cold to hot), above the loop's lag for a VREF slew of 0.05 V/us with
-* mismatch, and the sinks move it with the trim code, about one amplifier LSB a code.
+* xmc2 offers SX the reference side's current plus what pt_trim sinks from SR, about
+* 0.36 I0 at code 0, so SX rests at VIN and nothing flows in xmd until the sense side
+* carries that much more. The dead band is 15 to 28 mV of VSNS - VREF at code 0 (cold
+* to hot), above the loop's lag for a VREF slew of 0.05 V/us with mismatch, and the
+* sinks move it with the trim code, about one amplifier LSB a code.
 xmc1 SR SR VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmc2 SX SR VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 

@@ -35,16 +35,16 @@ xv5 VIN TB5 S5 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate drive sinks, steered into its reference diode
 * The code moves the amplifier's balance point away from VREF, and the gate drive's
 * dead band must move with it, or the drive conducts at the operating point and
-* closes a second loop around the compensation. The same units sunk from the drive's
-* reference diode shift its threshold by about one amplifier LSB a code. TRIM[4:0] add
-* binary units, and the 32 units of xd5 flow while TRIM[5] is low, so code -32 sinks
-* nothing and code 0 sinks the 32 units that make the drive's dead band.
-xd0 R0 BN VSS VSS sg13_hv_nmos w=1u l=13.7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 unit
-xd1 R1 BN VSS VSS sg13_hv_nmos w=2u l=13.7u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 2 units
-xd2 R2 BN VSS VSS sg13_hv_nmos w=4u l=13.7u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ 4 units
-xd3 R3 BN VSS VSS sg13_hv_nmos w=8u l=13.7u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ 8 units
-xd4 R4 BN VSS VSS sg13_hv_nmos w=16u l=13.7u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u $ 16 units
-xd5 R5 BN VSS VSS sg13_hv_nmos w=32u l=13.7u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u $ 32 units, on at codes 0 to 31
+* closes a second loop around the compensation. TRIM[4:0] add binary drive units, and
+* xd5 sinks while TRIM[5] is low, so code -32 sinks nothing. A drive unit is a 1.4u
+* finger, because one amplifier unit moves the drive's threshold by only 0.75 to 0.87
+* amplifier LSB; xd5's 1.25u fingers set the dead band at code 0.
+xd0 R0 BN VSS VSS sg13_hv_nmos w=1.4u l=13.7u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ 1 drive unit
+xd1 R1 BN VSS VSS sg13_hv_nmos w=2.8u l=13.7u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u $ 2 drive units
+xd2 R2 BN VSS VSS sg13_hv_nmos w=5.6u l=13.7u ng=4 as=1.484p ad=1.064p ps=10.52u pd=7.12u $ 4 drive units
+xd3 R3 BN VSS VSS sg13_hv_nmos w=11.2u l=13.7u ng=8 as=2.548p ad=2.128p ps=17.64u pd=14.24u $ 8 drive units
+xd4 R4 BN VSS VSS sg13_hv_nmos w=22.4u l=13.7u ng=16 as=4.676p ad=4.256p ps=31.88u pd=28.48u $ 16 drive units
+xd5 R5 BN VSS VSS sg13_hv_nmos w=40u l=13.7u ng=32 as=7.975p ad=7.6p ps=55.26u pd=52.16u $ the dead band at codes 0 to 31
 xu0 DSR T0 R0 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xy0 VIN TB0 R0 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xu1 DSR T1 R1 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

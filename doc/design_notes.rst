@@ -745,11 +745,12 @@ Trim LSB over the corners
    mV at ss_hot and 0.97 mV at ff_hot (trim step bench at those corners).
 
 Trim range against the gate drive
-   Above code 22 at tt the steps shrink to about 0.05 mV. VOUT then sits
-   near VREF plus the gate drive's dead band, and the drive holds it there.
-   The range to code 31 is therefore the dead band (19.2 mV at tt, 15.7 mV
-   at ss_cold) rather than 31 LSB, and the LSB is taken from codes -8 to 8.
-   The range to code -32 has no such limit yet (-16.6 mV at ss_cold).
+   Above code 22 at tt the steps shrank to about 0.05 mV, and this note took
+   it for the gate drive holding VOUT near VREF plus its dead band (19.2 mV
+   at tt, 15.7 mV at ss_cold). It was a limit cycle: the drive conducted at
+   the operating point, the loop oscillated, and the bench's average over
+   the last microsecond of each code read as a small step (see *Loop
+   unstable at the upper trim codes*). The LSB is taken from codes -8 to 8.
 
 Trim step bench
    The first step bench ran 64 operating points, one a code, with ``alter``.
@@ -1440,3 +1441,152 @@ CPU time on a slower machine
    trim search (3,200), the track bench's 770 runs (2,300 to 2,500, of
    which a run's own simulation takes 1.25 s of about 3 s under load) and
    the model (1,400 to 1,550) are the places left.
+
+Loop at the trim codes (pt_drive, pt_trim)
+------------------------------------------
+
+Loop unstable at the upper trim codes
+   pt_drive compared VSNS with VREF on its own pair, which the trim DAC does
+   not reach, and its dead band came from a 1.5:1 mirror (16 to 25 mV, cold
+   to hot). A positive code moves the amplifier's balance point above VREF
+   by up to 31 LSB, so from about code 22 at tt the drive conducted at the
+   operating point and closed a second path from VSNS to G around the
+   compensation. At code 31, with VREF = VIN - 0.4 V and no load, the loop
+   bench gave -35.9 deg of phase margin and -14.3 dB of gain margin at tt,
+   -32.8 deg at ss_hot and -34.9 deg at ff_cold, and -10.0 deg at ff_hot with
+   VREF = 0.4 V; code -32 kept 63 deg or more (loop bench at the five
+   corners, codes 31 and -32, 0 and 5 mA, both reference ends, on commit
+   13e3bf7). The loop deck had tied every TRIM pin low, so no row saw it.
+
+   The first attempt kept the 1.5:1 mirror for codes 0 to 31, switched its
+   extra half off while TRIM[5] is high, and sank 1.4 units a bit from the
+   drive's reference diode. The switch gives the 32-code step, but the sinks
+   act through a mirror gain of 1.5 in one half of the codes and 1 in the
+   other. At tt the drive's threshold read -2.2, 27.8, 19.4 and 58.0 mV at
+   codes -32, -1, 0 and 31 against balance points of -20.2, 1.1, 1.7 and
+   23.0 mV, a band of 17.7 to 35.0 mV, and no one unit fits both halves
+   (block testbench of pt_bias, pt_drive and pt_trim with VSNS swept, the
+   threshold taken where the drive's current rises by 100 nA; balance
+   points from the loop bench at tt).
+
+   The fix that is kept makes the comparison 1:1 and sinks current from the
+   drive's reference diode: 32 units while TRIM[5] is low and TRIM[4:0]'s
+   binary units, so code -32 sinks nothing. The drive's threshold then moves
+   with the code. The units were first sized as single devices of 1u per
+   unit; units of 1.55u put the threshold at 33 mV at code 0 at tt, and
+   1.0u gave a band of 12.9 to 25.1 mV between the balance point and the
+   threshold over the codes and corners (the same testbench). Drawn as 1u
+   fingers, like the amplifier's DAC, the same units sink about a fifth
+   less, and the review of the change (design review, *Review of the trim's
+   gate drive*) found 7.2 mV left at ff_hot, code 31, where the drive idled
+   at 44 to 88 nA and the phase margin with 100 pF fell to 41.9 deg in 5 of
+   30 mismatch samples. It also measured that one unit moves the threshold
+   by only 0.75 to 0.87 amplifier LSB. The drive's units are now 1.4u
+   fingers and the 32 units of code 0 are 1.25u fingers. The band at
+   VREF = VIN - 0.4 V, taken where the drive carries 100 nA, is then
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code -32
+        - Code -1
+        - Code 0
+        - Code 31
+      * - tt
+        - 18.0 mV
+        - 22.5 mV
+        - 19.5 mV
+        - 25.8 mV
+      * - ss_cold
+        - 14.3 mV
+        - 18.6 mV
+        - 15.8 mV
+        - 21.4 mV
+      * - ss_hot
+        - 25.1 mV
+        - 31.6 mV
+        - 27.6 mV
+        - 37.1 mV
+      * - ff_cold
+        - 13.7 mV
+        - 17.1 mV
+        - 14.6 mV
+        - 19.1 mV
+      * - ff_hot
+        - 19.3 mV
+        - 22.2 mV
+        - 18.6 mV
+        - 21.7 mV
+
+   against 17.9, 15.0, 23.6, 15.0 and 21.2 mV for the former drive at code 0
+   (the testbench with each block's cells, balance points from the loop
+   bench). xmo and xmg grow from 20 to 25 times xmd, because the 1:1
+   comparison gives 0.8 times the excess current a millivolt. With them the
+   start-up ring at ff_cold, VREF = VIN - 0.4 V, no load is 104.8 mV
+   (108.6 mV before the change; 170.9 mV with the first sizing), start
+   bench at ff_cold, and the phase margin with 100 pF at ff_hot, code 0,
+   is 49.8 deg (50.9 deg before; loop bench at every corner). The quiescent
+   current at tt is 104.8 uA, 2.4 uA more than before, at every code (iq
+   bench at tt).
+   The loop bench now takes the code as a parameter, and rows hold the
+   phase and gain margin, the drive's current and the operating point's
+   state at codes -32 and 31.
+
+Operating points at a trim code
+   ngspice's transient operating point, its fallback after Newton and
+   stepping fail, starts from zero and runs 10 us at 100 ns by default. At
+   ss_hot, 5 mA, VREF = VIN - 0.4 V that is inside the regulator's own
+   start-up (up to 16.9 us at ss_hot, enable bench): at code 31 the loop
+   bench's point had VOUT 1.47 V below VREF and the bias branch at 5.9 uA,
+   and a transient started there reached VREF within 1 us. The psrr bench
+   at the same point, code 0, read -4.5 dB from such a point (a sign-off
+   run of the work tree with the new drive and the default fallback). At
+   ff_cold and
+   code -32 three loop runs stopped on a time step too small. Decks rerun by
+   hand from the run folders with other fallbacks gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fallback
+        - Outcome on the hard cases
+      * - 100 us at 100 ns
+        - mends ss_hot, not ff_cold
+      * - 30 us at 10 ns, in the loop deck
+        - mends the four loop cases tried first; in a whole sign-off run one
+          more loop run (tt, code -32, 5 mA, VREF 0.4 V) stopped
+      * - 40 us at 10 ns, every bench
+        - mends the psrr point, both track runs and one trim drift run; the
+          func run at ff_cold, the loop run above and a trim run at ff_cold
+          still stop
+      * - 60 us at 20 ns, every bench
+        - mends the psrr point, the func run, the loop run, a track run and
+          the ff_cold trim run; a trim drift run and a track run at ff_cold
+          stop, and 3 of the loop bench's 24 trim-code runs at tt, ss_hot
+          and ff_cold (code -32)
+      * - the same after a supply ramp of 10 us
+        - the ramp stays on for the bench's own transient, which then starts
+          from zero; not usable
+      * - no gmin or source stepping first
+        - all four loop cases stop
+
+   The sign-off now gives every bench ``optran 1 1 1 20n 30u 0``: 30 us
+   covers the regulator's start-up from zero, so a fallback lands on the
+   running state, at half the cost of 60 us (a loop run that falls back
+   took about 65 s with 60 us), and the runs that still stop are listed in
+   ``signoff/pending``. The rows op_code_*, op_shift_trim_* and drive_idle_trim
+   hold the state of the loop bench's operating points at the two codes.
+
+   The drive's sinks also moved which operating points Newton finds
+   directly. The loop bench at tt, VREF = 0.4 V, code 0 took 3,394
+   iterations through gmin stepping where it had taken a few dozen, and the
+   recover bench at ss_hot, 5 mA fell back to the transient operating point,
+   whose first point has the bias at 6.6 uA; the bench's own transient
+   settles before the dip (VOUT 2.0003 V over 5 to 10 us, as at the other
+   loads).
+   Seeding the drive's reference diode cut the first to 183 iterations but
+   sent 25 of 160 loop runs to the fallback instead of 13, and small changes
+   of the drive's sizes moved the failures from run to run, as in
+   *Operating points that ngspice cannot find*. The seeds stay as they were.
+
