@@ -154,9 +154,10 @@ Block diagram
        so that a hold device keeps G at VIN.
    * - pt_drive
      - Gate drive out of dropout. A sense n pair on VSNS and VREF compares
-       its two currents, and the excess of the VSNS side beyond a dead band
-       of 16 to 25 mV (cold to hot) is mirrored 20 times into G, up to about
-       100 uA at tt.
+       its two currents through a 1:1 mirror, and pt_trim sinks current from
+       the reference side, which sets the dead band (15 to 28 mV at code 0,
+       cold to hot) and moves it with the trim code. The excess of the VSNS
+       side beyond it is mirrored 25 times into G, up to about 100 uA at tt.
        A diode of the pass's length between the drive and G lets the
        pull-up fade before the pass turns off. It draws 2 I0 (5 uA at tt).
    * - Cc
@@ -180,10 +181,14 @@ Block diagram
    * - pt_trim
      - Offset trim DAC: 63 NMOS units on BN, each about I0/110. TRIM[4:0]
        sink 1 to 16 units from DN2 and TRIM[5] 32 units from DN1, so code 0
-       injects nothing. An off bit's current is steered to VIN by a switch
-       on the bit's complement, so the DAC draws 1.43 uA at tt at every code
-       (the plan's budget gave it 1 uA at full scale; the quiescent current
-       at tt stays within the plan's 106 uA).
+       injects nothing. A second set of sinks on BN feeds the gate drive's
+       reference side: TRIM[4:0] switch 1 to 16 drive units (1.4u fingers)
+       and 32 more (1.25u fingers) flow while TRIM[5] is low, so that the
+       drive's dead band follows the code. An off bit's current is steered
+       to VIN by a switch on the bit's complement, so the block draws the
+       same current at every code (the amplifier's 63 units 1.43 uA at tt;
+       the plan's budget gave them 1 uA at full scale, and the quiescent
+       current at tt, 104.8 uA, stays within the plan's 106 uA).
 
 How it works
 ------------
@@ -208,7 +213,11 @@ more than the dead band, pt_drive adds a pull-up that grows with the error,
 and the overshoot stays below 66 mV at start-up and 81 mV on recovery from a
 dip. The drive carries nothing at the operating point (at most 21 nA, which
 is leakage at ff_hot), because a drive that is on there would be a second
-path from the input to the gate around the compensation.
+path from the input to the gate around the compensation. A trim code moves
+the amplifier's balance point up to about 31 mV away from VREF, so pt_trim
+moves the drive's dead band with the code, and the band between the balance
+point and the drive's threshold stays between 14 and 37 mV at every code and
+corner.
 
 Modes, trim and power-up
 ------------------------

@@ -1526,12 +1526,13 @@ Loop unstable at the upper trim codes
    start-up ring at ff_cold, VREF = VIN - 0.4 V, no load is 104.8 mV
    (108.6 mV before the change; 170.9 mV with the first sizing), start
    bench at ff_cold, and the phase margin with 100 pF at ff_hot, code 0,
-   is 49.8 deg (50.9 deg before; loop bench at every corner). The quiescent
-   current at tt is 104.8 uA, 2.4 uA more than before, at every code (iq
-   bench at tt).
-   The loop bench now takes the code as a parameter, and rows hold the
-   phase and gain margin, the drive's current and the operating point's
-   state at codes -32 and 31.
+   is 49.8 deg (50.9 deg before; loop bench at every corner). At ff_hot,
+   code 31, VREF = VIN - 0.4 V, no load and 100 pF the 30 mismatch samples
+   that gave 41.9 deg now give 49.2 to 50.8 deg (the review's deck with 30
+   samples, not kept). The quiescent current at tt is 104.8 uA, 2.4 uA more
+   than before, at every code (iq bench at tt). The loop bench now takes the
+   code as a parameter, and rows hold the phase and gain margin, the drive's
+   current and the operating point's state at codes -32 and 31.
 
 Operating points at a trim code
    ngspice's transient operating point, its fallback after Newton and
@@ -1542,9 +1543,8 @@ Operating points at a trim code
    and a transient started there reached VREF within 1 us. The psrr bench
    at the same point, code 0, read -4.5 dB from such a point (a sign-off
    run of the work tree with the new drive and the default fallback). At
-   ff_cold and
-   code -32 three loop runs stopped on a time step too small. Decks rerun by
-   hand from the run folders with other fallbacks gave:
+   ff_cold and code -32 three loop runs stopped on a time step too small.
+   Decks rerun by hand from the run folders with other fallbacks gave:
 
    .. list-table::
       :header-rows: 1
@@ -1571,12 +1571,12 @@ Operating points at a trim code
       * - no gmin or source stepping first
         - all four loop cases stop
 
-   The sign-off now gives every bench ``optran 1 1 1 20n 30u 0``: 30 us
-   covers the regulator's start-up from zero, so a fallback lands on the
-   running state, at half the cost of 60 us (a loop run that falls back
-   took about 65 s with 60 us), and the runs that still stop are listed in
-   ``signoff/pending``. The rows op_code_*, op_shift_trim_* and drive_idle_trim
-   hold the state of the loop bench's operating points at the two codes.
+   The sign-off now gives every bench ``optran 1 1 1 20n 30u 0``. 30 us
+   found the running state at ss_hot, code 31, 5 mA, where 10 us had not,
+   at half the cost of 60 us (a loop run that falls back took about 65 s
+   with 60 us). The runs that still stop are listed in ``signoff/pending``.
+   The rows op_code_*, op_shift_trim_* and drive_idle_trim hold the state
+   of the loop bench's operating points at the two codes.
 
    The drive's sinks also moved which operating points Newton finds
    directly. The loop bench at tt, VREF = 0.4 V, code 0 took 3,394
@@ -1584,9 +1584,11 @@ Operating points at a trim code
    recover bench at ss_hot, 5 mA fell back to the transient operating point,
    whose first point has the bias at 6.6 uA; the bench's own transient
    settles before the dip (VOUT 2.0003 V over 5 to 10 us, as at the other
-   loads).
-   Seeding the drive's reference diode cut the first to 183 iterations but
-   sent 25 of 160 loop runs to the fallback instead of 13, and small changes
-   of the drive's sizes moved the failures from run to run, as in
-   *Operating points that ngspice cannot find*. The seeds stay as they were.
+   loads). Seeding the drive's reference diode cut the first to 183
+   iterations but sent 25 of 160 loop runs to the fallback instead of 13,
+   and small changes of the drive's sizes moved the failures from run to
+   run, as in *Operating points that ngspice cannot find*. That node stays
+   unseeded. The loop deck's gate seed now follows the load, as the recover
+   deck's does, which found the point at tt, code -32, 5 mA, VREF = 0.4 V
+   (design review, T7).
 

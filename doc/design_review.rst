@@ -777,3 +777,97 @@ Corrections to the documents
      - misleads a user
      - Figure withdrawn, range narrowed to the five corners.
      - the datasheet's operating conditions
+
+Review of the trim's gate drive
+-------------------------------
+
+Moving the gate drive's dead band with the trim code changed pt_drive and
+pt_trim, so the specification and the changed plan, with the changed cells,
+went to a reviewer with no part in the design. The reviewer ran the cases
+below in ngspice on the schematic blocks with the extracted input stage, on
+the first sizing of the change (the drive's units as 1u fingers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - T1
+     - At TRIM +31 the balance point passes the drive's fixed dead band, so
+       the drive conducts and the loop oscillates (-35.9 deg, tt).
+     - misses a row
+     - The drive's dead band moves with the code.
+     - own rows ``phase_margin_trim``, ``gain_margin_trim``
+   * - T2
+     - With 100 pF, ff_hot, code 31, VREF = VIN - 0.4 V, no load and 30
+       mismatch samples, the phase margin fell to 41.9 deg (5 samples below
+       45 deg); the drive idled at 44 to 88 nA.
+     - misses a project row at a code that CI does not run
+     - The drive's units are now 1.4u fingers and code 0's 1.25u, so the
+       band at ff_hot, code 31 is 21.7 mV (design notes).
+     - the same 30 samples rerun on the final sizing: 49.2 to 50.8 deg,
+       band 18.2 to 31.8 mV (the reviewer's deck, not kept); own rows
+       ``phase_margin_trim`` and ``drive_idle_trim`` without mismatch
+   * - T3
+     - One drive unit moved the threshold by 0.75 to 0.87 amplifier LSB at
+       every corner, so the band narrowed towards code 31 (7.2 mV at
+       ff_hot).
+     - margin
+     - Resized as in T2; the band is 13.7 to 37.1 mV over the codes and
+       corners.
+     - the band table of the design notes
+   * - T4
+     - At ff_hot, code 0, with 100 pF the phase margin was 48.8 deg against
+       50.9 deg before the change, and the drive idled at 38.8 nA against
+       16.7 nA.
+     - margin
+     - With the final sizing 49.8 deg (loop bench at every corner).
+     - ``phase_margin_cload``; ``drive_idle`` with mismatch
+   * - T5
+     - The start-up ring at ff_cold, VREF = VIN - 0.4 V, no load was
+       170.9 mV at code 0 and 236.2 mV at code 31 (108.6 mV before).
+     - margin
+     - 104.8 mV at code 0 with the final sizing (start bench at ff_cold).
+     - own row ``startup_ring_noload``
+   * - T6
+     - Writing TRIM from 31 to -32 while the regulator runs drops the
+       drive's threshold at once while VSNS is still high: the drive fires
+       (up to 9.5 uA) and VOUT undershoots its new level by 29.8 mV (tt, no
+       load) to 34.6 mV (ff_hot, 5 mA). Steps of 20 codes gave at most
+       2.1 mV.
+     - a user would be surprised
+     - Not changed. The datasheet asks for large changes of the code in
+       steps of at most 16 codes, or with EN low.
+     - the datasheet's trim section
+   * - T7
+     - The loop bench at tt, code -32, 5 mA, VREF = 0.4 V found no
+       operating point.
+     - a row without a figure
+     - The loop deck seeds the gate by its load, as the recover deck does.
+       Runs that still find none are listed in ``signoff/pending``.
+     - own rows ``op_code_trim_bottom`` and the other state rows
+   * - T8
+     - PSRR at 10 kHz, 1 mA, ff_hot, code -32, VREF = VIN - 0.4 V is
+       38.6 dB (code -16: 43.1 dB, code 0: 49.6 dB); the circuit before the
+       change gave 38.5 dB.
+     - misses a row of the specification at a code that the pins accept
+     - Not mended by this change, which does not cause it; listed in
+       ``signoff/pending``.
+     - none yet
+
+The reviewer found no fault in the loop over 280 points (codes -32, -16,
+-1, 0, 1, 16 and 31, 0 and 5 mA, both reference ends, 0 and 100 pF, five
+corners; at least 57.9 deg without 100 pF), in a write of code -1 to 0
+while running (at most 2.5 mV), in dropout recovery at the end codes (at
+most 82.1 mV), start-up overshoot (25.8 mV), the load step (39.9 mV), the
+VREF ramp at 0.05 V/us (3.75 mV at ss_hot, code -32) or the quiescent
+current (104.2 uA at tt). It did not run the trim, trimstep, enable, dvdd,
+slowstart, shutdown, dropout or model benches at the end codes, mismatch with
+100 pF at corners other than ff_hot, or a whole sign-off, and some of its
+bench copies at ff_cold and ss_cold found no operating point. The failing
+cases' figures are of the first sizing, and the outcomes give the final
+sizing's.

@@ -152,13 +152,13 @@ from the gm/ID tables that `tools/gmid/gmid.py` builds from ngspice sweeps.
 | `pt_bias` | beta-multiplier reference on rppd, I0 = 2.5 uA at tt, with start-up and the SUN signal, which rises once the bias runs and VIN exceeds about 1.7 V |
 | `pt_cgm` | constant-gm input stage: n and p pairs, four-transistor minimum-current selector at twice a pair device's aspect, 4 I0 tails; drawn by `layout/pt_cgm.py` and extracted |
 | `pt_gain` | MOS-R mirror gain stage with rppd source resistors, driving the pass gate; its n mirror's output is cascoded, and while SUN is low the cascode is off and a hold device keeps the gate at VIN |
-| `pt_drive` | gate drive out of dropout: a sense n pair on VSNS and VREF whose excess current beyond a dead band is mirrored 20 times into the gate, up to about 100 uA, through a diode that lets it fade before the pass turns off |
+| `pt_drive` | gate drive out of dropout: a sense n pair on VSNS and VREF, compared 1:1, whose excess current beyond the current that pt_trim sinks from its reference side (the dead band, which moves with the trim code) is mirrored 25 times into the gate, up to about 100 uA, through a diode that lets it fade before the pass turns off |
 | `pt_ea` | level: input stage, gain stage, gate drive, current-buffer compensation (1.84 pF MIM from VOUT to each output mirror source, DN2 and DP2) |
 | `pt_pass` | PMOS pass device, 400u/0.5u in 40 fingers |
 | `pt_cout` | 150 pF MIM output capacitor, 0.1 mm2 |
 | `pt_load` | cascoded minimum load of 24 bias units, 58 uA at tt; its cascode leg is off in shutdown, when a 10 kohm rppd discharges VOUT |
 | `pt_shift` | one level shifter a bit from DVDD to VIN, with no static current, and the DVDD detector that holds every latch safe while DVDD is absent |
-| `pt_trim` | offset trim DAC: 63 NMOS units on BN (1.43 uA at tt at every code), TRIM[4:0] binary into DN2, TRIM[5] 32 units into DN1; an off bit's current is steered to VIN |
+| `pt_trim` | offset trim DAC: 63 NMOS units on BN, TRIM[4:0] binary into DN2, TRIM[5] 32 units into DN1; 63 more units into the gate drive's reference side, TRIM[4:0] binary and 32 while TRIM[5] is low, so that its dead band follows the code; an off bit's current is steered to VIN, so the block draws the same current at every code |
 | `protrack` | top level |
 
 The selector is twice, not three times, a pair device's aspect, because the
